@@ -1,0 +1,1 @@
+"""hatch-sense analysis: ngspice sessions, offset bisection and step solver."""

@@ -1,0 +1,39 @@
+"""Offset bisection"""
+
+import math
+
+from .session import SimulationError, values
+
+
+class Undecided(SimulationError):
+    pass
+
+
+def decision(lines, vdd, out="out_end", outb="outb_end"):
+    """+1 when OUT ends high (a read of 1), -1 when OUTB does; a log without both ends, or unresolved, raises."""
+    found = values(lines)
+    if out not in found or outb not in found:
+        raise SimulationError(f"no decision in the log: {out} and {outb} are not both printed")
+    high, low = found[out], found[outb]
+    if not all(map(math.isfinite, (high, low))):
+        raise SimulationError("the decision's end voltages are not numbers")
+    if abs(high - low) < 0.5 * vdd:
+        raise Undecided(f"undecided: OUT {high:.3f} V, OUTB {low:.3f} V")
+    return 1 if high > low else -1
+
+
+def bisect(decide, low, high, resolution):
+    """The input at which decide() changes from -1 (below) to +1 (above), to within resolution."""
+    if decide(low) != -1 or decide(high) != 1:
+        raise SimulationError(f"the offset lies outside {low:g} to {high:g}")
+    steps = 0
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if decide(middle) == 1:
+            high = middle
+        else:
+            low = middle
+        steps += 1
+        if steps > 64:
+            raise SimulationError("bisection did not converge")
+    return 0.5 * (low + high)

@@ -1,0 +1,190 @@
+"""Offset bench: bisection, two calibration decisions and held-code bisection on one deck"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from .bisect import Undecided, bisect, decision
+from .session import Session, SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SAE_AT_NS = 1.0
+END_NS = 2.4
+SLOW_END_NS = 5.0
+CALIBRATION_END_NS = 3.4
+RANGE_MV = 100.0
+RESOLUTION_MV = 0.1
+CODES = ("clear", "F-M", "F-N", "S-M", "S-N")
+
+DECK = """\
+* hatch-sense offset bench
+.include {header}
+.include {netlist}
+.include {root}/spice/hs_core.sp
+
+* supplies
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+
+* bit-line inputs, common mode 30 mV below precharge
+Vcm cm 0 {{vdd-0.03}}
+Vdp bls cm 0
+Vdn cm blbs 0
+Rbl bls bl 2k
+Rblb blbs blb 2k
+Cbl bl vss 12f
+Cblb blb vss 12f
+
+* precharge, equalize and sense enable
+Vpre pres 0 {{vdd}}
+Rpre pres preb 200
+Req pres eqb 200
+Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
+Rsae saes sae 200
+
+* trim code and ladder
+Vpd pd 0 0
+Vt0 t0s 0 0
+Vt1 t1s 0 0
+Vt2 t2s 0 0
+Vt3 t3s 0 0
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
+Rt3 t3s t3 1k
+Cvf vf vss 60f
+Cvs vs vss 60f
+
+* amplifier core, trim, ladder and output latch
+Xcore bl blb preb eqb sae vf vs out outb vdd vss hs_core
+Xtrim vr1 vr2 t0 t1 t2 t3 vf vs vdd vss hs_trim
+Xladder vr1 vr2 pd vdd vss hs_ladder
+Xlatch out outb vdd dout done vdd vss hs_olatch
+Cdout dout vss 10f
+Cdone done vss 10f
+.end
+"""
+
+
+def deck_text(header, netlist):
+    return DECK.format(header=header, netlist=netlist, root=ROOT, sae_at=SAE_AT_NS)
+
+
+def rule(first, second):
+    """Trim code index from the two decisions (-1: OUT fell, +1: OUTB fell, 0: undecided)."""
+    if first == 0:
+        return 0
+    side = 0 if first == -1 else 2
+    step = 2 if second not in (0, first) else 1
+    return side + step
+
+
+class Bench:
+    def __init__(self, session, vdd):
+        self.session, self.vdd = session, vdd
+
+        # Decisions of 0.1 mV need a tighter tolerance than the sign-off's default.
+        session.command("save v(out) v(outb) v(vr1)")
+        session.command("option reltol=1e-4")
+
+    def set_code(self, code):
+        for bit in range(4):
+            level = self.vdd if code == bit + 1 else 0.0
+            self.session.command(f"alter vt{bit} dc = {level}")
+
+    def _decide(self, differential_mv, equalized=False, end_ns=END_NS):
+        half = differential_mv * 5e-4
+        common = self.vdd if equalized else self.vdd - 0.03
+        pre = 0.0 if equalized else self.vdd
+        self.session.command(f"alter vcm dc = {common}")
+        self.session.command(f"alter vdp dc = {half}")
+        self.session.command(f"alter vdn dc = {half}")
+        self.session.command(f"alter vpre dc = {pre}")
+        printed = self.session.command(f"tran 5p {end_ns}n")
+        printed += self.session.command(f"meas tran out_end find v(out) at={end_ns - 0.05}n")
+        printed += self.session.command(f"meas tran outb_end find v(outb) at={end_ns - 0.05}n")
+        return decision(printed, self.vdd)
+
+    def _bisection_decision(self, differential_mv):
+        """A decision close to the offset can still be resolving at the end; it gets a longer run."""
+        try:
+            return self._decide(differential_mv)
+        except Undecided:
+            return self._decide(differential_mv, end_ns=SLOW_END_NS)
+
+    def offset(self):
+        """Input-referred offset in mV: BL minus BLB must exceed it to read 1."""
+        return bisect(self._bisection_decision, -RANGE_MV, RANGE_MV, RESOLUTION_MV)
+
+    def calibration_decision(self):
+        """Sign with the inputs equalized by hs_pre, judged 2.4 ns after SAE as the sequencer's next edge would."""
+        try:
+            return self._decide(0.0, equalized=True, end_ns=CALIBRATION_END_NS)
+        except Undecided:
+            return 0
+
+
+def measure(session, vdd, repeat=False):
+    bench = Bench(session, vdd)
+    bench.set_code(0)
+    uncal = bench.offset()
+    results = {"uncal_mv": uncal}
+    if repeat:
+        results["uncal_again_mv"] = bench.offset()
+    first = bench.calibration_decision()
+    bench.set_code(rule(first, 0))
+    second = bench.calibration_decision() if first else 0
+    code = rule(first, second)
+    bench.set_code(code)
+    results |= {"cal_mv": bench.offset(), "cal1": first, "cal2": second, "trim_code": code,
+                "cal1_agrees": int(first != 0 and (first == -1) == (uncal > 0))}
+    return results
+
+
+def steps(session, vdd):
+    """Steps M and N in mV, bisected with VF at VR1 and at VR2, and the trim slope at VR1."""
+    bench = Bench(session, vdd)
+    bench.set_code(0)
+    plain = bench.offset()
+    bench.set_code(1)
+    large = plain - bench.offset()
+    drop = vdd - session.run(f"meas tran vr1_at find v(vr1) at={SAE_AT_NS}n")["vr1_at"]
+    bench.set_code(2)
+    small = plain - bench.offset()
+    if drop <= 0:
+        raise SimulationError(f"VR1 is not below VDD (drop {drop * 1e3:.2f} mV)")
+    return {"plain_mv": plain, "m_mv": large, "n_mv": small, "vr1_drop_mv": 1e3 * drop, "k_mv_per_v": large / drop}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--repeat", action="store_true", help="bisect the uncalibrated offset twice in the session")
+    parser.add_argument("--steps", action="store_true", help="bisect steps M and N instead of calibrating")
+    arguments = parser.parse_args()
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"offset: the environment lacks {error}")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    print(f"offset: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}, vdd {vdd} V", flush=True)
+    deck = folder / "offset.sp"
+    deck.write_text(deck_text(header, netlist))
+    try:
+        session = Session(deck, folder / "offset.log")
+        if arguments.steps:
+            results = steps(session, vdd)
+            results["trim_code"] = 0
+        else:
+            results = measure(session, vdd, arguments.repeat)
+    except SimulationError as error:
+        sys.exit(f"offset: {error}")
+    print(f"offset: trim code {CODES[results['trim_code']]}")
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

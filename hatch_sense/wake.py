@@ -1,0 +1,145 @@
+"""Wake bench: power-down release to READY with settled references and a correct first read"""
+
+import argparse
+
+import numpy
+
+from . import decks
+from .stimulus import PERIOD_NS, Wave, rising_edge
+from .waves import WaveError, crossing, level_at
+
+READ_WIDTH = "300e-12"
+WRITE_WIDTH = "1.6e-9"
+WORD_LINE_DELAY_NS = 0.3
+SENSE_CHECK_NS = 1.2
+SETTLE_V = 2e-3
+WINDOW_NS = 70.0
+SAVED = ("pd", "ready", "dout", "vr1", "vr2", "xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb",
+         "xcol.trim0", "xcol.trim1", "xcol.trim2", "xcol.trim3")
+
+# Each phase prepares a cell with the first-read data and reads its complement,
+# then powers down and releases, and reads the prepared cell until its window ends.
+# A pulse is a second power-down, in ns after the release, and the figure is
+# timed from its end; down_in_read drops PD 2.7 ns into the complement's read.
+FIRST_POWER_DOWN = (0.0, 5.2)
+SCENARIOS = {
+    "wake": (
+        {"data": 1, "prepare": 10, "down": 70.2, "release": 110.2, "reads": (22, 36)},
+        {"data": 0, "prepare": 37, "down": 200.2, "release": 240.2, "reads": (48, 62)},
+    ),
+    "pd_cal2": (
+        {"data": 1, "prepare": 10, "down": 70.2, "release": 110.2, "pulse": (16.0, 26.0), "reads": (22, 44)},
+    ),
+    "pd_read": (
+        {"data": 0, "prepare": 10, "down_in_read": 2.7, "release": 90.2, "reads": (18, 32)},
+    ),
+}
+PHASES = SCENARIOS["wake"]
+
+
+def stop_ns(phases):
+    return rising_edge(max(phase["reads"][1] for phase in phases)) + 1.0
+
+
+def measured_release(phase):
+    return phase["release"] + phase.get("pulse", (0.0, 0.0))[1]
+
+
+def deck(scenario="wake"):
+    phases = SCENARIOS[scenario]
+    power_down = Wave(start=True).set(FIRST_POWER_DOWN[1], False)
+    select, write_enable, data_in = Wave(), Wave(), Wave()
+    rows = [Wave(high="{vdda}") for _ in range(decks.ROWS)]
+    for phase in phases:
+        data, cycle = phase["data"], phase["prepare"]
+        steps = ((True, 0, data), (True, 1, 1 - data), (False, 1, 1 - data))
+        for offset, (write, row, value) in enumerate(steps):
+            setup = rising_edge(cycle + offset) - 1.5
+            select.set(setup, True)
+            write_enable.set(setup, write)
+            data_in.set(setup, bool(value))
+            rows[row].pulse(rising_edge(cycle + offset) + WORD_LINE_DELAY_NS, WRITE_WIDTH if write else READ_WIDTH)
+        select.set(rising_edge(cycle + len(steps)) - 1.5, False)
+        down = phase.get("down", rising_edge(cycle + len(steps) - 1) + phase.get("down_in_read", 0.0))
+        power_down.set(down, True).set(phase["release"], False)
+        if "pulse" in phase:
+            start, end = phase["pulse"]
+            power_down.set(phase["release"] + start, True).set(phase["release"] + end, False)
+        first, last = phase["reads"]
+        select.set(phase["release"] - 1.5, True)
+        write_enable.set(phase["release"] - 1.5, False)
+        for cycle in range(first, last):
+            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, READ_WIDTH)
+        select.set(rising_edge(last) - 1.5, False)
+
+    name = "wake" if scenario == "wake" else f"wake_{scenario}"
+    lines = decks.heading(f"hatch-sense wake bench, scenario {scenario}",
+                          f"python3 -m hatch_sense.wake --scenario {scenario} --write benches/{name}.sp")
+    lines += decks.supplies() + decks.controls(power_down, select, write_enable, data_in)
+    lines += decks.word_lines(rows, gated=True) + decks.column()
+    lines += [".control", "save " + " ".join(f"v({node})" for node in SAVED), f"tran 100p {stop_ns(phases):.1f}n",
+              "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(f"v({node})" for node in SAVED),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settled_at(time, values, release, stop):
+    """Start of the first clock cycle from which every cycle's mean stays within SETTLE_V of the last one's.
+
+    Cycle means are compared, so the kick that each read couples onto a reference counts as steady state.
+    """
+    edges = [release] + [edge * 1e-9 for edge in (rising_edge(cycle) for cycle in range(int(stop * 1e9 / PERIOD_NS) + 2))
+                         if release < edge * 1e-9 <= stop]
+    means = []
+    for start, end in zip(edges, edges[1:]):
+        window = (time >= start) & (time <= end)
+        if window.sum() < 2:
+            raise WaveError("a clock cycle holds fewer than two waveform points")
+        means.append(float(numpy.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])))
+    if len(means) < 2:
+        raise WaveError("the window holds fewer than two clock cycles")
+    settled = len(means) - 1
+    while settled > 0 and abs(means[settled - 1] - means[-1]) <= SETTLE_V:
+        settled -= 1
+    return edges[settled]
+
+
+def release_to_ready(table, vdd, phase):
+    """Time from PD falling to READY, settled references and the first read resolved correctly, in ns."""
+    time = table["time"]
+    start = (measured_release(phase) - 1.0) * 1e-9
+    stop = start + WINDOW_NS * 1e-9
+    release = crossing(time, table["v(pd)"], vdd / 2, start, stop, rising=False)
+    ready = crossing(time, table["v(ready)"], vdd / 2, release, stop, rising=True)
+    settled = max(settled_at(time, table[name], release, stop) for name in ("v(vr1)", "v(vr2)"))
+    sense = crossing(time, table["v(xcol.sae)"], vdd / 2, ready, stop, rising=True)
+    side = "v(xcol.xanalog.outb)" if phase["data"] else "v(xcol.xanalog.out)"
+    resolved = crossing(time, table[side], vdd / 2, sense, sense + PERIOD_NS * 0.5e-9, rising=False)
+    if (level_at(time, table["v(dout)"], sense + SENSE_CHECK_NS * 1e-9) > vdd / 2) != bool(phase["data"]):
+        raise WaveError(f"the first read after the release at {release * 1e9:.1f} ns returned the wrong data")
+    high = [bit + 1 for bit in range(4) if level_at(time, table[f"v(xcol.trim{bit})"], sense) > vdd / 2]
+    if len(high) > 1:
+        raise WaveError(f"trim bits {high} are high together after READY")
+    return 1e9 * (max(ready, settled, resolved) - release), 1e9 * (ready - release), (high or [0])[0]
+
+
+def analyse(phases):
+    def figures(table, vdd):
+        results = [release_to_ready(table, vdd, phase) for phase in phases]
+        for phase, (total, ready, code) in zip(phases, results):
+            print(f"wake: stored {phase['data']}: READY after {ready:.2f} ns, all done after {total:.2f} ns, trim code {code}")
+        return {"release_to_ready_ns": max(total for total, _, _ in results), "ready_ns": max(ready for _, ready, _ in results),
+                "trim_code": results[-1][2]}
+
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--scenario", choices=sorted(SCENARIOS), default="wake")
+    scenario = parser.parse_known_args()[0].scenario
+    decks.command_line("wake", lambda: deck(scenario), "wake.txt", [f"v({node})" for node in SAVED], analyse(SCENARIOS[scenario]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,51 @@
+# hatch-sense datasheet
+
+hatch-sense is one read column of an SRAM on IHP SG13G2: sixteen 6T cells, a latch-type voltage sense amplifier that calibrates its own offset at every wake-up, a static output latch, a power switch for the periphery, and the sequencer that runs it. It reads and writes at 200 MHz from 1.08 to 1.32 V over -40 to 85 C.
+
+Every figure here comes from a schematic simulation (no block is drawn yet), with junction areas on every MOS and estimated wire loads, in the run named beside it. Offsets are input-referred: BL minus BLB must exceed the offset to read 1.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | always-on supply of the power switch, ladder, trim switches and output latch |
+| VDDA | supply | bit-cell array supply, equal to VDD |
+| VSS | ground | |
+| CLK | input | 200 MHz clock; an access starts on its rising edge |
+| PD | input | power-down, active high, asynchronous |
+| CS | input | access request, sampled at the rising edge once READY is high |
+| WE | input | write (high) or read (low), sampled with CS |
+| DIN | input | write data |
+| WL0 to WL15 | input | word lines from the row decoder, at VDDA |
+| DOUT | output | read data, held through precharge and power-down |
+| READY | output | high once both calibration cycles are done after a wake-up |
+| VR1, VR2, VF, VS, VDDP | probe | step references, trim gate voltages and switched periphery supply |
+
+## Timing
+
+A read or write takes one clock cycle. The rising edge releases the bit lines, and the word line must be pulsed after it. SAE rises on the falling edge and the data appears at DOUT within the SAE-to-DOUT time below. The cycle ends by itself when the output latch raises DONE. After PD falls, READY rises within the wake time below, and the first access may be requested for the next rising edge.
+
+## Characteristics
+
+Over the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.32 V, 85 C), from `signoff run signoff/hatch_sense.toml` on a clean clone of this revision:
+
+| Parameter | Condition | Min | Typ (tt) | Max | Limit |
+|---|---|---|---|---|---|
+| Calibrated offset sigma | 40 seeds per corner | 2.26 mV | 2.26 mV | 2.37 mV | at most 8 mV |
+| Uncalibrated offset sigma | same seeds | 5.13 mV | 5.41 mV | 5.67 mV | |
+| Calibrated over uncalibrated sigma | same seeds | 0.40 | 0.42 | 0.46 | at most 0.65 at tt |
+| Step M, step N | nominal core | 6.64, 3.03 mV | 7.13, 3.22 mV | 7.13, 3.32 mV | |
+| SAE to DOUT | 40 mV input, worse polarity | 0.345 ns | 0.423 ns | 0.605 ns | at most 1.2 ns |
+| PD release to READY and a correct first read | 200 MHz, both stored values | 27.97 ns | 28.06 ns | 33.24 ns | at most 40 ns |
+| Power-down current of VDD | VDDP clamped, bit cells excluded | 0.089 nA | 0.65 nA | 19.2 nA | at most 25 nA |
+| Active power | reading alternating data at 200 MHz | | 101.9 uW | | at most 120 uW |
+| Bit errors | checkerboard and its inverse, 200 MHz | | 0 | 0 | 0 |
+
+
+## Curves
+
+![Offset before and after calibration](offset_tt.png)
+
+![Reads of alternating data](column_tt.png)
+
+The plots are made by `python3 doc/plots.py` from the run folder of `signoff run signoff/hatch_sense.toml` (build/signoff/hatch_sense).
