@@ -51,7 +51,7 @@ column: build
 	signoff sim $(CONFIG) column --corner tt
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 	signoff run $(CONFIG)
 
 clean:

@@ -94,7 +94,7 @@ Not yet measured: every extracted figure (no block is drawn), the model's rows a
 
 ## Building and testing
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with its shared library, yosys with read_slang, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: it runs every bench at every corner of `signoff/hatch_sense.limits.toml` and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with its shared library, yosys with read_slang, Python 3 with NumPy, pytest and pytest-xdist, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: it runs every bench at every corner of `signoff/hatch_sense.limits.toml` and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
