@@ -66,7 +66,7 @@ The plan of hatch-sense was reviewed before any circuit was designed, by reviewe
      - DONE is high only while OUT or OUTB is low and falls before the next rising edge, so a rule that samples DONE's level at the edge reads every good calibration as undecided and ships an uncalibrated amplifier.
      - high
      - A flag set at the edge that starts each calibration cycle is cleared by DONE's rise and sampled at the cycle's end.
-     - ``wake`` and ``offset`` together: the offset bench applies the rule in Python, and the wake bench runs the synthesised sequencer on transistors. A committed check of the flag alone comes with the logic bench (pending).
+     - ``tests/test_direction.py``: the synthesised sequencer on the transistor column must leave the one code that reduces each planted offset, and a good decision read as undecided would leave no code. The wake bench at tt leaves TRIM3 on the mismatch-free core. The model's DONE and the logic bench's check of the flag are not built yet (pending).
    * - R2-2
      - A direction bit swapped between sequencer and amplifier doubles every offset above M, yet every row still passes at 60 mV.
      - high

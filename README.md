@@ -87,9 +87,11 @@ Not yet measured: every extracted figure (no block is drawn), the model's rows a
 |---|---|
 | One offset sample (bisection, two decisions, held-code bisection) | 13 to 18 s of one core |
 | One column run (two passes of 381 ns) | about 8 min at tt, 15 min at ss_cold |
-| `make test` on 8 cores (pytest 6.3 min, `signoff run` 24 min) | 30.4 min |
+| pytest, 41 cases on 8 workers (4.9 min of one core in series) | 1.8 min |
+| `signoff run signoff/hatch_sense.toml` on 8 cores | 23.6 min |
+| `.ci/run` on a clean clone, 8 cores, packages installed included | 25.5 min |
 
-`make test` exceeds the 30-minute aim by a few percent on 8 cores; the column runs, two passes each, dominate it.
+The column runs, two passes each, dominate `signoff run`: it used 171 minutes of CPU in all.
 
 
 ## Building and testing
