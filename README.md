@@ -83,13 +83,15 @@ Not yet measured: every extracted figure (no block is drawn), the model's rows a
 
 ### Run time
 
+Times are from `.ci/run` on clean clones with an empty HOME on 8 cores: of commit 771b149 (pytest, `signoff run`, the whole) and of cef5591 (the CPU total); the two gave the same signoff table to the last digit. The times of one offset sample and one column run are spans between the start and end files of each run's folder in the 771b149 run, each one ngspice thread while the other runs shared the cores.
+
 | What | Time |
 |---|---|
-| One offset sample (bisection, two decisions, held-code bisection) | 13 to 18 s of one core |
-| One column run (two passes of 381 ns) | about 8 min at tt, 15 min at ss_cold |
-| pytest, 41 cases on 8 workers (4.9 min of one core in series) | 1.8 min |
-| `signoff run signoff/hatch_sense.toml` on 8 cores | 23.6 min |
-| `.ci/run` on a clean clone, 8 cores, packages installed included | 25.5 min |
+| One offset sample (bisection, two decisions, held-code bisection), 200 samples | 10 to 21 s, median 13 s |
+| One column run (two passes of 381 ns), 13 runs | 6.5 to 10.2 min; 6.6 at tt, 6.5 at ss_cold |
+| pytest, 41 cases on 8 workers (the same cases in series took 4.9 min in the work tree) | 1.8 min |
+| `signoff run signoff/hatch_sense.toml` on 8 cores | 23.2 min |
+| `.ci/run` on a clean clone, 8 cores, package installs included | 25.2 min |
 
 The column runs, two passes each, dominate `signoff run`: it used 171 minutes of CPU in all.
 
