@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 
 CELLS := hs_bitcell hs_pre hs_wdrv hs_sa hs_trim hs_ladder hs_olatch hs_pswitch
-CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/hs_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hatch_sense.toml
 
@@ -42,6 +42,10 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $< > build/cells/$*.log 2>&1
 	$(PYTHON) tools/subckt.py build/cells/$*.spice
+
+# Gather the core's schematic, the cell that is drawn, with its two leaves
+build/cells/hs_core.spice: build/cells/hs_pre.spice build/cells/hs_sa.spice spice/hs_core.sp
+	cat $^ > $@
 
 include rtl/Makefile.inc
 

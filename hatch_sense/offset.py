@@ -21,7 +21,6 @@ DECK = """\
 * hatch-sense offset bench
 .include {header}
 .include {netlist}
-.include {root}/spice/hs_core.sp
 
 * supplies
 Vdd vdd 0 {{vdd}}
