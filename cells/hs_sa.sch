@@ -4,116 +4,126 @@ K {}
 V {}
 S {}
 E {}
-T {Sense amplifier (typed out from hs_sa.cir by tools/typesch.py)} 0 -200 0 0 0.5 0.5 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=BL}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=BLB}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=SAE}
-C {iopin.sym} -400 60 0 0 {name=p4 lab=VF}
-C {iopin.sym} -400 80 0 0 {name=p5 lab=VS}
-C {iopin.sym} -400 100 0 0 {name=p6 lab=OUT}
-C {iopin.sym} -400 120 0 0 {name=p7 lab=OUTB}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=VDDP}
-C {iopin.sym} -400 160 0 0 {name=p9 lab=VSS}
-T {input pass gates} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MP1 w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u model=sg13_lv_pmos spiceprefix=X
+T {Sense amplifier} -240 -300 0 0 0.5 0.5 {}
+T {latch pull-up} -60 -240 0 0 0.3 0.3 {}
+T {input pass gates} -300 -110 0 0 0.3 0.3 {}
+T {trim and transmission gates} -300 40 0 0 0.3 0.3 {}
+T {latch pull-down} -60 270 0 0 0.3 0.3 {}
+T {tail} 40 390 0 0 0.3 0.3 {}
+N -240 -200 20 -200 {lab=VDDP}
+N 20 -200 180 -200 {lab=VDDP}
+N 20 -200 20 -150 {lab=VDDP}
+N 180 -200 180 -150 {lab=VDDP}
+N -240 -50 -100 -50 {lab=BL}
+N 300 -50 440 -50 {lab=BLB}
+N 20 -90 20 -60 {lab=OUT}
+N 20 -60 20 10 {lab=OUT}
+N -40 -60 20 -60 {lab=OUT}
+N 20 10 20 70 {lab=OUT}
+N -100 10 20 10 {lab=OUT}
+N 20 10 60 10 {lab=OUT}
+N -220 70 20 70 {lab=OUT}
+N 180 -90 180 -60 {lab=OUTB}
+N 180 -60 180 10 {lab=OUTB}
+N 180 -60 240 -60 {lab=OUTB}
+N 180 10 180 70 {lab=OUTB}
+N 300 10 180 10 {lab=OUTB}
+N 140 10 180 10 {lab=OUTB}
+N 180 70 420 70 {lab=OUTB}
+N -220 130 20 130 {lab=Q}
+N 20 130 60 130 {lab=Q}
+N 20 130 20 190 {lab=Q}
+N 180 130 420 130 {lab=QB}
+N 140 130 180 130 {lab=QB}
+N 180 130 180 190 {lab=QB}
+N 20 250 100 250 {lab=TAIL}
+N 100 250 140 250 {lab=TAIL}
+N 140 250 180 250 {lab=TAIL}
+N 100 250 100 290 {lab=TAIL}
+N 140 250 140 290 {lab=TAIL}
+N -240 380 100 380 {lab=VSS}
+N 100 350 100 380 {lab=VSS}
+N 140 350 140 380 {lab=VSS}
+N 100 380 140 380 {lab=VSS}
+N -60 100 -20 100 {lab=VF}
+N 220 100 260 100 {lab=VS}
+C {iopin.sym} -240 -200 0 1 {name=p1 lab=VDDP}
+C {iopin.sym} -240 -50 0 1 {name=p2 lab=BL}
+C {iopin.sym} 440 -50 0 0 {name=p3 lab=BLB}
+C {iopin.sym} -240 380 0 1 {name=p4 lab=VSS}
+C {iopin.sym} -60 100 0 1 {name=p5 lab=VF}
+C {iopin.sym} 260 100 0 0 {name=p6 lab=VS}
+C {iopin.sym} -240 240 0 1 {name=p7 lab=SAE}
+C {iopin.sym} -40 -60 0 1 {name=p8 lab=OUT}
+C {iopin.sym} 240 -60 0 0 {name=p9 lab=OUTB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MP3 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 30 0 1 {name=p10 lab=OUT}
-C {lab_pin.sym} 80 0 0 0 {name=p11 lab=SAE}
-C {lab_pin.sym} 120 -30 0 1 {name=p12 lab=BL}
-C {lab_pin.sym} 120 0 0 1 {name=p13 lab=VDDP}
-T {restores a latch node from 0 V together with the bit line within 1.3 ns at ss_cold} 260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 160 0 0 {name=MP2 w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} -20 -120 0 0 {name=p10 lab=OUTB}
+C {lab_pin.sym} 20 -120 0 1 {name=p11 lab=VDDP}
+T {1 um2 for matching, and short L lifts the winning
+node back before it reaches VDDP/2} -360 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -120 0 1 {name=MP4 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 190 0 1 {name=p14 lab=OUTB}
-C {lab_pin.sym} 80 160 0 0 {name=p15 lab=SAE}
-C {lab_pin.sym} 120 130 0 1 {name=p16 lab=BLB}
-C {lab_pin.sym} 120 160 0 1 {name=p17 lab=VDDP}
-T {same as XMP1} 260 140 0 0 0.2 0.2 {}
-T {latch pull-up} 0 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 320 0 0 {name=MP3 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 220 -120 0 1 {name=p12 lab=OUT}
+C {lab_pin.sym} 180 -120 0 0 {name=p13 lab=VDDP}
+T {as MP3} 260 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -20 0 0 {name=MP1 w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 350 0 1 {name=p18 lab=OUT}
-C {lab_pin.sym} 80 320 0 0 {name=p19 lab=OUTB}
-C {lab_pin.sym} 120 290 0 1 {name=p20 lab=VDDP}
-C {lab_pin.sym} 120 320 0 1 {name=p21 lab=VDDP}
-T {1 um2 for matching, and short L lifts the winning node back before it reaches VDDP/2} 260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 480 0 0 {name=MP4 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} -140 -20 0 0 {name=p14 lab=SAE}
+C {lab_pin.sym} -100 -20 0 1 {name=p15 lab=VDDP}
+T {restores a latch node from 0 V together with
+the bit line within 1.3 ns at ss_cold} -420 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -20 0 1 {name=MP2 w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 510 0 1 {name=p22 lab=OUTB}
-C {lab_pin.sym} 80 480 0 0 {name=p23 lab=OUT}
-C {lab_pin.sym} 120 450 0 1 {name=p24 lab=VDDP}
-C {lab_pin.sym} 120 480 0 1 {name=p25 lab=VDDP}
-T {same as XMP3} 260 460 0 0 0.2 0.2 {}
-T {latch pull-down} 0 580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 640 0 0 {name=MN1 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 340 -20 0 1 {name=p16 lab=SAE}
+C {lab_pin.sym} 300 -20 0 0 {name=p17 lab=VDDP}
+T {as MP1} 380 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN3 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 610 0 1 {name=p26 lab=Q}
-C {lab_pin.sym} 80 640 0 0 {name=p27 lab=OUTB}
-C {lab_pin.sym} 120 670 0 1 {name=p28 lab=TAIL}
-C {lab_pin.sym} 120 640 0 1 {name=p29 lab=VSS}
-T {offset-setting pair of 1 um2 with short L for a 0.3 ns decision at ss_cold} 260 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=MN2 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 20 100 0 1 {name=p18 lab=VSS}
+T {trim: W sets the slope k, and longer L lowered k
+faster than it improved matching} -420 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 1 {name=MN4 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 770 0 1 {name=p30 lab=QB}
-C {lab_pin.sym} 80 800 0 0 {name=p31 lab=OUT}
-C {lab_pin.sym} 120 830 0 1 {name=p32 lab=TAIL}
-C {lab_pin.sym} 120 800 0 1 {name=p33 lab=VSS}
-T {same as XMN1} 260 780 0 0 0.2 0.2 {}
-T {transmission gates} 0 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 960 0 0 {name=MP5 w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 180 100 0 0 {name=p19 lab=VSS}
+T {as MN3} 270 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 2 0 {name=MP5 w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 990 0 1 {name=p34 lab=OUT}
-C {lab_pin.sym} 80 960 0 0 {name=p35 lab=VSS}
-C {lab_pin.sym} 120 930 0 1 {name=p36 lab=Q}
-C {lab_pin.sym} 120 960 0 1 {name=p37 lab=VDDP}
-T {lifts Q to VDDP in precharge and is weak so that the trim device sets the gate conductance} 260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1120 0 0 {name=MP6 w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} -180 100 0 1 {name=p20 lab=VSS}
+C {lab_pin.sym} -220 100 0 0 {name=p21 lab=VDDP}
+T {lifts Q to VDDP in precharge, and is weak
+so that the trim device sets the conductance} -420 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 2 1 {name=MP6 w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1150 0 1 {name=p38 lab=OUTB}
-C {lab_pin.sym} 80 1120 0 0 {name=p39 lab=VSS}
-C {lab_pin.sym} 120 1090 0 1 {name=p40 lab=QB}
-C {lab_pin.sym} 120 1120 0 1 {name=p41 lab=VDDP}
-T {same as XMP5} 260 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1280 0 0 {name=MN3 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 380 100 0 0 {name=p22 lab=VSS}
+C {lab_pin.sym} 420 100 0 1 {name=p23 lab=VDDP}
+T {as MP5} 440 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MN1 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1250 0 1 {name=p42 lab=OUT}
-C {lab_pin.sym} 80 1280 0 0 {name=p43 lab=VF}
-C {lab_pin.sym} 120 1310 0 1 {name=p44 lab=Q}
-C {lab_pin.sym} 120 1280 0 1 {name=p45 lab=VSS}
-T {trim, W sets the slope k (204 mV/V at tt in the steps bench), and longer L lowered k faster than it improved matching} 260 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1440 0 0 {name=MN4 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} -20 220 0 0 {name=p24 lab=OUTB}
+C {lab_pin.sym} 20 220 0 1 {name=p25 lab=VSS}
+T {offset-setting pair of 1 um2 with short L
+for a 0.3 ns decision at ss_cold} -420 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 1 {name=MN2 w=4u l=0.25u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1410 0 1 {name=p46 lab=OUTB}
-C {lab_pin.sym} 80 1440 0 0 {name=p47 lab=VS}
-C {lab_pin.sym} 120 1470 0 1 {name=p48 lab=QB}
-C {lab_pin.sym} 120 1440 0 1 {name=p49 lab=VSS}
-T {same as XMN3} 260 1420 0 0 0.2 0.2 {}
-T {tail} 0 1540 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MN5 w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 220 220 0 1 {name=p26 lab=OUT}
+C {lab_pin.sym} 180 220 0 0 {name=p27 lab=VSS}
+T {as MN1} 260 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 320 0 0 {name=MN5 w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1570 0 1 {name=p50 lab=TAIL}
-C {lab_pin.sym} 80 1600 0 0 {name=p51 lab=SAE}
-C {lab_pin.sym} 120 1630 0 1 {name=p52 lab=VSS}
-C {lab_pin.sym} 120 1600 0 1 {name=p53 lab=VSS}
-T {doubling it gains only 5% of the decision time} 260 1580 0 0 0.2 0.2 {}
-T {wire loads} 0 1700 0 0 0.3 0.3 {}
-C {capa.sym} 100 1760 0 0 {name=C1 value=1f m=1}
-C {lab_pin.sym} 100 1730 0 0 {name=p54 lab=OUT}
-C {lab_pin.sym} 100 1790 0 0 {name=p55 lab=VSS}
-T {estimate: latch node wiring} 260 1740 0 0 0.2 0.2 {}
-C {capa.sym} 100 1920 0 0 {name=C2 value=1f m=1}
-C {lab_pin.sym} 100 1890 0 0 {name=p56 lab=OUTB}
-C {lab_pin.sym} 100 1950 0 0 {name=p57 lab=VSS}
-T {estimate: latch node wiring} 260 1900 0 0 0.2 0.2 {}
-C {capa.sym} 100 2080 0 0 {name=C3 value=0.5f m=1}
-C {lab_pin.sym} 100 2050 0 0 {name=p58 lab=Q}
-C {lab_pin.sym} 100 2110 0 0 {name=p59 lab=VSS}
-T {estimate: Q stub between pull-down and transmission gate} 260 2060 0 0 0.2 0.2 {}
-C {capa.sym} 100 2240 0 0 {name=C4 value=0.5f m=1}
-C {lab_pin.sym} 100 2210 0 0 {name=p60 lab=QB}
-C {lab_pin.sym} 100 2270 0 0 {name=p61 lab=VSS}
-T {estimate: QB stub between pull-down and transmission gate} 260 2220 0 0 0.2 0.2 {}
-C {capa.sym} 100 2400 0 0 {name=C5 value=1f m=1}
-C {lab_pin.sym} 100 2370 0 0 {name=p62 lab=TAIL}
-C {lab_pin.sym} 100 2430 0 0 {name=p63 lab=VSS}
-T {estimate: tail wiring} 260 2380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 60 320 0 0 {name=p28 lab=SAE}
+C {lab_pin.sym} 100 320 0 1 {name=p29 lab=VSS}
+T {doubling it gains only 5% of the decision time} -160 420 0 0 0.2 0.2 {}
+T {wire loads, estimates until the core is drawn} 320 300 0 0 0.2 0.2 {}
+C {capa.sym} 60 40 0 0 {name=C1 value=1f m=1}
+C {lab_pin.sym} 60 70 0 1 {name=p30 lab=VSS}
+C {capa.sym} 140 40 0 0 {name=C2 value=1f m=1}
+C {lab_pin.sym} 140 70 0 0 {name=p31 lab=VSS}
+C {capa.sym} 60 160 0 0 {name=C3 value=0.5f m=1}
+C {lab_pin.sym} 60 190 0 1 {name=p32 lab=VSS}
+C {capa.sym} 140 160 0 0 {name=C4 value=0.5f m=1}
+C {lab_pin.sym} 140 190 0 0 {name=p33 lab=VSS}
+C {capa.sym} 140 320 0 0 {name=C5 value=1f m=1}
+C {lab_pin.sym} 60 130 0 1 {name=p35 lab=Q}
+C {lab_pin.sym} 420 130 0 1 {name=p36 lab=QB}
+C {lab_pin.sym} 180 250 0 1 {name=p37 lab=TAIL}
