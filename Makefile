@@ -13,7 +13,7 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/hs_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hatch_sense.toml
 
-.PHONY: all build cells schematics check-schematics decks check-decks rtl column test clean
+.PHONY: all build cells schematics check-schematics decks check-decks rtl column test crossings clean
 
 all: build column
 
@@ -59,6 +59,10 @@ column: build
 test: build
 	$(PYTHON) -m pytest -q -n auto tests
 	signoff run $(CONFIG)
+
+# Run each block's shortest bench at the crossing corners, outside CI; the results go to doc/crossings.md
+crossings: build
+	$(PYTHON) tools/crossings.py --jobs $(or $(JOBS),4)
 
 clean:
 	rm -rf build
