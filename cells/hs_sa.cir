@@ -16,10 +16,4 @@ XMN3 OUT VF Q VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u 
 XMN4 OUTB VS QB VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; same as XMN3
 * tail
 XMN5 TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; doubling it gains only 5% of the decision time
-* wire loads
-C1 OUT VSS 1f ; estimate: latch node wiring
-C2 OUTB VSS 1f ; estimate: latch node wiring
-C3 Q VSS 0.5f ; estimate: Q stub between pull-down and transmission gate
-C4 QB VSS 0.5f ; estimate: QB stub between pull-down and transmission gate
-C5 TAIL VSS 1f ; estimate: tail wiring
 .ends

@@ -96,24 +96,3 @@ C {lab_pin.sym} 80 1600 0 0 {name=p51 lab=SAE}
 C {lab_pin.sym} 120 1630 0 1 {name=p52 lab=VSS}
 C {lab_pin.sym} 120 1600 0 1 {name=p53 lab=VSS}
 T {doubling it gains only 5% of the decision time} 260 1580 0 0 0.2 0.2 {}
-T {wire loads} 0 1700 0 0 0.3 0.3 {}
-C {capa.sym} 100 1760 0 0 {name=C1 value=1f m=1}
-C {lab_pin.sym} 100 1730 0 0 {name=p54 lab=OUT}
-C {lab_pin.sym} 100 1790 0 0 {name=p55 lab=VSS}
-T {estimate: latch node wiring} 260 1740 0 0 0.2 0.2 {}
-C {capa.sym} 100 1920 0 0 {name=C2 value=1f m=1}
-C {lab_pin.sym} 100 1890 0 0 {name=p56 lab=OUTB}
-C {lab_pin.sym} 100 1950 0 0 {name=p57 lab=VSS}
-T {estimate: latch node wiring} 260 1900 0 0 0.2 0.2 {}
-C {capa.sym} 100 2080 0 0 {name=C3 value=0.5f m=1}
-C {lab_pin.sym} 100 2050 0 0 {name=p58 lab=Q}
-C {lab_pin.sym} 100 2110 0 0 {name=p59 lab=VSS}
-T {estimate: Q stub between pull-down and transmission gate} 260 2060 0 0 0.2 0.2 {}
-C {capa.sym} 100 2240 0 0 {name=C4 value=0.5f m=1}
-C {lab_pin.sym} 100 2210 0 0 {name=p60 lab=QB}
-C {lab_pin.sym} 100 2270 0 0 {name=p61 lab=VSS}
-T {estimate: QB stub between pull-down and transmission gate} 260 2220 0 0 0.2 0.2 {}
-C {capa.sym} 100 2400 0 0 {name=C5 value=1f m=1}
-C {lab_pin.sym} 100 2370 0 0 {name=p62 lab=TAIL}
-C {lab_pin.sym} 100 2430 0 0 {name=p63 lab=VSS}
-T {estimate: tail wiring} 260 2380 0 0 0.2 0.2 {}
