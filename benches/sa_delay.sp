@@ -1,5 +1,8 @@
 * hatch-sense sense delay, 40 mV input, both polarities
 .include ../spice/hs_core.sp
+.include ../build/cells/hs_trim.spice
+.include ../build/cells/hs_ladder.spice
+.include ../build/cells/hs_olatch.spice
 .param vin_mv=40
 
 * supplies

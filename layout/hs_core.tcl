@@ -1,0 +1,301 @@
+# hs_core layout
+
+# Coordinates are in um. The cell is mirror-symmetric about x = 0: the OUT, BL
+# and Q side is on the left and the OUTB, BLB and QB side on the right. Rows from
+# the bottom: substrate tie (VSS), tail and trim NMOS, offset-setting NMOS pair,
+# latch PMOS pair with the weak PMOS, pass gates with precharge and equalize, well
+# tie (VDDP). Metal2 runs across in the channels between rows, Metal3 runs up.
+
+set output [expr {[info exists env(HS_CORE_GDS)] ? $env(HS_CORE_GDS) : "hs_core.gds"}]
+
+# Drawing helpers
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stack Metal1 to Metal3; the Metal2 pad is drawn tall to meet the Metal2 area rule
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+proc track {layer y x0 x1} {
+    rect $layer [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+}
+
+proc column {x y0 y1} {
+    rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+proc trunk {x y0 y1} {
+    rect m3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+}
+
+proc port_label {name layer x0 y0 x1 y1 index} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make $index
+}
+
+# Device positions from the generator: the cell origin is the poly centre, the
+# diffusion centre lies 0.095 below it and the gate contact 0.22 beyond the diffusion
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc sd_x {xc l nf i} { return [expr {$xc + ($i - $nf / 2.0) * [pitch $l]}] }
+proc gate_x {xc l nf j} { return [expr {$xc + ($j - ($nf - 1) / 2.0) * [pitch $l]}] }
+
+# Place a device whose diffusion spans y0 to y0 + w; flipped devices have their gate contacts below
+proc place {cell name x y0 w flip} {
+    if {$flip} {
+        set origin [expr {$y0 + $w / 2.0 - 0.095}]
+        getcell $cell v child 0 0 parent ${x}um ${origin}um
+    } else {
+        set origin [expr {$y0 + $w / 2.0 + 0.095}]
+        getcell $cell child 0 0 parent ${x}um ${origin}um
+    }
+    identify $name
+}
+
+# Generate the devices
+proc device {type args} {
+    return [magic::gencell_makecell sg13g2::$type {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0 doports 0]
+}
+set pair_n [device sg13_lv_nmos w 1 l 0.25 nf 10]
+set pair_p [device sg13_lv_pmos w 1 l 0.25 nf 10]
+set trim_n [device sg13_lv_nmos w 3 l 0.13 nf 1]
+set tail_n [device sg13_lv_nmos w 2 l 0.13 nf 2]
+set weak_p [device sg13_lv_pmos w 0.15 l 0.3 nf 1]
+set pass_p [device sg13_lv_pmos w 2.5 l 0.13 nf 1]
+set pre_p [device sg13_lv_pmos w 4 l 0.13 nf 1]
+set eq_p [device sg13_lv_pmos w 2 l 0.13 nf 1]
+
+load hs_core -silent
+box values 0 0 0 0
+
+# Rows, as the bottom of each diffusion
+set half 7.2
+set row_tail 4.5
+set row_nmos 6.6
+set row_pmos 9.72
+set row_pass 13.35
+
+# Channel tracks
+set y_sae 0.9
+set y_qb 5.0
+set y_q 5.55
+set y_tail 6.1
+set y_out_gate 8.35
+set y_outb_gate 8.9
+set y_vddp 11.2
+set y_outb 11.75
+set y_out 12.3
+set y_bl 12.85
+set y_top_gate 18.1
+set y_vss_rail 0.25
+set y_vddp_rail 18.95
+
+# Trunk positions, left side
+set x_out 4.755
+set x_q 5.4
+set x_sae 6.0
+set x_vss 6.6
+set x_vddp 4.0
+
+# Substrate tie along the bottom
+rect psd -$half 0 $half 0.5
+rect psc [expr {-$half + 0.15}] 0.12 [expr {$half - 0.15}] 0.38
+rect m1 -$half 0.1 $half 0.4
+
+# Well and well tie along the top
+rect nwell -[expr {$half + 0.4}] 8.6 [expr {$half + 0.4}] 19.6
+rect nsd -$half 18.7 $half 19.2
+rect nsc [expr {-$half + 0.15}] 18.82 [expr {$half - 0.15}] 19.08
+rect m1 -$half 18.8 $half 19.1
+
+# Tail NMOS: two fingers, VSS outside and TAIL in the middle
+place $tail_n tail 0 [expr {$row_tail - 2}] 2 1
+foreach side {-1 1} {
+    stack [expr {$side * 0.51}] 4.0
+    trunk [expr {$side * 0.51}] $y_vss_rail 4.0
+    stack [expr {$side * 0.51}] $y_vss_rail
+    set gate [expr {$side * 0.255}]
+    column $gate [expr {$y_sae - 0.15}] [expr {$row_tail - 2 - 0.14}]
+    via1 $gate $y_sae
+}
+column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.15}]
+via1 0 $y_tail
+track m2 $y_sae -$x_sae $x_sae
+
+# Trim NMOS: XMN3 (OUT, Q) on the left, XMN4 (OUTB, QB) on the right
+place $trim_n trim_out -4.5 [expr {$row_tail - 3}] 3 1
+place $trim_n trim_outb 4.5 [expr {$row_tail - 3}] 3 1
+foreach side {-1 1} {
+    stack [expr {$side * $x_out}] 4.0
+    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {($side < 0 ? $y_q : $y_qb) + 0.15}]
+    column [expr {$side * 4.5}] 0.6 [expr {$row_tail - 3 - 0.14}]
+}
+via1 -4.245 $y_q
+via1 4.245 $y_qb
+
+# Offset-setting NMOS pair, one row of ten fingers: dummy A A B B B B A A dummy,
+# where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
+place $pair_n pair_n 0 $row_nmos 1 0
+set pair_nets {TAIL TAIL Q TAIL QB TAIL QB TAIL Q TAIL TAIL}
+set gate_nets {DUMMY OUTB OUTB OUT OUT OUT OUT OUTB OUTB DUMMY}
+for {set i 0} {$i <= 10} {incr i} {
+    set x [sd_x 0 0.25 10 $i]
+    switch [lindex $pair_nets $i] {
+        TAIL {set y $y_tail}
+        Q {set y $y_q}
+        QB {set y $y_qb}
+    }
+    column $x [expr {$y - 0.15}] [expr {$row_nmos + 0.07}]
+    via1 $x $y
+}
+track m2 $y_tail -3.15 3.15
+track m2 $y_q -$x_q 1.89
+track m2 $y_qb -0.63 $x_q
+
+# Latch PMOS pair, flipped: dummy A A B B B B A A dummy, where A is XMP3 (OUT,
+# gate OUTB) and B is XMP4 (OUTB, gate OUT); the sources are VDDP
+place $pair_p pair_p 0 $row_pmos 1 1
+set latch_nets {VDDP VDDP OUT VDDP OUTB VDDP OUTB VDDP OUT VDDP VDDP}
+for {set i 0} {$i <= 10} {incr i} {
+    set x [sd_x 0 0.25 10 $i]
+    switch [lindex $latch_nets $i] {
+        VDDP {set y $y_vddp}
+        OUT {set y $y_out}
+        OUTB {set y $y_outb}
+    }
+    column $x [expr {$row_pmos + 1 - 0.07}] [expr {$y + 0.15}]
+    via1 $x $y
+}
+
+# Gates of both pairs share columns: the NMOS pads sit below the channel, the PMOS pads above
+set pad_n [expr {$row_nmos + 1 + 0.22}]
+set pad_p [expr {$row_pmos - 0.22}]
+for {set j 0} {$j < 10} {incr j} {
+    set x [gate_x 0 0.25 10 $j]
+    switch [lindex $gate_nets $j] {
+        OUT {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_out_gate}
+        OUTB {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_outb_gate}
+    }
+}
+track m2 $y_out_gate -$x_out 0.945
+track m2 $y_outb_gate -2.835 $x_out
+
+# Tie each end dummy gate to its own outer source: TAIL below, VDDP above
+foreach side {-1 1} {
+    set outer [expr {$side * 3.15}]
+    set gate [expr {$side * 2.835}]
+    rect m1 [expr {min($outer, $gate) - 0.13}] [expr {$pad_n - 0.08}] [expr {max($outer, $gate) + 0.13}] [expr {$pad_n + 0.08}]
+    column $outer [expr {$row_nmos + 0.5}] [expr {$pad_n + 0.08}]
+    rect m1 [expr {min($outer, $gate) - 0.13}] [expr {$pad_p - 0.08}] [expr {max($outer, $gate) + 0.13}] [expr {$pad_p + 0.08}]
+    column $outer [expr {$pad_p - 0.08}] [expr {$row_pmos + 0.5}]
+}
+
+# Weak PMOS XMP5 (Q, OUT) and XMP6 (QB, OUTB), gate VSS, beside the latch pair
+foreach side {-1 1} {
+    set xc [expr {$side * 5.03}]
+    getcell $weak_p v child 0 0 parent ${xc}um 10.2um
+    identify [expr {$side < 0 ? "weak_out" : "weak_outb"}]
+    set outer [expr {$side * $x_q}]
+    set inner [expr {$side * 4.66}]
+    column $outer 10.22 10.65
+    stack $outer 10.4
+    column $inner 10.22 [expr {($side < 0 ? $y_out : $y_outb) + 0.15}]
+    via1 $inner [expr {$side < 0 ? $y_out : $y_outb}]
+    set y_stub [expr {$side < 0 ? $y_outb_gate : $y_out_gate}]
+    column $xc [expr {$y_stub - 0.15}] 10.0
+    via1 $xc $y_stub
+    track m2 $y_stub [expr {min($xc, $side * $x_vss)}] [expr {max($xc, $side * $x_vss)}]
+    via2 [expr {$side * $x_vss}] $y_stub
+    trunk [expr {$side * $x_vss}] $y_vss_rail $y_stub
+    stack [expr {$side * $x_vss}] $y_vss_rail
+}
+
+# Pass gates, precharge and equalize, all with their sources and drains facing down
+place $pass_p pass_out -3.0 $row_pass 2.5 0
+place $pass_p pass_outb 3.0 $row_pass 2.5 0
+place $pre_p pre_bl -1.515 $row_pass 4 0
+place $pre_p pre_blb 1.515 $row_pass 4 0
+place $eq_p eq 0 $row_pass 2 0
+foreach side {-1 1} {
+    column [expr {$side * 3.255}] [expr {($side < 0 ? $y_out : $y_outb) - 0.15}] [expr {$row_pass + 0.07}]
+    via1 [expr {$side * 3.255}] [expr {$side < 0 ? $y_out : $y_outb}]
+    foreach x {2.745 1.77 0.255} {
+        column [expr {$side * $x}] [expr {$y_bl - 0.15}] [expr {$row_pass + 0.07}]
+        via1 [expr {$side * $x}] $y_bl
+    }
+    column [expr {$side * 1.26}] [expr {$y_vddp - 0.15}] [expr {$row_pass + 0.07}]
+}
+track m2 $y_vddp -$x_vddp $x_vddp
+track m2 $y_out -$x_out 1.89
+track m2 $y_outb -0.63 $x_out
+rect m2 -2.895 [expr {$y_bl - 0.15}] -0.11 [expr {$y_bl + 0.15}]
+rect m2 0.11 [expr {$y_bl - 0.15}] 2.895 [expr {$y_bl + 0.15}]
+
+# Gate contacts of the top row reach the track above it
+foreach side {-1 1} {
+    column [expr {$side * 3.0}] [expr {$row_pass + 2.5 + 0.14}] [expr {$y_top_gate + 0.15}]
+    via1 [expr {$side * 3.0}] $y_top_gate
+    track m2 $y_top_gate [expr {min($side * 3.0, $side * $x_sae)}] [expr {max($side * 3.0, $side * $x_sae)}]
+    column [expr {$side * 1.515}] [expr {$row_pass + 4 + 0.14}] [expr {$y_top_gate + 0.15}]
+    via1 [expr {$side * 1.515}] $y_top_gate
+}
+track m2 $y_top_gate -1.515 1.515
+column 0 [expr {$row_pass + 2 + 0.14}] [expr {$y_top_gate + 0.15}]
+
+# Trunks: OUT, Q, SAE and VDDP on the left, mirrored on the right
+foreach side {-1 1} {
+    set x [expr {$side * $x_out}]
+    trunk $x 4.0 $y_out
+    via2 $x [expr {$side < 0 ? $y_out_gate : $y_outb_gate}]
+    via2 $x [expr {$side < 0 ? $y_out : $y_outb}]
+    set x [expr {$side * $x_q}]
+    trunk $x [expr {$side < 0 ? $y_q : $y_qb}] 10.4
+    via2 $x [expr {$side < 0 ? $y_q : $y_qb}]
+    set x [expr {$side * $x_sae}]
+    trunk $x $y_sae $y_top_gate
+    via2 $x $y_sae
+    via2 $x $y_top_gate
+    set x [expr {$side * $x_vddp}]
+    trunk $x $y_vddp $y_vddp_rail
+    via2 $x $y_vddp
+    stack $x $y_vddp_rail
+}
+
+# Ports, in the schematic's order
+port_label BL m2 -2.4 [expr {$y_bl - 0.1}] -2.2 [expr {$y_bl + 0.1}] 1
+port_label BLB m2 2.2 [expr {$y_bl - 0.1}] 2.4 [expr {$y_bl + 0.1}] 2
+port_label PREB m2 -0.6 [expr {$y_top_gate - 0.1}] -0.4 [expr {$y_top_gate + 0.1}] 3
+port_label EQB m1 -0.1 17.0 0.1 17.2 4
+port_label SAE m2 -3.0 [expr {$y_sae - 0.1}] -2.8 [expr {$y_sae + 0.1}] 5
+port_label VF m1 -4.6 0.7 -4.4 0.9 6
+port_label VS m1 4.4 0.7 4.6 0.9 7
+port_label OUT m2 -3.8 [expr {$y_out - 0.1}] -3.6 [expr {$y_out + 0.1}] 8
+port_label OUTB m2 3.6 [expr {$y_outb - 0.1}] 3.8 [expr {$y_outb + 0.1}] 9
+port_label VDDP m1 -0.1 18.85 0.1 19.05 10
+port_label VSS m1 -0.1 0.15 0.1 0.35 11
+
+# Check and write
+select top cell
+drc catchup
+puts "hs_core: magic drc count [drc list count total]"
+puts "hs_core: bounding box [box values]"
+gds write $output
+puts "hs_core: wrote $output"
+quit -noprompt
