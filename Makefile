@@ -11,11 +11,11 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/hs_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hatch_sense.toml
 
-.PHONY: all build cells schematics check-schematics decks check-decks rtl column test clean
+.PHONY: all build cells schematics check-schematics decks check-decks rtl layout layout-rules picture column test clean
 
 all: build column
 
-build: check-schematics check-decks cells rtl
+build: check-schematics check-decks cells rtl layout
 
 cells: $(CELL_NETLISTS)
 
@@ -49,6 +49,26 @@ build/cells/hs_core.spice: build/cells/hs_pre.spice build/cells/hs_sa.spice spic
 
 include rtl/Makefile.inc
 
+# Draw the core with the kit's device generator, then measure its latch-up and wide-metal spacing
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/hs_core.gds layout-rules
+
+build/layout/hs_core.gds: layout/hs_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hs_core.tcl < /dev/null > hs_core.log 2>&1 || { cat hs_core.log; exit 1; }
+	grep '^hs_core:' build/layout/hs_core.log
+	test -s $@
+
+layout-rules: build/layout/hs_core.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/hs_core.gds
+
+# Remake the layout picture in doc/
+picture: build/layout/hs_core.gds
+	$(PYTHON_EXE) tools/layout_picture.py build/layout/hs_core.gds doc/hs_core_layout.png
+
 rtl: build/rtl/hs_seq.sp
 
 column: build
@@ -57,6 +77,7 @@ column: build
 test: build
 	$(PYTHON) -m pytest -q -n auto tests
 	signoff run $(CONFIG)
+	signoff run signoff/hs_core.toml
 
 clean:
 	rm -rf build
