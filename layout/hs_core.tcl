@@ -94,9 +94,9 @@ set row_pass 13.35
 
 # Channel tracks
 set y_sae 0.9
-set y_qb 5.0
-set y_q 5.55
-set y_tail 6.1
+set y_qb 6.1
+set y_q 5.0
+set y_tail 5.55
 set y_out_gate 8.35
 set y_outb_gate 8.9
 set y_vddp 11.2
@@ -167,7 +167,7 @@ for {set i 0} {$i <= 10} {incr i} {
 }
 track m2 $y_tail -3.15 3.15
 track m2 $y_q -$x_q 1.89
-track m2 $y_qb -0.63 $x_q
+track m2 $y_qb -1.89 $x_q
 
 # Latch PMOS pair, flipped: dummy A A B B B B A A dummy, where A is XMP3 (OUT,
 # gate OUTB) and B is XMP4 (OUTB, gate OUT); the sources are VDDP
@@ -194,7 +194,7 @@ for {set j 0} {$j < 10} {incr j} {
         OUTB {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_outb_gate}
     }
 }
-track m2 $y_out_gate -$x_out 0.945
+track m2 $y_out_gate -$x_out 2.835
 track m2 $y_outb_gate -2.835 $x_out
 
 # Tie each end dummy gate to its own outer source: TAIL below, VDDP above
@@ -244,7 +244,7 @@ foreach side {-1 1} {
 }
 track m2 $y_vddp -$x_vddp $x_vddp
 track m2 $y_out -$x_out 1.89
-track m2 $y_outb -0.63 $x_out
+track m2 $y_outb -1.89 $x_out
 rect m2 -2.895 [expr {$y_bl - 0.15}] -0.11 [expr {$y_bl + 0.15}]
 rect m2 0.11 [expr {$y_bl - 0.15}] 2.895 [expr {$y_bl + 0.15}]
 
