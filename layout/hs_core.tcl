@@ -1,14 +1,6 @@
 # hs_core layout
 
-# Coordinates are in um. The cell is mirror-symmetric about x = 0: the OUT, BL
-# and Q side is on the left and the OUTB, BLB and QB side on the right. Rows from
-# the bottom: substrate tie (VSS), tail and trim NMOS, offset-setting NMOS pair,
-# latch PMOS pair with the weak PMOS, pass gates with precharge and equalize, well
-# tie (VDDP). Metal2 runs across in the channels between rows, Metal3 runs up.
-
-set output [expr {[info exists env(HS_CORE_GDS)] ? $env(HS_CORE_GDS) : "hs_core.gds"}]
-
-# Drawing helpers
+# Draw rectangles, vias and wires, in um
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
@@ -51,8 +43,8 @@ proc port_label {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
-# Device positions from the generator: the cell origin is the poly centre, the
-# diffusion centre lies 0.095 below it and the gate contact 0.22 beyond the diffusion
+# Find sources, drains and gates of a generated device. Its origin is the poly
+# centre, its diffusion centre lies 0.095 below, its gate contact 0.22 beyond the diffusion.
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc sd_x {xc l nf i} { return [expr {$xc + ($i - $nf / 2.0) * [pitch $l]}] }
 proc gate_x {xc l nf j} { return [expr {$xc + ($j - ($nf - 1) / 2.0) * [pitch $l]}] }
@@ -69,7 +61,7 @@ proc place {cell name x y0 w flip} {
     identify $name
 }
 
-# Generate the devices
+# Generate the devices with the kit's generator
 proc device {type args} {
     return [magic::gencell_makecell sg13g2::$type {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0 doports 0]
 }
@@ -85,14 +77,16 @@ set eq_p [device sg13_lv_pmos w 2 l 0.13 nf 1]
 load hs_core -silent
 box values 0 0 0 0
 
-# Rows, as the bottom of each diffusion
+# Set the rows, as the bottom of each diffusion. The cell is mirror-symmetric
+# about x = 0 with the OUT, BL and Q side on the left; Metal2 runs across in the
+# channels between the rows and Metal3 runs up.
 set half 7.2
 set row_tail 4.5
 set row_nmos 6.6
 set row_pmos 9.72
 set row_pass 13.35
 
-# Channel tracks
+# Set the channel tracks
 set y_sae 0.9
 set y_qb 6.1
 set y_q 5.0
@@ -107,25 +101,25 @@ set y_top_gate 18.1
 set y_vss_rail 0.25
 set y_vddp_rail 18.95
 
-# Trunk positions, left side
+# Set the trunks, left side
 set x_out 4.755
 set x_q 5.4
 set x_sae 6.0
 set x_vss 6.6
 set x_vddp 4.0
 
-# Substrate tie along the bottom
+# Tie the substrate along the bottom
 rect psd -$half 0 $half 0.5
 rect psc [expr {-$half + 0.15}] 0.12 [expr {$half - 0.15}] 0.38
 rect m1 -$half 0.1 $half 0.4
 
-# Well and well tie along the top
+# Draw the well and tie it along the top
 rect nwell -[expr {$half + 0.4}] 8.6 [expr {$half + 0.4}] 19.6
 rect nsd -$half 18.7 $half 19.2
 rect nsc [expr {-$half + 0.15}] 18.82 [expr {$half - 0.15}] 19.08
 rect m1 -$half 18.8 $half 19.1
 
-# Tail NMOS: two fingers, VSS outside and TAIL in the middle
+# Place the tail NMOS as two fingers, VSS outside and TAIL in the middle
 place $tail_n tail 0 [expr {$row_tail - 2}] 2 1
 foreach side {-1 1} {
     stack [expr {$side * 0.51}] 4.0
@@ -139,7 +133,7 @@ column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.15}]
 via1 0 $y_tail
 track m2 $y_sae -$x_sae $x_sae
 
-# Trim NMOS: XMN3 (OUT, Q) on the left, XMN4 (OUTB, QB) on the right
+# Place the trim NMOS, XMN3 (OUT, Q) on the left and XMN4 (OUTB, QB) on the right
 place $trim_n trim_out -4.5 [expr {$row_tail - 3}] 3 1
 place $trim_n trim_outb 4.5 [expr {$row_tail - 3}] 3 1
 foreach side {-1 1} {
@@ -150,8 +144,8 @@ foreach side {-1 1} {
 via1 -4.245 $y_q
 via1 4.245 $y_qb
 
-# Offset-setting NMOS pair, one row of ten fingers: dummy A A B B B B A A dummy,
-# where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
+# Place the offset-setting NMOS pair in common centroid, one row of ten fingers
+# (dummy A A B B B B A A dummy), where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
 place $pair_n pair_n 0 $row_nmos 1 0
 set pair_nets {TAIL TAIL Q TAIL QB TAIL QB TAIL Q TAIL TAIL}
 set gate_nets {DUMMY OUTB OUTB OUT OUT OUT OUT OUTB OUTB DUMMY}
@@ -169,8 +163,8 @@ track m2 $y_tail -3.15 3.15
 track m2 $y_q -$x_q 1.89
 track m2 $y_qb -1.89 $x_q
 
-# Latch PMOS pair, flipped: dummy A A B B B B A A dummy, where A is XMP3 (OUT,
-# gate OUTB) and B is XMP4 (OUTB, gate OUT); the sources are VDDP
+# Place the latch PMOS pair the same way, flipped, where A is XMP3 (OUT, gate
+# OUTB) and B is XMP4 (OUTB, gate OUT)
 place $pair_p pair_p 0 $row_pmos 1 1
 set latch_nets {VDDP VDDP OUT VDDP OUTB VDDP OUTB VDDP OUT VDDP VDDP}
 for {set i 0} {$i <= 10} {incr i} {
@@ -184,7 +178,7 @@ for {set i 0} {$i <= 10} {incr i} {
     via1 $x $y
 }
 
-# Gates of both pairs share columns: the NMOS pads sit below the channel, the PMOS pads above
+# Join the gates of both pairs in shared columns, NMOS contacts below and PMOS contacts above
 set pad_n [expr {$row_nmos + 1 + 0.22}]
 set pad_p [expr {$row_pmos - 0.22}]
 for {set j 0} {$j < 10} {incr j} {
@@ -197,7 +191,7 @@ for {set j 0} {$j < 10} {incr j} {
 track m2 $y_out_gate -$x_out 2.835
 track m2 $y_outb_gate -2.835 $x_out
 
-# Tie each end dummy gate to its own outer source: TAIL below, VDDP above
+# Tie each end dummy gate to its outer source, TAIL below and VDDP above
 foreach side {-1 1} {
     set outer [expr {$side * 3.15}]
     set gate [expr {$side * 2.835}]
@@ -207,7 +201,7 @@ foreach side {-1 1} {
     column $outer [expr {$pad_p - 0.08}] [expr {$row_pmos + 0.5}]
 }
 
-# Weak PMOS XMP5 (Q, OUT) and XMP6 (QB, OUTB), gate VSS, beside the latch pair
+# Place the weak PMOS XMP5 (Q, OUT) and XMP6 (QB, OUTB) beside the latch pair, gates to VSS
 foreach side {-1 1} {
     set xc [expr {$side * 5.03}]
     getcell $weak_p v child 0 0 parent ${xc}um 10.2um
@@ -227,7 +221,7 @@ foreach side {-1 1} {
     stack [expr {$side * $x_vss}] $y_vss_rail
 }
 
-# Pass gates, precharge and equalize, all with their sources and drains facing down
+# Place the pass gates, precharge and equalize with their sources and drains facing down
 place $pass_p pass_out -3.0 $row_pass 2.5 0
 place $pass_p pass_outb 3.0 $row_pass 2.5 0
 place $pre_p pre_bl -1.515 $row_pass 4 0
@@ -248,7 +242,7 @@ track m2 $y_outb -1.89 $x_out
 rect m2 -2.895 [expr {$y_bl - 0.15}] -0.11 [expr {$y_bl + 0.15}]
 rect m2 0.11 [expr {$y_bl - 0.15}] 2.895 [expr {$y_bl + 0.15}]
 
-# Gate contacts of the top row reach the track above it
+# Bring the top row's gates up to its track
 foreach side {-1 1} {
     column [expr {$side * 3.0}] [expr {$row_pass + 2.5 + 0.14}] [expr {$y_top_gate + 0.15}]
     via1 [expr {$side * 3.0}] $y_top_gate
@@ -259,7 +253,7 @@ foreach side {-1 1} {
 track m2 $y_top_gate -1.515 1.515
 column 0 [expr {$row_pass + 2 + 0.14}] [expr {$y_top_gate + 0.15}]
 
-# Trunks: OUT, Q, SAE and VDDP on the left, mirrored on the right
+# Run the OUT, Q, SAE and VDDP trunks, mirrored on the right
 foreach side {-1 1} {
     set x [expr {$side * $x_out}]
     trunk $x 4.0 $y_out
@@ -278,7 +272,7 @@ foreach side {-1 1} {
     stack $x $y_vddp_rail
 }
 
-# Ports, in the schematic's order
+# Label the ports in the schematic's order
 port_label BL m2 -2.4 [expr {$y_bl - 0.1}] -2.2 [expr {$y_bl + 0.1}] 1
 port_label BLB m2 2.2 [expr {$y_bl - 0.1}] 2.4 [expr {$y_bl + 0.1}] 2
 port_label PREB m2 -0.6 [expr {$y_top_gate - 0.1}] -0.4 [expr {$y_top_gate + 0.1}] 3
@@ -291,11 +285,11 @@ port_label OUTB m2 3.6 [expr {$y_outb - 0.1}] 3.8 [expr {$y_outb + 0.1}] 9
 port_label VDDP m1 -0.1 18.85 0.1 19.05 10
 port_label VSS m1 -0.1 0.15 0.1 0.35 11
 
-# Check and write
+# Check and write the GDS
 select top cell
 drc catchup
 puts "hs_core: magic drc count [drc list count total]"
 puts "hs_core: bounding box [box values]"
-gds write $output
-puts "hs_core: wrote $output"
+gds write hs_core.gds
+puts "hs_core: wrote hs_core.gds"
 quit -noprompt
