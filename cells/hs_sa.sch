@@ -21,30 +21,22 @@ N 20 -60 20 10 {lab=OUT}
 N -40 -60 20 -60 {lab=OUT}
 N 20 10 20 70 {lab=OUT}
 N -100 10 20 10 {lab=OUT}
-N 20 10 60 10 {lab=OUT}
 N -220 70 20 70 {lab=OUT}
 N 180 -90 180 -60 {lab=OUTB}
 N 180 -60 180 10 {lab=OUTB}
 N 180 -60 240 -60 {lab=OUTB}
 N 180 10 180 70 {lab=OUTB}
 N 300 10 180 10 {lab=OUTB}
-N 140 10 180 10 {lab=OUTB}
 N 180 70 420 70 {lab=OUTB}
 N -220 130 20 130 {lab=Q}
-N 20 130 60 130 {lab=Q}
 N 20 130 20 190 {lab=Q}
 N 180 130 420 130 {lab=QB}
-N 140 130 180 130 {lab=QB}
 N 180 130 180 190 {lab=QB}
 N 20 250 100 250 {lab=TAIL}
-N 100 250 140 250 {lab=TAIL}
-N 140 250 180 250 {lab=TAIL}
+N 100 250 180 250 {lab=TAIL}
 N 100 250 100 290 {lab=TAIL}
-N 140 250 140 290 {lab=TAIL}
 N -240 380 100 380 {lab=VSS}
 N 100 350 100 380 {lab=VSS}
-N 140 350 140 380 {lab=VSS}
-N 100 380 140 380 {lab=VSS}
 N -60 100 -20 100 {lab=VF}
 N 220 100 260 100 {lab=VS}
 C {iopin.sym} -240 -200 0 1 {name=p1 lab=VDDP}
@@ -114,16 +106,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 60 320 0 0 {name=p28 lab=SAE}
 C {lab_pin.sym} 100 320 0 1 {name=p29 lab=VSS}
 T {doubling it gains only 5% of the decision time} -160 420 0 0 0.2 0.2 {}
-T {wire loads, estimates until the core is drawn} 320 300 0 0 0.2 0.2 {}
-C {capa.sym} 60 40 0 0 {name=C1 value=1f m=1}
-C {lab_pin.sym} 60 70 0 1 {name=p30 lab=VSS}
-C {capa.sym} 140 40 0 0 {name=C2 value=1f m=1}
-C {lab_pin.sym} 140 70 0 0 {name=p31 lab=VSS}
-C {capa.sym} 60 160 0 0 {name=C3 value=0.5f m=1}
-C {lab_pin.sym} 60 190 0 1 {name=p32 lab=VSS}
-C {capa.sym} 140 160 0 0 {name=C4 value=0.5f m=1}
-C {lab_pin.sym} 140 190 0 0 {name=p33 lab=VSS}
-C {capa.sym} 140 320 0 0 {name=C5 value=1f m=1}
-C {lab_pin.sym} 60 130 0 1 {name=p35 lab=Q}
+C {lab_pin.sym} -220 130 0 0 {name=p35 lab=Q}
 C {lab_pin.sym} 420 130 0 1 {name=p36 lab=QB}
 C {lab_pin.sym} 180 250 0 1 {name=p37 lab=TAIL}
