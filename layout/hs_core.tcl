@@ -84,7 +84,7 @@ set half 7.2
 set row_tail 4.5
 set row_nmos 6.6
 set row_pmos 9.72
-set row_pass 13.35
+set row_pass 13.9
 
 # Set the channel tracks
 set y_sae 0.9
@@ -96,10 +96,11 @@ set y_outb_gate 8.9
 set y_vddp 11.2
 set y_outb 11.75
 set y_out 12.3
-set y_bl 12.85
-set y_top_gate 18.1
+set y_shield 12.85
+set y_bl 13.4
+set y_top_gate 18.65
 set y_vss_rail 0.25
-set y_vddp_rail 18.95
+set y_vddp_rail 19.5
 
 # Set the trunks, left side
 set x_out 4.755
@@ -114,10 +115,10 @@ rect psc [expr {-$half + 0.15}] 0.12 [expr {$half - 0.15}] 0.38
 rect m1 -$half 0.1 $half 0.4
 
 # Draw the well and tie it along the top
-rect nwell -[expr {$half + 0.4}] 8.6 [expr {$half + 0.4}] 19.6
-rect nsd -$half 18.7 $half 19.2
-rect nsc [expr {-$half + 0.15}] 18.82 [expr {$half - 0.15}] 19.08
-rect m1 -$half 18.8 $half 19.1
+rect nwell -[expr {$half + 0.4}] 8.6 [expr {$half + 0.4}] [expr {$y_vddp_rail + 0.65}]
+rect nsd -$half [expr {$y_vddp_rail - 0.25}] $half [expr {$y_vddp_rail + 0.25}]
+rect nsc [expr {-$half + 0.15}] [expr {$y_vddp_rail - 0.13}] [expr {$half - 0.15}] [expr {$y_vddp_rail + 0.13}]
+rect m1 -$half [expr {$y_vddp_rail - 0.15}] $half [expr {$y_vddp_rail + 0.15}]
 
 # Place the tail NMOS as two fingers, VSS outside and TAIL in the middle
 place $tail_n tail 0 [expr {$row_tail - 2}] 2 1
@@ -138,11 +139,12 @@ place $trim_n trim_out -4.5 [expr {$row_tail - 3}] 3 1
 place $trim_n trim_outb 4.5 [expr {$row_tail - 3}] 3 1
 foreach side {-1 1} {
     stack [expr {$side * $x_out}] 4.0
-    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {($side < 0 ? $y_q : $y_qb) + 0.15}]
+    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {$y_q + 0.15}]
+    via1 [expr {$side * 4.245}] $y_q
     column [expr {$side * 4.5}] 0.6 [expr {$row_tail - 3 - 0.14}]
 }
-via1 -4.245 $y_q
-via1 4.245 $y_qb
+track m2 $y_q 4.245 $x_q
+via2 $x_q $y_qb
 
 # Place the offset-setting NMOS pair in common centroid, one row of ten fingers
 # (dummy A A B B B B A A dummy), where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
@@ -235,8 +237,10 @@ foreach side {-1 1} {
         via1 [expr {$side * $x}] $y_bl
     }
     column [expr {$side * 1.26}] [expr {$y_vddp - 0.15}] [expr {$row_pass + 0.07}]
+    via1 [expr {$side * 1.26}] $y_shield
 }
 track m2 $y_vddp -$x_vddp $x_vddp
+track m2 $y_shield -$x_vddp $x_vddp
 track m2 $y_out -$x_out 1.89
 track m2 $y_outb -1.89 $x_out
 rect m2 -2.895 [expr {$y_bl - 0.15}] -0.11 [expr {$y_bl + 0.15}]
@@ -260,8 +264,8 @@ foreach side {-1 1} {
     via2 $x [expr {$side < 0 ? $y_out_gate : $y_outb_gate}]
     via2 $x [expr {$side < 0 ? $y_out : $y_outb}]
     set x [expr {$side * $x_q}]
-    trunk $x [expr {$side < 0 ? $y_q : $y_qb}] 10.4
-    via2 $x [expr {$side < 0 ? $y_q : $y_qb}]
+    trunk $x $y_q 10.4
+    via2 $x $y_q
     set x [expr {$side * $x_sae}]
     trunk $x $y_sae $y_top_gate
     via2 $x $y_sae
@@ -269,6 +273,7 @@ foreach side {-1 1} {
     set x [expr {$side * $x_vddp}]
     trunk $x $y_vddp $y_vddp_rail
     via2 $x $y_vddp
+    via2 $x $y_shield
     stack $x $y_vddp_rail
 }
 
@@ -276,13 +281,13 @@ foreach side {-1 1} {
 port_label BL m2 -2.4 [expr {$y_bl - 0.1}] -2.2 [expr {$y_bl + 0.1}] 1
 port_label BLB m2 2.2 [expr {$y_bl - 0.1}] 2.4 [expr {$y_bl + 0.1}] 2
 port_label PREB m2 -0.6 [expr {$y_top_gate - 0.1}] -0.4 [expr {$y_top_gate + 0.1}] 3
-port_label EQB m1 -0.1 17.0 0.1 17.2 4
+port_label EQB m1 -0.1 [expr {$y_top_gate - 1.1}] 0.1 [expr {$y_top_gate - 0.9}] 4
 port_label SAE m2 -3.0 [expr {$y_sae - 0.1}] -2.8 [expr {$y_sae + 0.1}] 5
 port_label VF m1 -4.6 0.7 -4.4 0.9 6
 port_label VS m1 4.4 0.7 4.6 0.9 7
 port_label OUT m2 -3.8 [expr {$y_out - 0.1}] -3.6 [expr {$y_out + 0.1}] 8
 port_label OUTB m2 3.6 [expr {$y_outb - 0.1}] 3.8 [expr {$y_outb + 0.1}] 9
-port_label VDDP m1 -0.1 18.85 0.1 19.05 10
+port_label VDDP m1 -0.1 [expr {$y_vddp_rail - 0.1}] 0.1 [expr {$y_vddp_rail + 0.1}] 10
 port_label VSS m1 -0.1 0.15 0.1 0.35 11
 
 # Check and write the GDS
