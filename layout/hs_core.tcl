@@ -88,9 +88,9 @@ set row_pass 13.9
 
 # Set the channel tracks
 set y_sae 0.9
-set y_qb 6.1
-set y_q 5.0
-set y_tail 5.55
+set y_tail 5.0
+set y_low 5.55
+set y_high 6.1
 set y_out_gate 8.35
 set y_outb_gate 8.9
 set y_vddp 11.2
@@ -130,8 +130,7 @@ foreach side {-1 1} {
     column $gate [expr {$y_sae - 0.15}] [expr {$row_tail - 2 - 0.14}]
     via1 $gate $y_sae
 }
-column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.15}]
-via1 0 $y_tail
+column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.13}]
 track m2 $y_sae -$x_sae $x_sae
 
 # Place the trim NMOS, XMN3 (OUT, Q) on the left and XMN4 (OUTB, QB) on the right
@@ -139,31 +138,45 @@ place $trim_n trim_out -4.5 [expr {$row_tail - 3}] 3 1
 place $trim_n trim_outb 4.5 [expr {$row_tail - 3}] 3 1
 foreach side {-1 1} {
     stack [expr {$side * $x_out}] 4.0
-    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {$y_q + 0.15}]
-    via1 [expr {$side * 4.245}] $y_q
+    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {$y_low + 0.15}]
+    via1 [expr {$side * 4.245}] $y_low
     column [expr {$side * 4.5}] 0.6 [expr {$row_tail - 3 - 0.14}]
+    track m2 $y_low [expr {min($side * 4.245, $side * $x_q)}] [expr {max($side * 4.245, $side * $x_q)}]
 }
-track m2 $y_q 4.245 $x_q
-via2 $x_q $y_qb
 
 # Place the offset-setting NMOS pair in common centroid, one row of ten fingers
 # (dummy A A B B B B A A dummy), where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
 place $pair_n pair_n 0 $row_nmos 1 0
 set pair_nets {TAIL TAIL Q TAIL QB TAIL QB TAIL Q TAIL TAIL}
 set gate_nets {DUMMY OUTB OUTB OUT OUT OUT OUT OUTB OUTB DUMMY}
+set drain_tracks {{} {} low {} high {} low {} high {} {}}
 for {set i 0} {$i <= 10} {incr i} {
     set x [sd_x 0 0.25 10 $i]
-    switch [lindex $pair_nets $i] {
-        TAIL {set y $y_tail}
-        Q {set y $y_q}
-        QB {set y $y_qb}
+    switch [lindex $drain_tracks $i] {
+        low {set y $y_low}
+        high {set y $y_high}
+        default {
+            column $x [expr {$y_tail - 0.13}] [expr {$row_nmos + 0.07}]
+            continue
+        }
     }
     column $x [expr {$y - 0.15}] [expr {$row_nmos + 0.07}]
     via1 $x $y
 }
-track m2 $y_tail -3.15 3.15
-track m2 $y_q -$x_q 1.89
-track m2 $y_qb -1.89 $x_q
+rect m1 -3.28 [expr {$y_tail - 0.13}] 3.28 [expr {$y_tail + 0.13}]
+
+# Twist Q and QB at the centre so that each runs on both tracks: Q on the low
+# track at left and the high track at right, QB the other way. Q changes track
+# on Metal2 and QB crosses over it on Metal3.
+track m2 $y_low -$x_q 0
+track m2 $y_high 0 1.89
+rect m2 -0.15 $y_low 0.15 $y_high
+track m2 $y_low 0.63 $x_q
+track m2 $y_high -1.89 -0.63
+via2 0.63 $y_low
+via2 -0.63 $y_high
+track m3 $y_low -0.63 0.63
+rect m3 -0.78 $y_low -0.48 $y_high
 
 # Place the latch PMOS pair the same way, flipped, where A is XMP3 (OUT, gate
 # OUTB) and B is XMP4 (OUTB, gate OUT)
@@ -264,8 +277,8 @@ foreach side {-1 1} {
     via2 $x [expr {$side < 0 ? $y_out_gate : $y_outb_gate}]
     via2 $x [expr {$side < 0 ? $y_out : $y_outb}]
     set x [expr {$side * $x_q}]
-    trunk $x $y_q 10.4
-    via2 $x $y_q
+    trunk $x $y_low 10.4
+    via2 $x $y_low
     set x [expr {$side * $x_sae}]
     trunk $x $y_sae $y_top_gate
     via2 $x $y_sae
