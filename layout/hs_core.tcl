@@ -149,16 +149,15 @@ foreach side {-1 1} {
 place $pair_n pair_n 0 $row_nmos 1 0
 set pair_nets {TAIL TAIL Q TAIL QB TAIL QB TAIL Q TAIL TAIL}
 set gate_nets {DUMMY OUTB OUTB OUT OUT OUT OUT OUTB OUTB DUMMY}
-set drain_tracks {{} {} low {} high {} low {} high {} {}}
 for {set i 0} {$i <= 10} {incr i} {
     set x [sd_x 0 0.25 10 $i]
-    switch [lindex $drain_tracks $i] {
-        low {set y $y_low}
-        high {set y $y_high}
-        default {
+    switch [lindex $pair_nets $i] {
+        TAIL {
             column $x [expr {$y_tail - 0.13}] [expr {$row_nmos + 0.07}]
             continue
         }
+        Q {set y [expr {$x < 0 ? $y_low : $y_high}]}
+        QB {set y [expr {$x < 0 ? $y_high : $y_low}]}
     }
     column $x [expr {$y - 0.15}] [expr {$row_nmos + 0.07}]
     via1 $x $y
