@@ -88,11 +88,11 @@ set row_pass 13.9
 
 # Set the channel tracks
 set y_sae 0.9
-set y_tail 5.0
-set y_low 5.55
-set y_high 6.1
-set y_out_gate 8.35
-set y_outb_gate 8.9
+set y_tail 4.8
+set y_low 5.3
+set y_high 6.0
+set y_gate_low 8.35
+set y_gate_high 8.9
 set y_vddp 11.2
 set y_outb 11.75
 set y_out 12.3
@@ -198,12 +198,27 @@ set pad_p [expr {$row_pmos - 0.22}]
 for {set j 0} {$j < 10} {incr j} {
     set x [gate_x 0 0.25 10 $j]
     switch [lindex $gate_nets $j] {
-        OUT {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_out_gate}
-        OUTB {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_outb_gate}
+        OUT {
+            column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]
+            via1 $x [expr {$x < 0 ? $y_gate_low : $y_gate_high}]
+        }
+        OUTB {
+            column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]
+            via1 $x [expr {$x < 0 ? $y_gate_high : $y_gate_low}]
+        }
     }
 }
-track m2 $y_out_gate -$x_out 2.835
-track m2 $y_outb_gate -2.835 $x_out
+
+# Twist the gate tracks the same way, OUT stepping on Metal2 and OUTB crossing on Metal3
+track m2 $y_gate_low -$x_out 0
+track m2 $y_gate_high 0 2.205
+rect m2 -0.15 $y_gate_low 0.15 $y_gate_high
+track m2 $y_gate_low 0.63 $x_out
+track m2 $y_gate_high -2.205 -0.63
+via2 0.63 $y_gate_low
+via2 -0.63 $y_gate_high
+track m3 $y_gate_low -0.63 0.63
+rect m3 -0.78 $y_gate_low -0.48 $y_gate_high
 
 # Tie each end dummy gate to its outer source, TAIL below and VDDP above
 foreach side {-1 1} {
@@ -226,7 +241,7 @@ foreach side {-1 1} {
     stack $outer 10.4
     column $inner 10.22 [expr {($side < 0 ? $y_out : $y_outb) + 0.15}]
     via1 $inner [expr {$side < 0 ? $y_out : $y_outb}]
-    set y_stub [expr {$side < 0 ? $y_outb_gate : $y_out_gate}]
+    set y_stub $y_gate_high
     column $xc [expr {$y_stub - 0.15}] 10.0
     via1 $xc $y_stub
     track m2 $y_stub [expr {min($xc, $side * $x_vss)}] [expr {max($xc, $side * $x_vss)}]
@@ -273,7 +288,7 @@ column 0 [expr {$row_pass + 2 + 0.14}] [expr {$y_top_gate + 0.15}]
 foreach side {-1 1} {
     set x [expr {$side * $x_out}]
     trunk $x 4.0 $y_out
-    via2 $x [expr {$side < 0 ? $y_out_gate : $y_outb_gate}]
+    via2 $x $y_gate_low
     via2 $x [expr {$side < 0 ? $y_out : $y_outb}]
     set x [expr {$side * $x_q}]
     trunk $x $y_low 10.4
