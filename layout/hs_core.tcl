@@ -230,6 +230,11 @@ foreach side {-1 1} {
     column $outer [expr {$pad_p - 0.08}] [expr {$row_pmos + 0.5}]
 }
 
+# Give OUT a TAIL plate under its gate track. The end dummies are tied to TAIL
+# and sit beside the outer gates, which are OUTB, so without it the falling
+# tail couples into OUTB alone.
+rect m1 -5.2 [expr {$pad_n - 0.08}] -3.2 8.45
+
 # Place the weak PMOS XMP5 (Q, OUT) and XMP6 (QB, OUTB) beside the latch pair, gates to VSS
 foreach side {-1 1} {
     set xc [expr {$side * 5.03}]
