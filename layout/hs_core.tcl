@@ -162,20 +162,24 @@ for {set i 0} {$i <= 10} {incr i} {
     column $x [expr {$y - 0.15}] [expr {$row_nmos + 0.07}]
     via1 $x $y
 }
+
+# Join the TAIL sources on Metal1 below both drain tracks
 rect m1 -3.28 [expr {$y_tail - 0.13}] 3.28 [expr {$y_tail + 0.13}]
 
 # Twist Q and QB at the centre so that each runs on both tracks: Q on the low
-# track at left and the high track at right, QB the other way. Q changes track
-# on Metal2 and QB crosses over it on Metal3.
-track m2 $y_low -$x_q 0
-track m2 $y_high 0 1.89
+# track at left and the high track at right, QB the other way. QB changes track
+# on Metal2 and Q crosses over it on Metal3. The Metal2 step crosses the TAIL
+# column and adds its coupling to whichever net owns it; with the step on QB
+# the mismatch-free core has the smaller offset.
+track m2 $y_low -$x_q -0.63
+track m2 $y_high 0.63 1.89
+track m2 $y_low 0 $x_q
+track m2 $y_high -1.89 0
 rect m2 -0.15 $y_low 0.15 $y_high
-track m2 $y_low 0.63 $x_q
-track m2 $y_high -1.89 -0.63
-via2 0.63 $y_low
-via2 -0.63 $y_high
+via2 -0.63 $y_low
+via2 0.63 $y_high
 track m3 $y_low -0.63 0.63
-rect m3 -0.78 $y_low -0.48 $y_high
+rect m3 0.48 $y_low 0.78 $y_high
 
 # Place the latch PMOS pair the same way, flipped, where A is XMP3 (OUT, gate
 # OUTB) and B is XMP4 (OUTB, gate OUT)
