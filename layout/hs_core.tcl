@@ -78,8 +78,9 @@ load hs_core -silent
 box values 0 0 0 0
 
 # Set the rows, as the bottom of each diffusion. The cell is mirror-symmetric
-# about x = 0 with the OUT, BL and Q side on the left; Metal2 runs across in the
-# channels between the rows and Metal3 runs up.
+# about x = 0 with the OUT, BL and Q side on the left, apart from the twists of
+# the pair tracks at the centre; Metal2 runs across in the channels between the
+# rows and Metal3 runs up.
 set half 7.2
 set row_tail 4.5
 set row_nmos 6.6
@@ -276,6 +277,8 @@ foreach side {-1 1} {
     via1 [expr {$side * 1.26}] $y_shield
 }
 track m2 $y_vddp -$x_vddp $x_vddp
+
+# Shield the bit-line tracks from OUT, which would otherwise run beside BL alone
 track m2 $y_shield -$x_vddp $x_vddp
 track m2 $y_out -$x_out 1.89
 track m2 $y_outb -1.89 $x_out
