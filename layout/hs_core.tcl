@@ -78,28 +78,30 @@ load hs_core -silent
 box values 0 0 0 0
 
 # Set the rows, as the bottom of each diffusion. The cell is mirror-symmetric
-# about x = 0 with the OUT, BL and Q side on the left; Metal2 runs across in the
-# channels between the rows and Metal3 runs up.
+# about x = 0 with the OUT, BL and Q side on the left, apart from the twists of
+# the pair tracks at the centre; Metal2 runs across in the channels between the
+# rows and Metal3 runs up.
 set half 7.2
 set row_tail 4.5
 set row_nmos 6.6
 set row_pmos 9.72
-set row_pass 13.35
+set row_pass 13.9
 
 # Set the channel tracks
 set y_sae 0.9
-set y_qb 6.1
-set y_q 5.0
-set y_tail 5.55
-set y_out_gate 8.35
-set y_outb_gate 8.9
+set y_tail 4.8
+set y_low 5.3
+set y_high 6.0
+set y_gate_low 8.35
+set y_gate_high 8.9
 set y_vddp 11.2
 set y_outb 11.75
 set y_out 12.3
-set y_bl 12.85
-set y_top_gate 18.1
+set y_shield 12.85
+set y_bl 13.4
+set y_top_gate 18.65
 set y_vss_rail 0.25
-set y_vddp_rail 18.95
+set y_vddp_rail 19.5
 
 # Set the trunks, left side
 set x_out 4.755
@@ -114,10 +116,10 @@ rect psc [expr {-$half + 0.15}] 0.12 [expr {$half - 0.15}] 0.38
 rect m1 -$half 0.1 $half 0.4
 
 # Draw the well and tie it along the top
-rect nwell -[expr {$half + 0.4}] 8.6 [expr {$half + 0.4}] 19.6
-rect nsd -$half 18.7 $half 19.2
-rect nsc [expr {-$half + 0.15}] 18.82 [expr {$half - 0.15}] 19.08
-rect m1 -$half 18.8 $half 19.1
+rect nwell -[expr {$half + 0.4}] 8.6 [expr {$half + 0.4}] [expr {$y_vddp_rail + 0.65}]
+rect nsd -$half [expr {$y_vddp_rail - 0.25}] $half [expr {$y_vddp_rail + 0.25}]
+rect nsc [expr {-$half + 0.15}] [expr {$y_vddp_rail - 0.13}] [expr {$half - 0.15}] [expr {$y_vddp_rail + 0.13}]
+rect m1 -$half [expr {$y_vddp_rail - 0.15}] $half [expr {$y_vddp_rail + 0.15}]
 
 # Place the tail NMOS as two fingers, VSS outside and TAIL in the middle
 place $tail_n tail 0 [expr {$row_tail - 2}] 2 1
@@ -129,8 +131,7 @@ foreach side {-1 1} {
     column $gate [expr {$y_sae - 0.15}] [expr {$row_tail - 2 - 0.14}]
     via1 $gate $y_sae
 }
-column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.15}]
-via1 0 $y_tail
+column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.13}]
 track m2 $y_sae -$x_sae $x_sae
 
 # Place the trim NMOS, XMN3 (OUT, Q) on the left and XMN4 (OUTB, QB) on the right
@@ -138,11 +139,11 @@ place $trim_n trim_out -4.5 [expr {$row_tail - 3}] 3 1
 place $trim_n trim_outb 4.5 [expr {$row_tail - 3}] 3 1
 foreach side {-1 1} {
     stack [expr {$side * $x_out}] 4.0
-    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {($side < 0 ? $y_q : $y_qb) + 0.15}]
+    column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {$y_low + 0.15}]
+    via1 [expr {$side * 4.245}] $y_low
     column [expr {$side * 4.5}] 0.6 [expr {$row_tail - 3 - 0.14}]
+    track m2 $y_low [expr {min($side * 4.245, $side * $x_q)}] [expr {max($side * 4.245, $side * $x_q)}]
 }
-via1 -4.245 $y_q
-via1 4.245 $y_qb
 
 # Place the offset-setting NMOS pair in common centroid, one row of ten fingers
 # (dummy A A B B B B A A dummy), where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
@@ -152,16 +153,34 @@ set gate_nets {DUMMY OUTB OUTB OUT OUT OUT OUT OUTB OUTB DUMMY}
 for {set i 0} {$i <= 10} {incr i} {
     set x [sd_x 0 0.25 10 $i]
     switch [lindex $pair_nets $i] {
-        TAIL {set y $y_tail}
-        Q {set y $y_q}
-        QB {set y $y_qb}
+        TAIL {
+            column $x [expr {$y_tail - 0.13}] [expr {$row_nmos + 0.07}]
+            continue
+        }
+        Q {set y [expr {$x < 0 ? $y_low : $y_high}]}
+        QB {set y [expr {$x < 0 ? $y_high : $y_low}]}
     }
     column $x [expr {$y - 0.15}] [expr {$row_nmos + 0.07}]
     via1 $x $y
 }
-track m2 $y_tail -3.15 3.15
-track m2 $y_q -$x_q 1.89
-track m2 $y_qb -1.89 $x_q
+
+# Join the TAIL sources on Metal1 below both drain tracks
+rect m1 -3.28 [expr {$y_tail - 0.13}] 3.28 [expr {$y_tail + 0.13}]
+
+# Twist Q and QB at the centre so that each runs on both tracks: Q on the low
+# track at left and the high track at right, QB the other way. QB changes track
+# on Metal2 and Q crosses over it on Metal3. The Metal2 step crosses the TAIL
+# column and adds its coupling to whichever net owns it; with the step on QB
+# the mismatch-free core has the smaller offset.
+track m2 $y_low -$x_q -0.63
+track m2 $y_high 0.63 1.89
+track m2 $y_low 0 $x_q
+track m2 $y_high -1.89 0
+rect m2 -0.15 $y_low 0.15 $y_high
+via2 -0.63 $y_low
+via2 0.63 $y_high
+track m3 $y_low -0.63 0.63
+rect m3 0.48 $y_low 0.78 $y_high
 
 # Place the latch PMOS pair the same way, flipped, where A is XMP3 (OUT, gate
 # OUTB) and B is XMP4 (OUTB, gate OUT)
@@ -184,12 +203,27 @@ set pad_p [expr {$row_pmos - 0.22}]
 for {set j 0} {$j < 10} {incr j} {
     set x [gate_x 0 0.25 10 $j]
     switch [lindex $gate_nets $j] {
-        OUT {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_out_gate}
-        OUTB {column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]; via1 $x $y_outb_gate}
+        OUT {
+            column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]
+            via1 $x [expr {$x < 0 ? $y_gate_low : $y_gate_high}]
+        }
+        OUTB {
+            column $x [expr {$pad_n - 0.08}] [expr {$pad_p + 0.08}]
+            via1 $x [expr {$x < 0 ? $y_gate_high : $y_gate_low}]
+        }
     }
 }
-track m2 $y_out_gate -$x_out 2.835
-track m2 $y_outb_gate -2.835 $x_out
+
+# Twist the gate tracks the same way, OUT stepping on Metal2 and OUTB crossing on Metal3
+track m2 $y_gate_low -$x_out 0
+track m2 $y_gate_high 0 2.205
+rect m2 -0.15 $y_gate_low 0.15 $y_gate_high
+track m2 $y_gate_low 0.63 $x_out
+track m2 $y_gate_high -2.205 -0.63
+via2 0.63 $y_gate_low
+via2 -0.63 $y_gate_high
+track m3 $y_gate_low -0.63 0.63
+rect m3 -0.78 $y_gate_low -0.48 $y_gate_high
 
 # Tie each end dummy gate to its outer source, TAIL below and VDDP above
 foreach side {-1 1} {
@@ -200,6 +234,11 @@ foreach side {-1 1} {
     rect m1 [expr {min($outer, $gate) - 0.13}] [expr {$pad_p - 0.08}] [expr {max($outer, $gate) + 0.13}] [expr {$pad_p + 0.08}]
     column $outer [expr {$pad_p - 0.08}] [expr {$row_pmos + 0.5}]
 }
+
+# Give OUT a TAIL plate under its gate track. The end dummies are tied to TAIL
+# and sit beside the outer gates, which are OUTB, so without it the falling
+# tail couples into OUTB alone.
+rect m1 -5.2 [expr {$pad_n - 0.08}] -3.2 8.45
 
 # Place the weak PMOS XMP5 (Q, OUT) and XMP6 (QB, OUTB) beside the latch pair, gates to VSS
 foreach side {-1 1} {
@@ -212,7 +251,7 @@ foreach side {-1 1} {
     stack $outer 10.4
     column $inner 10.22 [expr {($side < 0 ? $y_out : $y_outb) + 0.15}]
     via1 $inner [expr {$side < 0 ? $y_out : $y_outb}]
-    set y_stub [expr {$side < 0 ? $y_outb_gate : $y_out_gate}]
+    set y_stub $y_gate_high
     column $xc [expr {$y_stub - 0.15}] 10.0
     via1 $xc $y_stub
     track m2 $y_stub [expr {min($xc, $side * $x_vss)}] [expr {max($xc, $side * $x_vss)}]
@@ -235,8 +274,12 @@ foreach side {-1 1} {
         via1 [expr {$side * $x}] $y_bl
     }
     column [expr {$side * 1.26}] [expr {$y_vddp - 0.15}] [expr {$row_pass + 0.07}]
+    via1 [expr {$side * 1.26}] $y_shield
 }
 track m2 $y_vddp -$x_vddp $x_vddp
+
+# Shield the bit-line tracks from OUT, which would otherwise run beside BL alone
+track m2 $y_shield -$x_vddp $x_vddp
 track m2 $y_out -$x_out 1.89
 track m2 $y_outb -1.89 $x_out
 rect m2 -2.895 [expr {$y_bl - 0.15}] -0.11 [expr {$y_bl + 0.15}]
@@ -257,11 +300,11 @@ column 0 [expr {$row_pass + 2 + 0.14}] [expr {$y_top_gate + 0.15}]
 foreach side {-1 1} {
     set x [expr {$side * $x_out}]
     trunk $x 4.0 $y_out
-    via2 $x [expr {$side < 0 ? $y_out_gate : $y_outb_gate}]
+    via2 $x $y_gate_low
     via2 $x [expr {$side < 0 ? $y_out : $y_outb}]
     set x [expr {$side * $x_q}]
-    trunk $x [expr {$side < 0 ? $y_q : $y_qb}] 10.4
-    via2 $x [expr {$side < 0 ? $y_q : $y_qb}]
+    trunk $x $y_low 10.4
+    via2 $x $y_low
     set x [expr {$side * $x_sae}]
     trunk $x $y_sae $y_top_gate
     via2 $x $y_sae
@@ -269,6 +312,7 @@ foreach side {-1 1} {
     set x [expr {$side * $x_vddp}]
     trunk $x $y_vddp $y_vddp_rail
     via2 $x $y_vddp
+    via2 $x $y_shield
     stack $x $y_vddp_rail
 }
 
@@ -276,13 +320,13 @@ foreach side {-1 1} {
 port_label BL m2 -2.4 [expr {$y_bl - 0.1}] -2.2 [expr {$y_bl + 0.1}] 1
 port_label BLB m2 2.2 [expr {$y_bl - 0.1}] 2.4 [expr {$y_bl + 0.1}] 2
 port_label PREB m2 -0.6 [expr {$y_top_gate - 0.1}] -0.4 [expr {$y_top_gate + 0.1}] 3
-port_label EQB m1 -0.1 17.0 0.1 17.2 4
+port_label EQB m1 -0.1 [expr {$y_top_gate - 1.1}] 0.1 [expr {$y_top_gate - 0.9}] 4
 port_label SAE m2 -3.0 [expr {$y_sae - 0.1}] -2.8 [expr {$y_sae + 0.1}] 5
 port_label VF m1 -4.6 0.7 -4.4 0.9 6
 port_label VS m1 4.4 0.7 4.6 0.9 7
 port_label OUT m2 -3.8 [expr {$y_out - 0.1}] -3.6 [expr {$y_out + 0.1}] 8
 port_label OUTB m2 3.6 [expr {$y_outb - 0.1}] 3.8 [expr {$y_outb + 0.1}] 9
-port_label VDDP m1 -0.1 18.85 0.1 19.05 10
+port_label VDDP m1 -0.1 [expr {$y_vddp_rail - 0.1}] 0.1 [expr {$y_vddp_rail + 0.1}] 10
 port_label VSS m1 -0.1 0.15 0.1 0.35 11
 
 # Check and write the GDS
