@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Results table of a sign-off run, per row and corner with its margin"""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+NETLIST = {"layout": "extracted core", "schematic": "schematic"}
+
+
+def rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    found = {}
+    data = tomllib.loads(config.read_text())
+    include = data.get("include")
+    if include:
+        found |= rows(pathlib.Path(include))
+    for row in data.get("spec", []):
+        found[row["name"]] = row
+    return found
+
+
+def margin(row, value):
+    """Distance to the row's bound, positive when met; None without a bound."""
+    if "max" in row:
+        return row["max"] - value
+    if "min" in row:
+        return value - row["min"]
+    return None
+
+
+def limit_text(row):
+    if "max" in row and "min" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return "stretch" if row.get("stretch") else ""
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+
+
+def table(config, values):
+    """A Markdown table: one line a row, its figure at each corner, its worst margin and the netlist."""
+    specification = rows(config)
+    figures, netlists = {}, {}
+    with open(values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(",")[0].split()[0]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                value = float("nan")
+            figures.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+            netlists.setdefault(record["row"], set()).add(NETLIST.get(record["netlist"], record["netlist"]))
+    lines = ["| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Worst margin | Netlist |",
+             "|---" * (len(CORNERS) + 5) + "|"]
+    for name, row in specification.items():
+        if name not in figures:
+            continue
+        cells, margins = [], []
+        for corner in CORNERS:
+            found = figures[name].get(corner)
+            if not found:
+                cells.append("")
+                continue
+            worst = max(found) if "max" in row else min(found) if "min" in row else found[0]
+            cells.append(number(worst) if len(found) == 1 else f"{number(min(found))} to {number(max(found))}")
+            if margin(row, worst) is not None:
+                margins.append(margin(row, worst))
+        worst_margin = number(min(margins)) if margins and not row.get("stretch") else ""
+        lines.append(f"| {name} | {row.get('unit', '')} | {limit_text(row)} | " + " | ".join(cells) +
+                     f" | {worst_margin} | {', '.join(sorted(netlists[name]))} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", type=pathlib.Path)
+    parser.add_argument("values", type=pathlib.Path, help="spec/values.csv of the run")
+    arguments = parser.parse_args()
+    if not arguments.values.exists():
+        sys.exit(f"results: {arguments.values} is missing")
+    print(table(arguments.config, arguments.values))
+
+
+if __name__ == "__main__":
+    main()
