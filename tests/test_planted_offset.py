@@ -20,9 +20,10 @@ MISSES = {}
 def planted(folder, device, scale):
     """The column's cells with one hs_sa device widened; a test input, written to the test's own folder."""
     cells = netlist(folder, COLUMN_CELLS).read_text()
-    line = re.search(rf"(?m)^{device} .*$", cells)[0]
+    amplifier = re.search(r"(?ms)^\.subckt hs_sa .*?^\.ends", cells)[0]
+    line = re.search(rf"(?m)^{device} .*$", amplifier)[0]
     width = float(re.search(r" w=([\d.]+)u", line)[1])
-    cells = cells.replace(line, re.sub(r" w=[\d.]+u", f" w={width * scale:.4f}u", line))
+    cells = cells.replace(amplifier, amplifier.replace(line, re.sub(r" w=[\d.]+u", f" w={width * scale:.4f}u", line)))
     path = folder / "column_cells.spice"
     path.write_text(cells)
     return path
@@ -68,7 +69,8 @@ def test_planted_offset_in_column(tmp_path, device, case):
     found = json.loads(done.stdout.strip().splitlines()[-1])
     after, code = found["residual_mv"], found["code"]
     print(f"{device} x{CASES[case]}: before {before:+.2f} mV, after {after:+.2f} mV in the column "
-          f"(+-{found['uncertainty_mv']:.2f}), offset bench {bench_after:+.2f} mV, code TRIM{code}")
+          f"(+-{found['uncertainty_mv']:.2f}), offset bench {bench_after:+.2f} mV, code "
+          f"{' '.join(f'TRIM{bit}' for bit in code) or 'none'}")
 
     assert len(code) == 1, f"the wake left code {code}"
     assert abs(after) < abs(before), "the calibration did not reduce the offset in the column"
