@@ -25,12 +25,12 @@ Rdin dins din 200
 Vwl wls 0 0
 Rwl wls wl 100
 
-* column and its loads
+* column
 Xcol vdd vdda vss clk pd cs we din wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dout ready vr1 vr2 vf vs vddp hs_col
-Cdout dout vss 10f
-Cready ready vss 5f
-Cvr1 vr1 vss 60f
-Cvr2 vr2 vss 60f
+
+* next stages
+Cdout dout vss 10f ; the bank's data-out register input and its wire
+Cready ready vss 5f ; the bank controller's READY input and its wire
 
 * settle for 300 ns, then average the VDD current over the last 50 ns
 .tran 100p 300n

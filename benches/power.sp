@@ -65,10 +65,10 @@ Rwl15 wls15 wl15 100
 Xanalog vdd vdda vss pd din wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout done pgood preb eqb sae wen trim0 trim1 trim2 trim3 vr1 vr2 vf vs vddp hs_analog
 Vseq vddp vddl 0
 Xseq clk pd pgood cs we dout done preb eqb sae wen trim0 trim1 trim2 trim3 ready vddl vss hs_seq
-Cdout dout vss 10f
-Cready ready vss 5f
-Cvr1 vr1 vss 60f
-Cvr2 vr2 vss 60f
+
+* next stages
+Cdout dout vss 10f ; the bank's data-out register input and its wire
+Cready ready vss 5f ; the bank controller's READY input and its wire
 
 .control
 save v(vdd) v(vdda) i(vdd) i(vdda) i(vseq) v(ready) v(dout) v(vddp)

@@ -8,15 +8,22 @@ XMP2 PDH PDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps
 XMN2 PDH PDB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; PD to header on in 0.53 ns at ss_cold; kept narrow because it leaks in power-down
 
 * header
-XMP3 HM PDH VDD VDD sg13_lv_pmos w=16u l=0.2u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; with XMP4, 24 mV at 50 uA and a 5.8 ns wake at ss_cold; at L of 0.2 um it leaks four times less than at minimum length for 1.5 times less drive
-XMP4 VDDP PDH HM VDD sg13_lv_pmos w=16u l=0.2u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; as XMP3; the stack cuts the off current by about five
+XMP3 VDDP PDH VDD VDD sg13_lv_pmos w=18u l=0.3u ng=1 m=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u ; one device at L of 0.3 um gives the most drive for its off current, 250 Ohm at ff_hot for about 6 nA; keeps VDDP within 50 mV of VDD with the decap
 
 * clamp
-XMN3 VDDP PDH VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; discharges 1.7 pF to 10% in 5.5 ns at ss_cold and holds VDDP at VSS
+XMN3 VDDP PDH VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds VDDP at VSS, twice the first width for the larger decap
 
 * decap
-XC1 VDDP VSS cap_cmim w=20u l=20u m=1 ; 0.6 pF, half of the 1.2 pF on VDDP
+XC1 VDDP VSS cap_cmim w=20u l=20u m=1 ; 0.6 pF, one tenth of the 6 pF that carries the charge of each clock edge and precharge
 XC2 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC3 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC4 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC5 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC6 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC7 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC8 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC9 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
+XC10 VDDP VSS cap_cmim w=20u l=20u m=1 ; as XC1
 
 * good detector
 * XMN5 against XMN7 sets the rising threshold at 81 to 87% of VDD. The falling threshold cannot exceed VDD less a PMOS threshold, so it lands at 39 to 56%.

@@ -3,19 +3,17 @@
 import numpy
 
 from . import decks
-from .stimulus import EDGE, PERIOD_NS, Wave, rising_edge
-from .waves import WaveError, crossing, level_at
+from .stimulus import PERIOD_NS, Wave, rising_edge
+from .waves import WaveError, level_at
 
 ROWS = decks.ROWS
-RELEASE_NS = 10.2
-FIRST_ACCESS_CYCLE = 12
-WORD_LINE_DELAY_NS = 0.3
+RELEASE_NS = 5.2
+FIRST_ACCESS_CYCLE = 8
+WORD_LINE_DELAY_NS = decks.WORD_LINE_DELAY_NS
 SENSE_CHECK_NS = 1.2
-FIRST_WIDTH = 400e-12
-# SAE counts as risen at a tenth of VDD: by half swing the latch already kicks back into the bit lines.
-SAE_START = 0.1
+FIRST_WIDTH = decks.LADDER[0]
 WRITE_WIDTH = "1.6e-9"
-SAVED = ("dout", "ready", "xcol.sae", "xcol.xanalog.bl", "xcol.xanalog.blb", "vddp")
+SAVED = ("dout", "ready", "vddp") + decks.SENSE_NODES
 
 
 def accesses():
@@ -38,8 +36,17 @@ def reads():
     return found
 
 
+def last_cycle():
+    return FIRST_ACCESS_CYCLE + len(accesses()) - 1
+
+
 def stop_ns():
-    return rising_edge(FIRST_ACCESS_CYCLE + len(accesses())) + 1.0
+    return rising_edge(last_cycle()) + PERIOD_NS + 1.0
+
+
+def pilot_cycles():
+    """Cycles of the pilot reads that follow the last read, on its cell, in the first pass only."""
+    return [last_cycle() + 1 + step for step in range(len(decks.LADDER))]
 
 
 def deck():
@@ -60,7 +67,10 @@ def deck():
         else:
             word_lines[row].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wr{read_number}")
             read_number += 1
-    select.set(rising_edge(FIRST_ACCESS_CYCLE + len(accesses())) - 1.5, False)
+    _, _, row, _ = reads()[-1]
+    for cycle, width in zip(pilot_cycles(), decks.LADDER):
+        word_lines[row].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"{width:g}")
+    select.set(rising_edge(pilot_cycles()[-1] + 1) - 1.5, False)
 
     lines = decks.heading("hatch-sense column bench, checkerboard and inverse at 200 MHz",
                           "python3 -m hatch_sense.column --write benches/column.sp")
@@ -75,59 +85,38 @@ def deck():
 
 
 def control():
-    """Set each read's word-line width from a first pass with long pulses.
-
-    The word line's falling edge couples into the bit lines, and the differential drifts until SAE,
-    by a share of the differential that stands at the fall. The first pass measures that share from
-    the start of the fall to the SAE onset, and times when the differential reaches the target scaled
-    back by it. The measured pass starts the fall there.
-    """
-    stop = f"{stop_ns():.1f}n"
-    lines = [".control", "save " + " ".join(f"v({node})" for node in SAVED) + " v(target) v(vdd)", f"tran 100p {stop}",
-             "let target = v(target)[0]", "let below = -target", f"let onset = v(vdd)[0] * {SAE_START}",
-             "let differential = v(xcol.xanalog.bl) - v(xcol.xanalog.blb)"]
-    for number, cycle, _, data in reads():
-        edge = rising_edge(cycle)
-        start = (edge + WORD_LINE_DELAY_NS) * 1e-9
-        fall = start + EDGE + FIRST_WIDTH
-        goal = "target" if data else "below"
-        lines += [f"meas tran sense{number} when v(xcol.sae)=$&onset rise=1 from={edge:.4f}n to={edge + PERIOD_NS:.4f}n",
-                  f"meas tran cut{number} find differential at={fall * 1e9:.4f}n",
-                  f"meas tran settled{number} find differential at=$&sense{number}",
-                  f"let level = {goal} * cut{number} / settled{number}",
-                  f"meas tran reach{number} when differential=$&level cross=1 from={start * 1e9:.4f}n to={fall * 1e9:.4f}n",
-                  f"let width = reach{number} - {start + EDGE:.6e}",
-                  "if width lt 0", "let width = 0", "end",
-                  f"alterparam wr{number} = $&width"]
-    lines += ["reset", f"tran 100p {stop}", "set wr_singlescale", "set wr_vecnames",
-              "wrdata column.txt " + " ".join(f"v({node})" for node in SAVED), ".endc"]
+    """A first pass with long read pulses and the pilots sets each read's width; the second pass, which stops before the pilots, is measured."""
+    search = [(f"wr{number}", cycle, rising_edge(cycle) + WORD_LINE_DELAY_NS, data) for number, cycle, _, data in reads()]
+    saved = " ".join(f"v({node})" for node in SAVED)
+    lines = [".control", f"save {saved} v(target) v(vdd)", f"tran 100p {rising_edge(pilot_cycles()[-1]) + 3.5:.1f}n"]
+    lines += decks.width_search([("column", pilot_cycles(), decks.LADDER, reads()[-1][3], search)])
+    lines += ["reset", f"tran 100p {stop_ns():.1f}n", "set wr_singlescale", "set wr_vecnames", f"wrdata column.txt {saved}", ".endc"]
     return lines
 
 
 def analyse(table, vdd):
-    """Bit errors, the smallest and largest bit-line differential at SAE, and the lowest VDDP once active."""
+    """Bit errors, the smallest and largest differential at SAE, and the VDDP droop once active."""
     time = table["time"]
     errors, differentials = 0, []
     first = rising_edge(FIRST_ACCESS_CYCLE) * 1e-9
     if level_at(time, table["v(ready)"], first) < vdd / 2:
         errors += 1
     for _, cycle, _, expected in reads():
-        start = rising_edge(cycle) * 1e-9
         try:
-            sense = crossing(time, table["v(xcol.sae)"], SAE_START * vdd, start, start + PERIOD_NS * 1e-9, rising=True)
+            sense, differential = decks.sensed(time, table, vdd, rising_edge(cycle) * 1e-9)
         except WaveError:
             errors += 1
             continue
-        differential = level_at(time, table["v(xcol.xanalog.bl)"], sense) - level_at(time, table["v(xcol.xanalog.blb)"], sense)
         differentials.append(differential if expected else -differential)
         value = level_at(time, table["v(dout)"], sense + SENSE_CHECK_NS * 1e-9) > vdd / 2
         errors += int(value != bool(expected))
-    window = time >= first
-    print(f"column: {len(reads())} reads checked, {errors} failed")
+    window = (time >= first) & (time <= (rising_edge(last_cycle()) + PERIOD_NS) * 1e-9)
+    lowest = float(numpy.min(table["v(vddp)"][window]))
+    print(f"column: {len(reads())} reads checked, {errors} failed, {len(differentials)} differentials at SAE")
     return {"bit_errors": errors, "reads": len(reads()),
             "dbl_min_mv": 1000 * min(differentials) if differentials else float("nan"),
             "dbl_max_mv": 1000 * max(differentials) if differentials else float("nan"),
-            "vddp_min_v": float(numpy.min(table["v(vddp)"][window]))}
+            "vddp_min_v": lowest, "vddp_droop_mv": 1000 * (vdd - lowest)}
 
 
 def main():

@@ -5,9 +5,13 @@ import os
 import pathlib
 import sys
 
-from .stimulus import PERIOD_NS, rising_edge
+from .stimulus import EDGE, PERIOD_NS, rising_edge
 
 ROWS = 16
+# SAE counts as risen at a tenth of VDD: by half swing the latch already kicks back into the bit lines.
+SAE_START = 0.1
+SENSE_NODES = ("xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb")
+WORD_LINE_DELAY_NS = 0.3
 INCLUDES = ("../spice/hs_col.sp", "../spice/hs_analog.sp", "../spice/hs_core.sp", "../spice/hs_array.sp",
             "../build/rtl/hs_seq.sp")
 
@@ -54,9 +58,107 @@ def word_lines(waves, gated=False):
 
 def column():
     ports = " ".join(f"wl{row}" for row in range(ROWS))
-    return ["* column and its loads",
-            f"Xcol vdd vdda vss clk pd cs we din {ports} dout ready vr1 vr2 vf vs vddp hs_col",
-            "Cdout dout vss 10f", "Cready ready vss 5f", "Cvr1 vr1 vss 60f", "Cvr2 vr2 vss 60f", ""]
+    return ["* column", f"Xcol vdd vdda vss clk pd cs we din {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""] + loads()
+
+
+def loads():
+    """Port loads, each the next stage named in its comment; VR1, VR2, VF, VS and VDDP are probes and stay unloaded."""
+    return ["* next stages",
+            "Cdout dout vss 10f ; the bank's data-out register input and its wire",
+            "Cready ready vss 5f ; the bank controller's READY input and its wire", ""]
+
+
+NEAREST_V = 10e-3
+LADDER = (400e-12, 250e-12, 150e-12, 90e-12, 45e-12, 15e-12, 1e-12)
+
+
+def width_search(ladders):
+    """Control lines that set read word-line widths from a first pass.
+
+    Each ladder is (name, cycles, widths, data, reads): one pilot read of each width on one cell,
+    from the cycles given. The differential is taken between the latch nodes OUT and OUTB, which
+    follow the bit lines through the pass gates until SAE.
+
+    When reads is a parameter name, that read is of the pilots' cell, and its width is interpolated
+    between the two pilots whose differentials at SAE straddle the target.
+
+    When reads holds (parameter, cycle, start in ns, data) of reads whose first-pass pulse was
+    widths[0] long, each is of a cell of its own. What the differential gains or loses from the start
+    of the word line's fall to SAE (the drift) is neither constant nor proportional to the
+    differential, so the pilots measure it at the target, and a read's word line then falls where its
+    own first-pass trajectory reaches the target less that drift, scaled by its slope over the pilot's.
+
+    Beyond the ladder's ends the two end pilots are extrapolated, by at most NEAREST_V. A pilot that
+    leaves too small a differential can cost the next access its cycle, so a pilot whose SAE never
+    came is skipped.
+    """
+    lines = ["let target = v(target)[0]", f"let onset = v(vdd)[0] * {SAE_START}",
+             "let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)"]
+    for name, cycles, widths, data, reads in ladders:
+        sign = "" if data else "-"
+        quantity = "width" if isinstance(reads, str) else "drift"
+        lines += [f"* pilots {name}"]
+        for step, (cycle, width) in enumerate(zip(cycles, widths)):
+            edge = rising_edge(cycle)
+            pilot = f"{name}p{step}"
+            fall = edge + WORD_LINE_DELAY_NS + (EDGE + width) * 1e9
+            lines += [f"let sense_{pilot} = -1",
+                      f"meas tran sense_{pilot} when v(xcol.sae)=$&onset rise=1 from={edge:.4f}n to={edge + PERIOD_NS:.4f}n",
+                      f"let size_{pilot} = 0", f"let width_{pilot} = {width:g}",
+                      f"if sense_{pilot} gt 0",
+                      f"meas tran cut_{pilot} find differential at={fall:.4f}n",
+                      f"meas tran settled_{pilot} find differential at=$&sense_{pilot}",
+                      f"let size_{pilot} = {sign}settled_{pilot}",
+                      f"let drift_{pilot} = {sign}(settled_{pilot} - cut_{pilot})",
+                      "end"]
+
+        # pair of pilots that straddles the target, or the end pair within NEAREST_V of it
+        last = len(widths) - 1
+        pairs = [(step - 1, step, f"size_{name}p{step - 1} ge target and size_{name}p{step} lt target") for step in range(1, last + 1)]
+        pairs += [(last - 1, last, f"size_{name}p{last} ge target and size_{name}p{last} lt target + {NEAREST_V}"),
+                  (0, 1, f"size_{name}p0 lt target and size_{name}p0 gt target - {NEAREST_V}")]
+        lines += [f"let found_{name} = 0"]
+        for upper, lower, condition in pairs:
+            first, second = f"{name}p{upper}", f"{name}p{lower}"
+            lines += [f"if found_{name} eq 0 and sense_{first} gt 0 and sense_{second} gt 0 and {condition}",
+                      f"let {quantity}_{name} = {quantity}_{first} + (target - size_{first}) * ({quantity}_{second} - {quantity}_{first})"
+                      f" / (size_{second} - size_{first})",
+                      f"let found_{name} = 1", "end"]
+        lines += [f"if found_{name} eq 0", f"echo width search {name}: no pilots reach the target", "end"]
+
+        if isinstance(reads, str):
+            lines += [f"let width = width_{name}", "if width lt 1e-12", "let width = 1e-12", "end", f"alterparam {reads} = $&width"]
+            continue
+
+        # slope of the longest pilot where it nears the level
+        first = rising_edge(cycles[0]) + WORD_LINE_DELAY_NS
+        window = f"from={first:.4f}n to={first + (EDGE + widths[0]) * 1e9:.4f}n"
+        lines += [f"let low = {sign}(target - drift_{name} - 5e-3)", f"let high = {sign}(target - drift_{name} + 5e-3)",
+                  f"meas tran below_{name} when differential=$&low cross=1 {window}",
+                  f"meas tran above_{name} when differential=$&high cross=1 {window}",
+                  f"let slope_{name} = 1e-2 / (above_{name} - below_{name})"]
+
+        for number, (parameter, cycle, start_ns, read_data) in enumerate(reads):
+            read = f"{name}r{number}"
+            sign = "" if read_data else "-"
+            window = f"from={start_ns:.4f}n to={start_ns + (EDGE + widths[0]) * 1e9:.4f}n"
+            lines += [f"let low = {sign}(target - drift_{name} - 5e-3)", f"let high = {sign}(target - drift_{name} + 5e-3)",
+                      f"meas tran below_{read} when differential=$&low cross=1 {window}",
+                      f"meas tran above_{read} when differential=$&high cross=1 {window}",
+                      f"let level = {sign}(target - drift_{name} * 1e-2 / (above_{read} - below_{read}) / slope_{name})",
+                      f"meas tran reach_{read} when differential=$&level cross=1 {window}",
+                      f"let width = reach_{read} - {start_ns * 1e-9 + EDGE:.6e}",
+                      "if width lt 1e-12", "let width = 1e-12", "end",
+                      f"alterparam {parameter} = $&width"]
+    return lines
+
+
+def sensed(time, table, vdd, start):
+    """SAE onset in the cycle from start (s) and the differential OUT less OUTB there, as the latch sees it."""
+    from .waves import crossing, level_at
+
+    sense = crossing(time, table["v(xcol.sae)"], SAE_START * vdd, start, start + PERIOD_NS * 1e-9, rising=True)
+    return sense, level_at(time, table["v(xcol.xanalog.out)"], sense) - level_at(time, table["v(xcol.xanalog.outb)"], sense)
 
 
 def command_line(name, deck, table_file, columns, analyse):

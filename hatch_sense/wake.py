@@ -8,21 +8,25 @@ from . import decks
 from .stimulus import PERIOD_NS, Wave, rising_edge
 from .waves import WaveError, crossing, level_at
 
-READ_WIDTH = "300e-12"
+PILOT_CYCLE = 9
 WRITE_WIDTH = "1.6e-9"
-WORD_LINE_DELAY_NS = 0.3
+WORD_LINE_DELAY_NS = decks.WORD_LINE_DELAY_NS
 SENSE_CHECK_NS = 1.2
 SETTLE_V = 2e-3
+# The AND gate in front of each word line swallows pulses under about 50 ps, so the ladder starts there.
+LADDER = (400e-12, 280e-12, 200e-12, 140e-12, 100e-12, 70e-12, 45e-12)
 WINDOW_NS = 70.0
 SAVED = ("pd", "ready", "dout", "vr1", "vr2", "xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb",
-         "xcol.trim0", "xcol.trim1", "xcol.trim2", "xcol.trim3")
+         "xcol.trim0", "xcol.trim1", "xcol.trim2", "xcol.trim3", "vdd")
 
+# From PILOT_CYCLE, each data value that a phase reads is written into row 0 and read back
+# by a ladder of pilots, from which the first pass sets the read width; the phases follow.
 # Each phase prepares a cell with the first-read data and reads its complement,
 # then powers down and releases, and reads the prepared cell until its window ends.
 # A pulse is a second power-down, in ns after the release, and the figure is
 # timed from its end; down_in_read drops PD 2.7 ns into the complement's read.
 FIRST_POWER_DOWN = (0.0, 5.2)
-SCENARIOS = {
+UNSHIFTED = {
     "wake": (
         {"data": 1, "prepare": 10, "down": 70.2, "release": 110.2, "reads": (22, 36)},
         {"data": 0, "prepare": 37, "down": 200.2, "release": 240.2, "reads": (48, 62)},
@@ -34,11 +38,40 @@ SCENARIOS = {
         {"data": 0, "prepare": 10, "down_in_read": 2.7, "release": 90.2, "reads": (18, 32)},
     ),
 }
+
+
+def values(phases):
+    return list(dict.fromkeys(phase["data"] for phase in phases))
+
+
+def shifted(phases):
+    """The phases moved by whole cycles so that they start after the pilots."""
+    cycles = PILOT_CYCLE + (1 + len(LADDER)) * len(values(phases)) - phases[0]["prepare"]
+    moved = []
+    for phase in phases:
+        phase = dict(phase, prepare=phase["prepare"] + cycles, release=phase["release"] + cycles * PERIOD_NS,
+                     reads=tuple(cycle + cycles for cycle in phase["reads"]))
+        if "down" in phase:
+            phase["down"] += cycles * PERIOD_NS
+        moved.append(phase)
+    return tuple(moved)
+
+
+SCENARIOS = {name: shifted(phases) for name, phases in UNSHIFTED.items()}
 PHASES = SCENARIOS["wake"]
 
 
 def stop_ns(phases):
     return rising_edge(max(phase["reads"][1] for phase in phases)) + 1.0
+
+
+def pilots(phases):
+    """(data, write cycle, pilot cycles) for each data value that the phases read."""
+    found = []
+    for index, data in enumerate(values(phases)):
+        write = PILOT_CYCLE + (1 + len(LADDER)) * index
+        found.append((data, write, [write + 1 + step for step in range(len(LADDER))]))
+    return found
 
 
 def measured_release(phase):
@@ -50,6 +83,19 @@ def deck(scenario="wake"):
     power_down = Wave(start=True).set(FIRST_POWER_DOWN[1], False)
     select, write_enable, data_in = Wave(), Wave(), Wave()
     rows = [Wave(high="{vdda}") for _ in range(decks.ROWS)]
+
+    # pilots
+    for data, write, cycles in pilots(phases):
+        setup = rising_edge(write) - 1.5
+        select.set(setup, True)
+        write_enable.set(setup, True)
+        data_in.set(setup, bool(data))
+        rows[0].pulse(rising_edge(write) + WORD_LINE_DELAY_NS, WRITE_WIDTH)
+        write_enable.set(rising_edge(cycles[0]) - 1.5, False)
+        for step, cycle in enumerate(cycles):
+            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wpilot{step}")
+
+    # phases
     for phase in phases:
         data, cycle = phase["data"], phase["prepare"]
         steps = ((True, 0, data), (True, 1, 1 - data), (False, 1, 1 - data))
@@ -58,7 +104,7 @@ def deck(scenario="wake"):
             select.set(setup, True)
             write_enable.set(setup, write)
             data_in.set(setup, bool(value))
-            rows[row].pulse(rising_edge(cycle + offset) + WORD_LINE_DELAY_NS, WRITE_WIDTH if write else READ_WIDTH)
+            rows[row].pulse(rising_edge(cycle + offset) + WORD_LINE_DELAY_NS, WRITE_WIDTH if write else f"{LADDER[0]:g}")
         select.set(rising_edge(cycle + len(steps)) - 1.5, False)
         down = phase.get("down", rising_edge(cycle + len(steps) - 1) + phase.get("down_in_read", 0.0))
         power_down.set(down, True).set(phase["release"], False)
@@ -69,16 +115,26 @@ def deck(scenario="wake"):
         select.set(phase["release"] - 1.5, True)
         write_enable.set(phase["release"] - 1.5, False)
         for cycle in range(first, last):
-            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, READ_WIDTH)
+            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wread{phase['data']}")
         select.set(rising_edge(last) - 1.5, False)
 
     name = "wake" if scenario == "wake" else f"wake_{scenario}"
     lines = decks.heading(f"hatch-sense wake bench, scenario {scenario}",
                           f"python3 -m hatch_sense.wake --scenario {scenario} --write benches/{name}.sp")
+    lines += ["* pilot and read word-line widths; the first pass sets the reads, and the second makes every pilot long"]
+    lines += [f".param wpilot{step}={width:g}" for step, width in enumerate(LADDER)]
+    lines += [f".param wread{data}={LADDER[0]:g}" for data in values(phases)]
+    lines += ["", "* bit-line differential at SAE, read by the control section", ".param dbl_mv=60", "Vtarget target 0 {dbl_mv*1e-3}", ""]
     lines += decks.supplies() + decks.controls(power_down, select, write_enable, data_in)
     lines += decks.word_lines(rows, gated=True) + decks.column()
-    lines += [".control", "save " + " ".join(f"v({node})" for node in SAVED), f"tran 100p {stop_ns(phases):.1f}n",
-              "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt " + " ".join(f"v({node})" for node in SAVED),
+
+    # run up to the last pilot's SAE, set the widths, then run the whole schedule
+    saved = " ".join(f"v({node})" for node in SAVED)
+    ladders = [(f"data{data}", cycles, LADDER, data, f"wread{data}") for data, _, cycles in pilots(phases)]
+    lines += [".control", f"save {saved} v(target)", f"tran 100p {rising_edge(pilots(phases)[-1][2][-1]) + 3.5:.1f}n"]
+    lines += decks.width_search(ladders)
+    lines += [f"alterparam wpilot{step} = {LADDER[0]:g}" for step in range(1, len(LADDER))]
+    lines += ["reset", f"tran 100p {stop_ns(phases):.1f}n", "set wr_singlescale", "set wr_vecnames", f"wrdata wake.txt {saved}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -105,7 +161,10 @@ def settled_at(time, values, release, stop):
 
 
 def release_to_ready(table, vdd, phase):
-    """Time from PD falling to READY, settled references and the first read resolved correctly, in ns."""
+    """Time from PD falling to READY, settled references and the first read resolved correctly, in ns.
+
+    Also returns READY alone, the trim code at the first read, and the differential that read had at SAE.
+    """
     time = table["time"]
     start = (measured_release(phase) - 1.0) * 1e-9
     stop = start + WINDOW_NS * 1e-9
@@ -113,6 +172,7 @@ def release_to_ready(table, vdd, phase):
     ready = crossing(time, table["v(ready)"], vdd / 2, release, stop, rising=True)
     settled = max(settled_at(time, table[name], release, stop) for name in ("v(vr1)", "v(vr2)"))
     sense = crossing(time, table["v(xcol.sae)"], vdd / 2, ready, stop, rising=True)
+    _, differential = decks.sensed(time, table, vdd, sense - PERIOD_NS * 0.5e-9)
     side = "v(xcol.xanalog.outb)" if phase["data"] else "v(xcol.xanalog.out)"
     resolved = crossing(time, table[side], vdd / 2, sense, sense + PERIOD_NS * 0.5e-9, rising=False)
     if (level_at(time, table["v(dout)"], sense + SENSE_CHECK_NS * 1e-9) > vdd / 2) != bool(phase["data"]):
@@ -120,16 +180,19 @@ def release_to_ready(table, vdd, phase):
     high = [bit + 1 for bit in range(4) if level_at(time, table[f"v(xcol.trim{bit})"], sense) > vdd / 2]
     if len(high) > 1:
         raise WaveError(f"trim bits {high} are high together after READY")
-    return 1e9 * (max(ready, settled, resolved) - release), 1e9 * (ready - release), (high or [0])[0]
+    sensed = 1e3 * (differential if phase["data"] else -differential)
+    return 1e9 * (max(ready, settled, resolved) - release), 1e9 * (ready - release), (high or [0])[0], sensed
 
 
 def analyse(phases):
     def figures(table, vdd):
         results = [release_to_ready(table, vdd, phase) for phase in phases]
-        for phase, (total, ready, code) in zip(phases, results):
-            print(f"wake: stored {phase['data']}: READY after {ready:.2f} ns, all done after {total:.2f} ns, trim code {code}")
-        return {"release_to_ready_ns": max(total for total, _, _ in results), "ready_ns": max(ready for _, ready, _ in results),
-                "trim_code": results[-1][2]}
+        for phase, (total, ready, code, sensed) in zip(phases, results):
+            print(f"wake: stored {phase['data']}: READY after {ready:.2f} ns, all done after {total:.2f} ns, trim code {code}, "
+                  f"first read {sensed:.1f} mV at SAE")
+        return {"release_to_ready_ns": max(result[0] for result in results), "ready_ns": max(result[1] for result in results),
+                "trim_code": results[-1][2], "first_dbl_min_mv": min(result[3] for result in results),
+                "first_dbl_max_mv": max(result[3] for result in results)}
 
     return figures
 

@@ -38,7 +38,7 @@ def column_table(flip_read=None, drop_sense=None, swap_lines=False):
         low += [(at - 2e-9, blb), (at + 1e-9, VDD)]
     return {"time": time, "v(ready)": signal(time, 0.0, [(40e-9, VDD)]),
             "v(xcol.sae)": signal(time, 0.0, sense), "v(dout)": signal(time, 0.0, dout),
-            "v(xcol.xanalog.bl)": signal(time, VDD, high), "v(xcol.xanalog.blb)": signal(time, VDD, low),
+            "v(xcol.xanalog.out)": signal(time, VDD, high), "v(xcol.xanalog.outb)": signal(time, VDD, low),
             "v(vddp)": signal(time, VDD - 0.02, [(200e-9, VDD - 0.05), (201e-9, VDD - 0.02)])}
 
 
@@ -50,6 +50,7 @@ def test_column_clean():
     assert figures["dbl_min_mv"] == pytest.approx(61.0, abs=0.5)
     assert figures["dbl_max_mv"] == pytest.approx(92.0, abs=0.5)
     assert figures["vddp_min_v"] == pytest.approx(VDD - 0.05, abs=1e-3)
+    assert figures["vddp_droop_mv"] == pytest.approx(50.0, abs=1.0)
 
 
 def test_column_counts_wrong_and_missing_reads():
@@ -88,12 +89,12 @@ def wake_table(settle_ns=10.0, ready_ns=25.0, read=True, data_right=True):
 
 def test_wake_takes_the_latest_event():
     table = wake_table()
-    total, ready, code = wake.release_to_ready(table, VDD, wake.PHASES[0])
+    total, ready, code, _ = wake.release_to_ready(table, VDD, wake.PHASES[0])
     assert code == 2
     print(f"total {total:.3f} ns, READY {ready:.3f} ns")
     assert ready == pytest.approx(25.01, abs=0.05)
     assert total == pytest.approx(28.0, abs=0.1)
-    late_references, _, _ = wake.release_to_ready(wake_table(settle_ns=33.0), VDD, wake.PHASES[1])
+    late_references, _, _, _ = wake.release_to_ready(wake_table(settle_ns=33.0), VDD, wake.PHASES[1])
     release = wake.PHASES[1]["release"]
     next_edge = min(edge for edge in (rising_edge(cycle) for cycle in range(100)) if edge > release + 33.0)
     assert late_references == pytest.approx(next_edge - release, abs=0.1)
