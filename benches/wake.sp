@@ -17,8 +17,7 @@
 .param wpilot4=1e-10
 .param wpilot5=7e-11
 .param wpilot6=4.5e-11
-.param wread1=4e-10
-.param wread0=4e-10
+.param wread=4e-10
 
 * bit-line differential at SAE, read by the control section
 .param dbl_mv=60
@@ -33,20 +32,20 @@ Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p {0.5e-6/fclk_mhz-50p} {1e-6/fclk_mhz})
 Rclk clks clk 200
 Cclk clk vss 5f
-Vpd pds 0 pwl(0.000000e+00 {vdd} 5.200000e-09 {vdd} 5.250000e-09 0 1.452000e-07 0 1.452500e-07 {vdd} 1.852000e-07 {vdd} 1.852500e-07 0 2.752000e-07 0 2.752500e-07 {vdd} 3.152000e-07 {vdd} 3.152500e-07 0)
+Vpd pds 0 pwl(0.000000e+00 {vdd} 5.200000e-09 {vdd} 5.250000e-09 0 1.052000e-07 0 1.052500e-07 {vdd} 1.452000e-07 {vdd} 1.452500e-07 0 2.352000e-07 0 2.352500e-07 {vdd} 2.752000e-07 {vdd} 2.752500e-07 0)
 Rpd pds pd 200
-Vcs css 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 1.390000e-07 {vdd} 1.390500e-07 0 1.837000e-07 0 1.837500e-07 {vdd} 2.540000e-07 {vdd} 2.540500e-07 0 2.590000e-07 0 2.590500e-07 {vdd} 2.740000e-07 {vdd} 2.740500e-07 0 3.137000e-07 0 3.137500e-07 {vdd} 3.840000e-07 {vdd} 3.840500e-07 0)
+Vcs css 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 9.900000e-08 {vdd} 9.905000e-08 0 1.437000e-07 0 1.437500e-07 {vdd} 2.140000e-07 {vdd} 2.140500e-07 0 2.190000e-07 0 2.190500e-07 {vdd} 2.340000e-07 {vdd} 2.340500e-07 0 2.737000e-07 0 2.737500e-07 {vdd} 3.440000e-07 {vdd} 3.440500e-07 0)
 Rcs css cs 200
-Vwe wes 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 4.900000e-08 {vdd} 4.905000e-08 0 8.400000e-08 0 8.405000e-08 {vdd} 8.900000e-08 {vdd} 8.905000e-08 0 1.240000e-07 0 1.240500e-07 {vdd} 1.340000e-07 {vdd} 1.340500e-07 0 2.590000e-07 0 2.590500e-07 {vdd} 2.690000e-07 {vdd} 2.690500e-07 0)
+Vwe wes 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 4.900000e-08 {vdd} 4.905000e-08 0 8.400000e-08 0 8.405000e-08 {vdd} 9.400000e-08 {vdd} 9.405000e-08 0 2.190000e-07 0 2.190500e-07 {vdd} 2.290000e-07 {vdd} 2.290500e-07 0)
 Rwe wes we 200
-Vdin dins 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 8.400000e-08 {vdd} 8.405000e-08 0 1.240000e-07 0 1.240500e-07 {vdd} 1.290000e-07 {vdd} 1.290500e-07 0 2.640000e-07 0 2.640500e-07 {vdd})
+Vdin dins 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 8.900000e-08 {vdd} 8.905000e-08 0 2.240000e-07 0 2.240500e-07 {vdd})
 Rdin dins din 200
 
 * word lines
-Vwl0 wlp0 0 pwl(0.000000e+00 0 4.580000e-08 0 4.585000e-08 {vdda} {4.585000e-08+1.6e-9} {vdda} {4.590000e-08+1.6e-9} 0 5.080000e-08 0 5.085000e-08 {vdda} {5.085000e-08+wpilot0} {vdda} {5.090000e-08+wpilot0} 0 5.580000e-08 0 5.585000e-08 {vdda} {5.585000e-08+wpilot1} {vdda} {5.590000e-08+wpilot1} 0 6.080000e-08 0 6.085000e-08 {vdda} {6.085000e-08+wpilot2} {vdda} {6.090000e-08+wpilot2} 0 6.580000e-08 0 6.585000e-08 {vdda} {6.585000e-08+wpilot3} {vdda} {6.590000e-08+wpilot3} 0 7.080000e-08 0 7.085000e-08 {vdda} {7.085000e-08+wpilot4} {vdda} {7.090000e-08+wpilot4} 0 7.580000e-08 0 7.585000e-08 {vdda} {7.585000e-08+wpilot5} {vdda} {7.590000e-08+wpilot5} 0 8.080000e-08 0 8.085000e-08 {vdda} {8.085000e-08+wpilot6} {vdda} {8.090000e-08+wpilot6} 0 8.580000e-08 0 8.585000e-08 {vdda} {8.585000e-08+1.6e-9} {vdda} {8.590000e-08+1.6e-9} 0 9.080000e-08 0 9.085000e-08 {vdda} {9.085000e-08+wpilot0} {vdda} {9.090000e-08+wpilot0} 0 9.580000e-08 0 9.585000e-08 {vdda} {9.585000e-08+wpilot1} {vdda} {9.590000e-08+wpilot1} 0 1.008000e-07 0 1.008500e-07 {vdda} {1.008500e-07+wpilot2} {vdda} {1.009000e-07+wpilot2} 0 1.058000e-07 0 1.058500e-07 {vdda} {1.058500e-07+wpilot3} {vdda} {1.059000e-07+wpilot3} 0 1.108000e-07 0 1.108500e-07 {vdda} {1.108500e-07+wpilot4} {vdda} {1.109000e-07+wpilot4} 0 1.158000e-07 0 1.158500e-07 {vdda} {1.158500e-07+wpilot5} {vdda} {1.159000e-07+wpilot5} 0 1.208000e-07 0 1.208500e-07 {vdda} {1.208500e-07+wpilot6} {vdda} {1.209000e-07+wpilot6} 0 1.258000e-07 0 1.258500e-07 {vdda} {1.258500e-07+1.6e-9} {vdda} {1.259000e-07+1.6e-9} 0 1.858000e-07 0 1.858500e-07 {vdda} {1.858500e-07+wread1} {vdda} {1.859000e-07+wread1} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+wread1} {vdda} {1.909000e-07+wread1} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+wread1} {vdda} {1.959000e-07+wread1} 0 2.008000e-07 0 2.008500e-07 {vdda} {2.008500e-07+wread1} {vdda} {2.009000e-07+wread1} 0 2.058000e-07 0 2.058500e-07 {vdda} {2.058500e-07+wread1} {vdda} {2.059000e-07+wread1} 0 2.108000e-07 0 2.108500e-07 {vdda} {2.108500e-07+wread1} {vdda} {2.109000e-07+wread1} 0 2.158000e-07 0 2.158500e-07 {vdda} {2.158500e-07+wread1} {vdda} {2.159000e-07+wread1} 0 2.208000e-07 0 2.208500e-07 {vdda} {2.208500e-07+wread1} {vdda} {2.209000e-07+wread1} 0 2.258000e-07 0 2.258500e-07 {vdda} {2.258500e-07+wread1} {vdda} {2.259000e-07+wread1} 0 2.308000e-07 0 2.308500e-07 {vdda} {2.308500e-07+wread1} {vdda} {2.309000e-07+wread1} 0 2.358000e-07 0 2.358500e-07 {vdda} {2.358500e-07+wread1} {vdda} {2.359000e-07+wread1} 0 2.408000e-07 0 2.408500e-07 {vdda} {2.408500e-07+wread1} {vdda} {2.409000e-07+wread1} 0 2.458000e-07 0 2.458500e-07 {vdda} {2.458500e-07+wread1} {vdda} {2.459000e-07+wread1} 0 2.508000e-07 0 2.508500e-07 {vdda} {2.508500e-07+wread1} {vdda} {2.509000e-07+wread1} 0 2.608000e-07 0 2.608500e-07 {vdda} {2.608500e-07+1.6e-9} {vdda} {2.609000e-07+1.6e-9} 0 3.158000e-07 0 3.158500e-07 {vdda} {3.158500e-07+wread0} {vdda} {3.159000e-07+wread0} 0 3.208000e-07 0 3.208500e-07 {vdda} {3.208500e-07+wread0} {vdda} {3.209000e-07+wread0} 0 3.258000e-07 0 3.258500e-07 {vdda} {3.258500e-07+wread0} {vdda} {3.259000e-07+wread0} 0 3.308000e-07 0 3.308500e-07 {vdda} {3.308500e-07+wread0} {vdda} {3.309000e-07+wread0} 0 3.358000e-07 0 3.358500e-07 {vdda} {3.358500e-07+wread0} {vdda} {3.359000e-07+wread0} 0 3.408000e-07 0 3.408500e-07 {vdda} {3.408500e-07+wread0} {vdda} {3.409000e-07+wread0} 0 3.458000e-07 0 3.458500e-07 {vdda} {3.458500e-07+wread0} {vdda} {3.459000e-07+wread0} 0 3.508000e-07 0 3.508500e-07 {vdda} {3.508500e-07+wread0} {vdda} {3.509000e-07+wread0} 0 3.558000e-07 0 3.558500e-07 {vdda} {3.558500e-07+wread0} {vdda} {3.559000e-07+wread0} 0 3.608000e-07 0 3.608500e-07 {vdda} {3.608500e-07+wread0} {vdda} {3.609000e-07+wread0} 0 3.658000e-07 0 3.658500e-07 {vdda} {3.658500e-07+wread0} {vdda} {3.659000e-07+wread0} 0 3.708000e-07 0 3.708500e-07 {vdda} {3.708500e-07+wread0} {vdda} {3.709000e-07+wread0} 0 3.758000e-07 0 3.758500e-07 {vdda} {3.758500e-07+wread0} {vdda} {3.759000e-07+wread0} 0 3.808000e-07 0 3.808500e-07 {vdda} {3.808500e-07+wread0} {vdda} {3.809000e-07+wread0} 0)
+Vwl0 wlp0 0 pwl(0.000000e+00 0 4.580000e-08 0 4.585000e-08 {vdda} {4.585000e-08+1.6e-9} {vdda} {4.590000e-08+1.6e-9} 0 5.080000e-08 0 5.085000e-08 {vdda} {5.085000e-08+wpilot0} {vdda} {5.090000e-08+wpilot0} 0 5.580000e-08 0 5.585000e-08 {vdda} {5.585000e-08+wpilot1} {vdda} {5.590000e-08+wpilot1} 0 6.080000e-08 0 6.085000e-08 {vdda} {6.085000e-08+wpilot2} {vdda} {6.090000e-08+wpilot2} 0 6.580000e-08 0 6.585000e-08 {vdda} {6.585000e-08+wpilot3} {vdda} {6.590000e-08+wpilot3} 0 7.080000e-08 0 7.085000e-08 {vdda} {7.085000e-08+wpilot4} {vdda} {7.090000e-08+wpilot4} 0 7.580000e-08 0 7.585000e-08 {vdda} {7.585000e-08+wpilot5} {vdda} {7.590000e-08+wpilot5} 0 8.080000e-08 0 8.085000e-08 {vdda} {8.085000e-08+wpilot6} {vdda} {8.090000e-08+wpilot6} 0 8.580000e-08 0 8.585000e-08 {vdda} {8.585000e-08+1.6e-9} {vdda} {8.590000e-08+1.6e-9} 0 1.458000e-07 0 1.458500e-07 {vdda} {1.458500e-07+wread} {vdda} {1.459000e-07+wread} 0 1.508000e-07 0 1.508500e-07 {vdda} {1.508500e-07+wread} {vdda} {1.509000e-07+wread} 0 1.558000e-07 0 1.558500e-07 {vdda} {1.558500e-07+wread} {vdda} {1.559000e-07+wread} 0 1.608000e-07 0 1.608500e-07 {vdda} {1.608500e-07+wread} {vdda} {1.609000e-07+wread} 0 1.658000e-07 0 1.658500e-07 {vdda} {1.658500e-07+wread} {vdda} {1.659000e-07+wread} 0 1.708000e-07 0 1.708500e-07 {vdda} {1.708500e-07+wread} {vdda} {1.709000e-07+wread} 0 1.758000e-07 0 1.758500e-07 {vdda} {1.758500e-07+wread} {vdda} {1.759000e-07+wread} 0 1.808000e-07 0 1.808500e-07 {vdda} {1.808500e-07+wread} {vdda} {1.809000e-07+wread} 0 1.858000e-07 0 1.858500e-07 {vdda} {1.858500e-07+wread} {vdda} {1.859000e-07+wread} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+wread} {vdda} {1.909000e-07+wread} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+wread} {vdda} {1.959000e-07+wread} 0 2.008000e-07 0 2.008500e-07 {vdda} {2.008500e-07+wread} {vdda} {2.009000e-07+wread} 0 2.058000e-07 0 2.058500e-07 {vdda} {2.058500e-07+wread} {vdda} {2.059000e-07+wread} 0 2.108000e-07 0 2.108500e-07 {vdda} {2.108500e-07+wread} {vdda} {2.109000e-07+wread} 0 2.208000e-07 0 2.208500e-07 {vdda} {2.208500e-07+1.6e-9} {vdda} {2.209000e-07+1.6e-9} 0 2.758000e-07 0 2.758500e-07 {vdda} {2.758500e-07+wread} {vdda} {2.759000e-07+wread} 0 2.808000e-07 0 2.808500e-07 {vdda} {2.808500e-07+wread} {vdda} {2.809000e-07+wread} 0 2.858000e-07 0 2.858500e-07 {vdda} {2.858500e-07+wread} {vdda} {2.859000e-07+wread} 0 2.908000e-07 0 2.908500e-07 {vdda} {2.908500e-07+wread} {vdda} {2.909000e-07+wread} 0 2.958000e-07 0 2.958500e-07 {vdda} {2.958500e-07+wread} {vdda} {2.959000e-07+wread} 0 3.008000e-07 0 3.008500e-07 {vdda} {3.008500e-07+wread} {vdda} {3.009000e-07+wread} 0 3.058000e-07 0 3.058500e-07 {vdda} {3.058500e-07+wread} {vdda} {3.059000e-07+wread} 0 3.108000e-07 0 3.108500e-07 {vdda} {3.108500e-07+wread} {vdda} {3.109000e-07+wread} 0 3.158000e-07 0 3.158500e-07 {vdda} {3.158500e-07+wread} {vdda} {3.159000e-07+wread} 0 3.208000e-07 0 3.208500e-07 {vdda} {3.208500e-07+wread} {vdda} {3.209000e-07+wread} 0 3.258000e-07 0 3.258500e-07 {vdda} {3.258500e-07+wread} {vdda} {3.259000e-07+wread} 0 3.308000e-07 0 3.308500e-07 {vdda} {3.308500e-07+wread} {vdda} {3.309000e-07+wread} 0 3.358000e-07 0 3.358500e-07 {vdda} {3.358500e-07+wread} {vdda} {3.359000e-07+wread} 0 3.408000e-07 0 3.408500e-07 {vdda} {3.408500e-07+wread} {vdda} {3.409000e-07+wread} 0)
 Rwl0 wlp0 wla0 200
 Xwl0 wl0 wla0 ready vdda vss sg13g2_and2_1
-Vwl1 wlp1 0 pwl(0.000000e+00 0 1.308000e-07 0 1.308500e-07 {vdda} {1.308500e-07+1.6e-9} {vdda} {1.309000e-07+1.6e-9} 0 1.358000e-07 0 1.358500e-07 {vdda} {1.358500e-07+4e-10} {vdda} {1.359000e-07+4e-10} 0 2.658000e-07 0 2.658500e-07 {vdda} {2.658500e-07+1.6e-9} {vdda} {2.659000e-07+1.6e-9} 0 2.708000e-07 0 2.708500e-07 {vdda} {2.708500e-07+4e-10} {vdda} {2.709000e-07+4e-10} 0)
+Vwl1 wlp1 0 pwl(0.000000e+00 0 9.080000e-08 0 9.085000e-08 {vdda} {9.085000e-08+1.6e-9} {vdda} {9.090000e-08+1.6e-9} 0 9.580000e-08 0 9.585000e-08 {vdda} {9.585000e-08+4e-10} {vdda} {9.590000e-08+4e-10} 0 2.258000e-07 0 2.258500e-07 {vdda} {2.258500e-07+1.6e-9} {vdda} {2.259000e-07+1.6e-9} 0 2.308000e-07 0 2.308500e-07 {vdda} {2.308500e-07+4e-10} {vdda} {2.309000e-07+4e-10} 0)
 Rwl1 wlp1 wla1 200
 Xwl1 wl1 wla1 ready vdda vss sg13g2_and2_1
 Vwl2 wlp2 0 pwl(0.000000e+00 0)
@@ -101,234 +100,122 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 
 .control
 save v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(target)
-tran 100p 124.0n
+tran 100p 84.0n
 let target = v(target)[0]
 let onset = v(vdd)[0] * 0.1
 let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)
-* pilots data1
-let sense_data1p0 = -1
-meas tran sense_data1p0 when v(xcol.sae)=$&onset rise=1 from=50.5000n to=55.5000n
-let size_data1p0 = 0
-let width_data1p0 = 4e-10
-if sense_data1p0 gt 0
-meas tran cut_data1p0 find differential at=51.2500n
-meas tran settled_data1p0 find differential at=$&sense_data1p0
-let size_data1p0 = settled_data1p0
-let drift_data1p0 = (settled_data1p0 - cut_data1p0)
+* pilots wake
+let sense_wakep0 = -1
+meas tran sense_wakep0 when v(xcol.sae)=$&onset rise=1 from=50.5000n to=55.5000n
+let size_wakep0 = 0
+let width_wakep0 = 4e-10
+if sense_wakep0 gt 0
+meas tran cut_wakep0 find differential at=51.2500n
+meas tran settled_wakep0 find differential at=$&sense_wakep0
+let size_wakep0 = settled_wakep0
+let drift_wakep0 = (settled_wakep0 - cut_wakep0)
 end
-let sense_data1p1 = -1
-meas tran sense_data1p1 when v(xcol.sae)=$&onset rise=1 from=55.5000n to=60.5000n
-let size_data1p1 = 0
-let width_data1p1 = 2.8e-10
-if sense_data1p1 gt 0
-meas tran cut_data1p1 find differential at=56.1300n
-meas tran settled_data1p1 find differential at=$&sense_data1p1
-let size_data1p1 = settled_data1p1
-let drift_data1p1 = (settled_data1p1 - cut_data1p1)
+let sense_wakep1 = -1
+meas tran sense_wakep1 when v(xcol.sae)=$&onset rise=1 from=55.5000n to=60.5000n
+let size_wakep1 = 0
+let width_wakep1 = 2.8e-10
+if sense_wakep1 gt 0
+meas tran cut_wakep1 find differential at=56.1300n
+meas tran settled_wakep1 find differential at=$&sense_wakep1
+let size_wakep1 = settled_wakep1
+let drift_wakep1 = (settled_wakep1 - cut_wakep1)
 end
-let sense_data1p2 = -1
-meas tran sense_data1p2 when v(xcol.sae)=$&onset rise=1 from=60.5000n to=65.5000n
-let size_data1p2 = 0
-let width_data1p2 = 2e-10
-if sense_data1p2 gt 0
-meas tran cut_data1p2 find differential at=61.0500n
-meas tran settled_data1p2 find differential at=$&sense_data1p2
-let size_data1p2 = settled_data1p2
-let drift_data1p2 = (settled_data1p2 - cut_data1p2)
+let sense_wakep2 = -1
+meas tran sense_wakep2 when v(xcol.sae)=$&onset rise=1 from=60.5000n to=65.5000n
+let size_wakep2 = 0
+let width_wakep2 = 2e-10
+if sense_wakep2 gt 0
+meas tran cut_wakep2 find differential at=61.0500n
+meas tran settled_wakep2 find differential at=$&sense_wakep2
+let size_wakep2 = settled_wakep2
+let drift_wakep2 = (settled_wakep2 - cut_wakep2)
 end
-let sense_data1p3 = -1
-meas tran sense_data1p3 when v(xcol.sae)=$&onset rise=1 from=65.5000n to=70.5000n
-let size_data1p3 = 0
-let width_data1p3 = 1.4e-10
-if sense_data1p3 gt 0
-meas tran cut_data1p3 find differential at=65.9900n
-meas tran settled_data1p3 find differential at=$&sense_data1p3
-let size_data1p3 = settled_data1p3
-let drift_data1p3 = (settled_data1p3 - cut_data1p3)
+let sense_wakep3 = -1
+meas tran sense_wakep3 when v(xcol.sae)=$&onset rise=1 from=65.5000n to=70.5000n
+let size_wakep3 = 0
+let width_wakep3 = 1.4e-10
+if sense_wakep3 gt 0
+meas tran cut_wakep3 find differential at=65.9900n
+meas tran settled_wakep3 find differential at=$&sense_wakep3
+let size_wakep3 = settled_wakep3
+let drift_wakep3 = (settled_wakep3 - cut_wakep3)
 end
-let sense_data1p4 = -1
-meas tran sense_data1p4 when v(xcol.sae)=$&onset rise=1 from=70.5000n to=75.5000n
-let size_data1p4 = 0
-let width_data1p4 = 1e-10
-if sense_data1p4 gt 0
-meas tran cut_data1p4 find differential at=70.9500n
-meas tran settled_data1p4 find differential at=$&sense_data1p4
-let size_data1p4 = settled_data1p4
-let drift_data1p4 = (settled_data1p4 - cut_data1p4)
+let sense_wakep4 = -1
+meas tran sense_wakep4 when v(xcol.sae)=$&onset rise=1 from=70.5000n to=75.5000n
+let size_wakep4 = 0
+let width_wakep4 = 1e-10
+if sense_wakep4 gt 0
+meas tran cut_wakep4 find differential at=70.9500n
+meas tran settled_wakep4 find differential at=$&sense_wakep4
+let size_wakep4 = settled_wakep4
+let drift_wakep4 = (settled_wakep4 - cut_wakep4)
 end
-let sense_data1p5 = -1
-meas tran sense_data1p5 when v(xcol.sae)=$&onset rise=1 from=75.5000n to=80.5000n
-let size_data1p5 = 0
-let width_data1p5 = 7e-11
-if sense_data1p5 gt 0
-meas tran cut_data1p5 find differential at=75.9200n
-meas tran settled_data1p5 find differential at=$&sense_data1p5
-let size_data1p5 = settled_data1p5
-let drift_data1p5 = (settled_data1p5 - cut_data1p5)
+let sense_wakep5 = -1
+meas tran sense_wakep5 when v(xcol.sae)=$&onset rise=1 from=75.5000n to=80.5000n
+let size_wakep5 = 0
+let width_wakep5 = 7e-11
+if sense_wakep5 gt 0
+meas tran cut_wakep5 find differential at=75.9200n
+meas tran settled_wakep5 find differential at=$&sense_wakep5
+let size_wakep5 = settled_wakep5
+let drift_wakep5 = (settled_wakep5 - cut_wakep5)
 end
-let sense_data1p6 = -1
-meas tran sense_data1p6 when v(xcol.sae)=$&onset rise=1 from=80.5000n to=85.5000n
-let size_data1p6 = 0
-let width_data1p6 = 4.5e-11
-if sense_data1p6 gt 0
-meas tran cut_data1p6 find differential at=80.8950n
-meas tran settled_data1p6 find differential at=$&sense_data1p6
-let size_data1p6 = settled_data1p6
-let drift_data1p6 = (settled_data1p6 - cut_data1p6)
+let sense_wakep6 = -1
+meas tran sense_wakep6 when v(xcol.sae)=$&onset rise=1 from=80.5000n to=85.5000n
+let size_wakep6 = 0
+let width_wakep6 = 4.5e-11
+if sense_wakep6 gt 0
+meas tran cut_wakep6 find differential at=80.8950n
+meas tran settled_wakep6 find differential at=$&sense_wakep6
+let size_wakep6 = settled_wakep6
+let drift_wakep6 = (settled_wakep6 - cut_wakep6)
 end
-let found_data1 = 0
-if found_data1 eq 0 and sense_data1p0 gt 0 and sense_data1p1 gt 0 and size_data1p0 ge target and size_data1p1 lt target
-let width_data1 = width_data1p0 + (target - size_data1p0) * (width_data1p1 - width_data1p0) / (size_data1p1 - size_data1p0)
-let found_data1 = 1
+let found_wake = 0
+if found_wake eq 0 and sense_wakep0 gt 0 and sense_wakep1 gt 0 and size_wakep0 ge target and size_wakep1 lt target
+let width_wake = width_wakep0 + (target - size_wakep0) * (width_wakep1 - width_wakep0) / (size_wakep1 - size_wakep0)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p1 gt 0 and sense_data1p2 gt 0 and size_data1p1 ge target and size_data1p2 lt target
-let width_data1 = width_data1p1 + (target - size_data1p1) * (width_data1p2 - width_data1p1) / (size_data1p2 - size_data1p1)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep1 gt 0 and sense_wakep2 gt 0 and size_wakep1 ge target and size_wakep2 lt target
+let width_wake = width_wakep1 + (target - size_wakep1) * (width_wakep2 - width_wakep1) / (size_wakep2 - size_wakep1)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p2 gt 0 and sense_data1p3 gt 0 and size_data1p2 ge target and size_data1p3 lt target
-let width_data1 = width_data1p2 + (target - size_data1p2) * (width_data1p3 - width_data1p2) / (size_data1p3 - size_data1p2)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep2 gt 0 and sense_wakep3 gt 0 and size_wakep2 ge target and size_wakep3 lt target
+let width_wake = width_wakep2 + (target - size_wakep2) * (width_wakep3 - width_wakep2) / (size_wakep3 - size_wakep2)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p3 gt 0 and sense_data1p4 gt 0 and size_data1p3 ge target and size_data1p4 lt target
-let width_data1 = width_data1p3 + (target - size_data1p3) * (width_data1p4 - width_data1p3) / (size_data1p4 - size_data1p3)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep3 gt 0 and sense_wakep4 gt 0 and size_wakep3 ge target and size_wakep4 lt target
+let width_wake = width_wakep3 + (target - size_wakep3) * (width_wakep4 - width_wakep3) / (size_wakep4 - size_wakep3)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p4 gt 0 and sense_data1p5 gt 0 and size_data1p4 ge target and size_data1p5 lt target
-let width_data1 = width_data1p4 + (target - size_data1p4) * (width_data1p5 - width_data1p4) / (size_data1p5 - size_data1p4)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep4 gt 0 and sense_wakep5 gt 0 and size_wakep4 ge target and size_wakep5 lt target
+let width_wake = width_wakep4 + (target - size_wakep4) * (width_wakep5 - width_wakep4) / (size_wakep5 - size_wakep4)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p5 gt 0 and sense_data1p6 gt 0 and size_data1p5 ge target and size_data1p6 lt target
-let width_data1 = width_data1p5 + (target - size_data1p5) * (width_data1p6 - width_data1p5) / (size_data1p6 - size_data1p5)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep5 gt 0 and sense_wakep6 gt 0 and size_wakep5 ge target and size_wakep6 lt target
+let width_wake = width_wakep5 + (target - size_wakep5) * (width_wakep6 - width_wakep5) / (size_wakep6 - size_wakep5)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p5 gt 0 and sense_data1p6 gt 0 and size_data1p6 ge target and size_data1p6 lt target + 0.01
-let width_data1 = width_data1p5 + (target - size_data1p5) * (width_data1p6 - width_data1p5) / (size_data1p6 - size_data1p5)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep5 gt 0 and sense_wakep6 gt 0 and size_wakep6 ge target and size_wakep6 lt target + 0.01
+let width_wake = width_wakep5 + (target - size_wakep5) * (width_wakep6 - width_wakep5) / (size_wakep6 - size_wakep5)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p0 gt 0 and sense_data1p1 gt 0 and size_data1p0 lt target and size_data1p0 gt target - 0.01
-let width_data1 = width_data1p0 + (target - size_data1p0) * (width_data1p1 - width_data1p0) / (size_data1p1 - size_data1p0)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep0 gt 0 and sense_wakep1 gt 0 and size_wakep0 lt target and size_wakep0 gt target - 0.01
+let width_wake = width_wakep0 + (target - size_wakep0) * (width_wakep1 - width_wakep0) / (size_wakep1 - size_wakep0)
+let found_wake = 1
 end
-if found_data1 eq 0
-echo width search data1: no pilots reach the target
+if found_wake eq 0
+echo width search wake: no pilots reach the target
 end
-let width = width_data1
+let width = width_wake
 if width lt 1e-12
 let width = 1e-12
 end
-alterparam wread1 = $&width
-* pilots data0
-let sense_data0p0 = -1
-meas tran sense_data0p0 when v(xcol.sae)=$&onset rise=1 from=90.5000n to=95.5000n
-let size_data0p0 = 0
-let width_data0p0 = 4e-10
-if sense_data0p0 gt 0
-meas tran cut_data0p0 find differential at=91.2500n
-meas tran settled_data0p0 find differential at=$&sense_data0p0
-let size_data0p0 = -settled_data0p0
-let drift_data0p0 = -(settled_data0p0 - cut_data0p0)
-end
-let sense_data0p1 = -1
-meas tran sense_data0p1 when v(xcol.sae)=$&onset rise=1 from=95.5000n to=100.5000n
-let size_data0p1 = 0
-let width_data0p1 = 2.8e-10
-if sense_data0p1 gt 0
-meas tran cut_data0p1 find differential at=96.1300n
-meas tran settled_data0p1 find differential at=$&sense_data0p1
-let size_data0p1 = -settled_data0p1
-let drift_data0p1 = -(settled_data0p1 - cut_data0p1)
-end
-let sense_data0p2 = -1
-meas tran sense_data0p2 when v(xcol.sae)=$&onset rise=1 from=100.5000n to=105.5000n
-let size_data0p2 = 0
-let width_data0p2 = 2e-10
-if sense_data0p2 gt 0
-meas tran cut_data0p2 find differential at=101.0500n
-meas tran settled_data0p2 find differential at=$&sense_data0p2
-let size_data0p2 = -settled_data0p2
-let drift_data0p2 = -(settled_data0p2 - cut_data0p2)
-end
-let sense_data0p3 = -1
-meas tran sense_data0p3 when v(xcol.sae)=$&onset rise=1 from=105.5000n to=110.5000n
-let size_data0p3 = 0
-let width_data0p3 = 1.4e-10
-if sense_data0p3 gt 0
-meas tran cut_data0p3 find differential at=105.9900n
-meas tran settled_data0p3 find differential at=$&sense_data0p3
-let size_data0p3 = -settled_data0p3
-let drift_data0p3 = -(settled_data0p3 - cut_data0p3)
-end
-let sense_data0p4 = -1
-meas tran sense_data0p4 when v(xcol.sae)=$&onset rise=1 from=110.5000n to=115.5000n
-let size_data0p4 = 0
-let width_data0p4 = 1e-10
-if sense_data0p4 gt 0
-meas tran cut_data0p4 find differential at=110.9500n
-meas tran settled_data0p4 find differential at=$&sense_data0p4
-let size_data0p4 = -settled_data0p4
-let drift_data0p4 = -(settled_data0p4 - cut_data0p4)
-end
-let sense_data0p5 = -1
-meas tran sense_data0p5 when v(xcol.sae)=$&onset rise=1 from=115.5000n to=120.5000n
-let size_data0p5 = 0
-let width_data0p5 = 7e-11
-if sense_data0p5 gt 0
-meas tran cut_data0p5 find differential at=115.9200n
-meas tran settled_data0p5 find differential at=$&sense_data0p5
-let size_data0p5 = -settled_data0p5
-let drift_data0p5 = -(settled_data0p5 - cut_data0p5)
-end
-let sense_data0p6 = -1
-meas tran sense_data0p6 when v(xcol.sae)=$&onset rise=1 from=120.5000n to=125.5000n
-let size_data0p6 = 0
-let width_data0p6 = 4.5e-11
-if sense_data0p6 gt 0
-meas tran cut_data0p6 find differential at=120.8950n
-meas tran settled_data0p6 find differential at=$&sense_data0p6
-let size_data0p6 = -settled_data0p6
-let drift_data0p6 = -(settled_data0p6 - cut_data0p6)
-end
-let found_data0 = 0
-if found_data0 eq 0 and sense_data0p0 gt 0 and sense_data0p1 gt 0 and size_data0p0 ge target and size_data0p1 lt target
-let width_data0 = width_data0p0 + (target - size_data0p0) * (width_data0p1 - width_data0p0) / (size_data0p1 - size_data0p0)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p1 gt 0 and sense_data0p2 gt 0 and size_data0p1 ge target and size_data0p2 lt target
-let width_data0 = width_data0p1 + (target - size_data0p1) * (width_data0p2 - width_data0p1) / (size_data0p2 - size_data0p1)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p2 gt 0 and sense_data0p3 gt 0 and size_data0p2 ge target and size_data0p3 lt target
-let width_data0 = width_data0p2 + (target - size_data0p2) * (width_data0p3 - width_data0p2) / (size_data0p3 - size_data0p2)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p3 gt 0 and sense_data0p4 gt 0 and size_data0p3 ge target and size_data0p4 lt target
-let width_data0 = width_data0p3 + (target - size_data0p3) * (width_data0p4 - width_data0p3) / (size_data0p4 - size_data0p3)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p4 gt 0 and sense_data0p5 gt 0 and size_data0p4 ge target and size_data0p5 lt target
-let width_data0 = width_data0p4 + (target - size_data0p4) * (width_data0p5 - width_data0p4) / (size_data0p5 - size_data0p4)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p5 gt 0 and sense_data0p6 gt 0 and size_data0p5 ge target and size_data0p6 lt target
-let width_data0 = width_data0p5 + (target - size_data0p5) * (width_data0p6 - width_data0p5) / (size_data0p6 - size_data0p5)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p5 gt 0 and sense_data0p6 gt 0 and size_data0p6 ge target and size_data0p6 lt target + 0.01
-let width_data0 = width_data0p5 + (target - size_data0p5) * (width_data0p6 - width_data0p5) / (size_data0p6 - size_data0p5)
-let found_data0 = 1
-end
-if found_data0 eq 0 and sense_data0p0 gt 0 and sense_data0p1 gt 0 and size_data0p0 lt target and size_data0p0 gt target - 0.01
-let width_data0 = width_data0p0 + (target - size_data0p0) * (width_data0p1 - width_data0p0) / (size_data0p1 - size_data0p0)
-let found_data0 = 1
-end
-if found_data0 eq 0
-echo width search data0: no pilots reach the target
-end
-let width = width_data0
-if width lt 1e-12
-let width = 1e-12
-end
-alterparam wread0 = $&width
+alterparam wread = $&width
 alterparam wpilot1 = 4e-10
 alterparam wpilot2 = 4e-10
 alterparam wpilot3 = 4e-10
@@ -336,7 +223,7 @@ alterparam wpilot4 = 4e-10
 alterparam wpilot5 = 4e-10
 alterparam wpilot6 = 4e-10
 reset
-tran 100p 386.5n
+tran 100p 346.5n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd)

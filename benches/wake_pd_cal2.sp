@@ -17,7 +17,7 @@
 .param wpilot4=1e-10
 .param wpilot5=7e-11
 .param wpilot6=4.5e-11
-.param wread1=4e-10
+.param wread=4e-10
 
 * bit-line differential at SAE, read by the control section
 .param dbl_mv=60
@@ -42,7 +42,7 @@ Vdin dins 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 8.900000e-08 {v
 Rdin dins din 200
 
 * word lines
-Vwl0 wlp0 0 pwl(0.000000e+00 0 4.580000e-08 0 4.585000e-08 {vdda} {4.585000e-08+1.6e-9} {vdda} {4.590000e-08+1.6e-9} 0 5.080000e-08 0 5.085000e-08 {vdda} {5.085000e-08+wpilot0} {vdda} {5.090000e-08+wpilot0} 0 5.580000e-08 0 5.585000e-08 {vdda} {5.585000e-08+wpilot1} {vdda} {5.590000e-08+wpilot1} 0 6.080000e-08 0 6.085000e-08 {vdda} {6.085000e-08+wpilot2} {vdda} {6.090000e-08+wpilot2} 0 6.580000e-08 0 6.585000e-08 {vdda} {6.585000e-08+wpilot3} {vdda} {6.590000e-08+wpilot3} 0 7.080000e-08 0 7.085000e-08 {vdda} {7.085000e-08+wpilot4} {vdda} {7.090000e-08+wpilot4} 0 7.580000e-08 0 7.585000e-08 {vdda} {7.585000e-08+wpilot5} {vdda} {7.590000e-08+wpilot5} 0 8.080000e-08 0 8.085000e-08 {vdda} {8.085000e-08+wpilot6} {vdda} {8.090000e-08+wpilot6} 0 8.580000e-08 0 8.585000e-08 {vdda} {8.585000e-08+1.6e-9} {vdda} {8.590000e-08+1.6e-9} 0 1.458000e-07 0 1.458500e-07 {vdda} {1.458500e-07+wread1} {vdda} {1.459000e-07+wread1} 0 1.508000e-07 0 1.508500e-07 {vdda} {1.508500e-07+wread1} {vdda} {1.509000e-07+wread1} 0 1.558000e-07 0 1.558500e-07 {vdda} {1.558500e-07+wread1} {vdda} {1.559000e-07+wread1} 0 1.608000e-07 0 1.608500e-07 {vdda} {1.608500e-07+wread1} {vdda} {1.609000e-07+wread1} 0 1.658000e-07 0 1.658500e-07 {vdda} {1.658500e-07+wread1} {vdda} {1.659000e-07+wread1} 0 1.708000e-07 0 1.708500e-07 {vdda} {1.708500e-07+wread1} {vdda} {1.709000e-07+wread1} 0 1.758000e-07 0 1.758500e-07 {vdda} {1.758500e-07+wread1} {vdda} {1.759000e-07+wread1} 0 1.808000e-07 0 1.808500e-07 {vdda} {1.808500e-07+wread1} {vdda} {1.809000e-07+wread1} 0 1.858000e-07 0 1.858500e-07 {vdda} {1.858500e-07+wread1} {vdda} {1.859000e-07+wread1} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+wread1} {vdda} {1.909000e-07+wread1} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+wread1} {vdda} {1.959000e-07+wread1} 0 2.008000e-07 0 2.008500e-07 {vdda} {2.008500e-07+wread1} {vdda} {2.009000e-07+wread1} 0 2.058000e-07 0 2.058500e-07 {vdda} {2.058500e-07+wread1} {vdda} {2.059000e-07+wread1} 0 2.108000e-07 0 2.108500e-07 {vdda} {2.108500e-07+wread1} {vdda} {2.109000e-07+wread1} 0 2.158000e-07 0 2.158500e-07 {vdda} {2.158500e-07+wread1} {vdda} {2.159000e-07+wread1} 0 2.208000e-07 0 2.208500e-07 {vdda} {2.208500e-07+wread1} {vdda} {2.209000e-07+wread1} 0 2.258000e-07 0 2.258500e-07 {vdda} {2.258500e-07+wread1} {vdda} {2.259000e-07+wread1} 0 2.308000e-07 0 2.308500e-07 {vdda} {2.308500e-07+wread1} {vdda} {2.309000e-07+wread1} 0 2.358000e-07 0 2.358500e-07 {vdda} {2.358500e-07+wread1} {vdda} {2.359000e-07+wread1} 0 2.408000e-07 0 2.408500e-07 {vdda} {2.408500e-07+wread1} {vdda} {2.409000e-07+wread1} 0 2.458000e-07 0 2.458500e-07 {vdda} {2.458500e-07+wread1} {vdda} {2.459000e-07+wread1} 0 2.508000e-07 0 2.508500e-07 {vdda} {2.508500e-07+wread1} {vdda} {2.509000e-07+wread1} 0)
+Vwl0 wlp0 0 pwl(0.000000e+00 0 4.580000e-08 0 4.585000e-08 {vdda} {4.585000e-08+1.6e-9} {vdda} {4.590000e-08+1.6e-9} 0 5.080000e-08 0 5.085000e-08 {vdda} {5.085000e-08+wpilot0} {vdda} {5.090000e-08+wpilot0} 0 5.580000e-08 0 5.585000e-08 {vdda} {5.585000e-08+wpilot1} {vdda} {5.590000e-08+wpilot1} 0 6.080000e-08 0 6.085000e-08 {vdda} {6.085000e-08+wpilot2} {vdda} {6.090000e-08+wpilot2} 0 6.580000e-08 0 6.585000e-08 {vdda} {6.585000e-08+wpilot3} {vdda} {6.590000e-08+wpilot3} 0 7.080000e-08 0 7.085000e-08 {vdda} {7.085000e-08+wpilot4} {vdda} {7.090000e-08+wpilot4} 0 7.580000e-08 0 7.585000e-08 {vdda} {7.585000e-08+wpilot5} {vdda} {7.590000e-08+wpilot5} 0 8.080000e-08 0 8.085000e-08 {vdda} {8.085000e-08+wpilot6} {vdda} {8.090000e-08+wpilot6} 0 8.580000e-08 0 8.585000e-08 {vdda} {8.585000e-08+1.6e-9} {vdda} {8.590000e-08+1.6e-9} 0 1.458000e-07 0 1.458500e-07 {vdda} {1.458500e-07+wread} {vdda} {1.459000e-07+wread} 0 1.508000e-07 0 1.508500e-07 {vdda} {1.508500e-07+wread} {vdda} {1.509000e-07+wread} 0 1.558000e-07 0 1.558500e-07 {vdda} {1.558500e-07+wread} {vdda} {1.559000e-07+wread} 0 1.608000e-07 0 1.608500e-07 {vdda} {1.608500e-07+wread} {vdda} {1.609000e-07+wread} 0 1.658000e-07 0 1.658500e-07 {vdda} {1.658500e-07+wread} {vdda} {1.659000e-07+wread} 0 1.708000e-07 0 1.708500e-07 {vdda} {1.708500e-07+wread} {vdda} {1.709000e-07+wread} 0 1.758000e-07 0 1.758500e-07 {vdda} {1.758500e-07+wread} {vdda} {1.759000e-07+wread} 0 1.808000e-07 0 1.808500e-07 {vdda} {1.808500e-07+wread} {vdda} {1.809000e-07+wread} 0 1.858000e-07 0 1.858500e-07 {vdda} {1.858500e-07+wread} {vdda} {1.859000e-07+wread} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+wread} {vdda} {1.909000e-07+wread} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+wread} {vdda} {1.959000e-07+wread} 0 2.008000e-07 0 2.008500e-07 {vdda} {2.008500e-07+wread} {vdda} {2.009000e-07+wread} 0 2.058000e-07 0 2.058500e-07 {vdda} {2.058500e-07+wread} {vdda} {2.059000e-07+wread} 0 2.108000e-07 0 2.108500e-07 {vdda} {2.108500e-07+wread} {vdda} {2.109000e-07+wread} 0 2.158000e-07 0 2.158500e-07 {vdda} {2.158500e-07+wread} {vdda} {2.159000e-07+wread} 0 2.208000e-07 0 2.208500e-07 {vdda} {2.208500e-07+wread} {vdda} {2.209000e-07+wread} 0 2.258000e-07 0 2.258500e-07 {vdda} {2.258500e-07+wread} {vdda} {2.259000e-07+wread} 0 2.308000e-07 0 2.308500e-07 {vdda} {2.308500e-07+wread} {vdda} {2.309000e-07+wread} 0 2.358000e-07 0 2.358500e-07 {vdda} {2.358500e-07+wread} {vdda} {2.359000e-07+wread} 0 2.408000e-07 0 2.408500e-07 {vdda} {2.408500e-07+wread} {vdda} {2.409000e-07+wread} 0 2.458000e-07 0 2.458500e-07 {vdda} {2.458500e-07+wread} {vdda} {2.459000e-07+wread} 0 2.508000e-07 0 2.508500e-07 {vdda} {2.508500e-07+wread} {vdda} {2.509000e-07+wread} 0)
 Rwl0 wlp0 wla0 200
 Xwl0 wl0 wla0 ready vdda vss sg13g2_and2_1
 Vwl1 wlp1 0 pwl(0.000000e+00 0 9.080000e-08 0 9.085000e-08 {vdda} {9.085000e-08+1.6e-9} {vdda} {9.090000e-08+1.6e-9} 0 9.580000e-08 0 9.585000e-08 {vdda} {9.585000e-08+4e-10} {vdda} {9.590000e-08+4e-10} 0)
@@ -104,118 +104,118 @@ tran 100p 84.0n
 let target = v(target)[0]
 let onset = v(vdd)[0] * 0.1
 let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)
-* pilots data1
-let sense_data1p0 = -1
-meas tran sense_data1p0 when v(xcol.sae)=$&onset rise=1 from=50.5000n to=55.5000n
-let size_data1p0 = 0
-let width_data1p0 = 4e-10
-if sense_data1p0 gt 0
-meas tran cut_data1p0 find differential at=51.2500n
-meas tran settled_data1p0 find differential at=$&sense_data1p0
-let size_data1p0 = settled_data1p0
-let drift_data1p0 = (settled_data1p0 - cut_data1p0)
+* pilots wake
+let sense_wakep0 = -1
+meas tran sense_wakep0 when v(xcol.sae)=$&onset rise=1 from=50.5000n to=55.5000n
+let size_wakep0 = 0
+let width_wakep0 = 4e-10
+if sense_wakep0 gt 0
+meas tran cut_wakep0 find differential at=51.2500n
+meas tran settled_wakep0 find differential at=$&sense_wakep0
+let size_wakep0 = settled_wakep0
+let drift_wakep0 = (settled_wakep0 - cut_wakep0)
 end
-let sense_data1p1 = -1
-meas tran sense_data1p1 when v(xcol.sae)=$&onset rise=1 from=55.5000n to=60.5000n
-let size_data1p1 = 0
-let width_data1p1 = 2.8e-10
-if sense_data1p1 gt 0
-meas tran cut_data1p1 find differential at=56.1300n
-meas tran settled_data1p1 find differential at=$&sense_data1p1
-let size_data1p1 = settled_data1p1
-let drift_data1p1 = (settled_data1p1 - cut_data1p1)
+let sense_wakep1 = -1
+meas tran sense_wakep1 when v(xcol.sae)=$&onset rise=1 from=55.5000n to=60.5000n
+let size_wakep1 = 0
+let width_wakep1 = 2.8e-10
+if sense_wakep1 gt 0
+meas tran cut_wakep1 find differential at=56.1300n
+meas tran settled_wakep1 find differential at=$&sense_wakep1
+let size_wakep1 = settled_wakep1
+let drift_wakep1 = (settled_wakep1 - cut_wakep1)
 end
-let sense_data1p2 = -1
-meas tran sense_data1p2 when v(xcol.sae)=$&onset rise=1 from=60.5000n to=65.5000n
-let size_data1p2 = 0
-let width_data1p2 = 2e-10
-if sense_data1p2 gt 0
-meas tran cut_data1p2 find differential at=61.0500n
-meas tran settled_data1p2 find differential at=$&sense_data1p2
-let size_data1p2 = settled_data1p2
-let drift_data1p2 = (settled_data1p2 - cut_data1p2)
+let sense_wakep2 = -1
+meas tran sense_wakep2 when v(xcol.sae)=$&onset rise=1 from=60.5000n to=65.5000n
+let size_wakep2 = 0
+let width_wakep2 = 2e-10
+if sense_wakep2 gt 0
+meas tran cut_wakep2 find differential at=61.0500n
+meas tran settled_wakep2 find differential at=$&sense_wakep2
+let size_wakep2 = settled_wakep2
+let drift_wakep2 = (settled_wakep2 - cut_wakep2)
 end
-let sense_data1p3 = -1
-meas tran sense_data1p3 when v(xcol.sae)=$&onset rise=1 from=65.5000n to=70.5000n
-let size_data1p3 = 0
-let width_data1p3 = 1.4e-10
-if sense_data1p3 gt 0
-meas tran cut_data1p3 find differential at=65.9900n
-meas tran settled_data1p3 find differential at=$&sense_data1p3
-let size_data1p3 = settled_data1p3
-let drift_data1p3 = (settled_data1p3 - cut_data1p3)
+let sense_wakep3 = -1
+meas tran sense_wakep3 when v(xcol.sae)=$&onset rise=1 from=65.5000n to=70.5000n
+let size_wakep3 = 0
+let width_wakep3 = 1.4e-10
+if sense_wakep3 gt 0
+meas tran cut_wakep3 find differential at=65.9900n
+meas tran settled_wakep3 find differential at=$&sense_wakep3
+let size_wakep3 = settled_wakep3
+let drift_wakep3 = (settled_wakep3 - cut_wakep3)
 end
-let sense_data1p4 = -1
-meas tran sense_data1p4 when v(xcol.sae)=$&onset rise=1 from=70.5000n to=75.5000n
-let size_data1p4 = 0
-let width_data1p4 = 1e-10
-if sense_data1p4 gt 0
-meas tran cut_data1p4 find differential at=70.9500n
-meas tran settled_data1p4 find differential at=$&sense_data1p4
-let size_data1p4 = settled_data1p4
-let drift_data1p4 = (settled_data1p4 - cut_data1p4)
+let sense_wakep4 = -1
+meas tran sense_wakep4 when v(xcol.sae)=$&onset rise=1 from=70.5000n to=75.5000n
+let size_wakep4 = 0
+let width_wakep4 = 1e-10
+if sense_wakep4 gt 0
+meas tran cut_wakep4 find differential at=70.9500n
+meas tran settled_wakep4 find differential at=$&sense_wakep4
+let size_wakep4 = settled_wakep4
+let drift_wakep4 = (settled_wakep4 - cut_wakep4)
 end
-let sense_data1p5 = -1
-meas tran sense_data1p5 when v(xcol.sae)=$&onset rise=1 from=75.5000n to=80.5000n
-let size_data1p5 = 0
-let width_data1p5 = 7e-11
-if sense_data1p5 gt 0
-meas tran cut_data1p5 find differential at=75.9200n
-meas tran settled_data1p5 find differential at=$&sense_data1p5
-let size_data1p5 = settled_data1p5
-let drift_data1p5 = (settled_data1p5 - cut_data1p5)
+let sense_wakep5 = -1
+meas tran sense_wakep5 when v(xcol.sae)=$&onset rise=1 from=75.5000n to=80.5000n
+let size_wakep5 = 0
+let width_wakep5 = 7e-11
+if sense_wakep5 gt 0
+meas tran cut_wakep5 find differential at=75.9200n
+meas tran settled_wakep5 find differential at=$&sense_wakep5
+let size_wakep5 = settled_wakep5
+let drift_wakep5 = (settled_wakep5 - cut_wakep5)
 end
-let sense_data1p6 = -1
-meas tran sense_data1p6 when v(xcol.sae)=$&onset rise=1 from=80.5000n to=85.5000n
-let size_data1p6 = 0
-let width_data1p6 = 4.5e-11
-if sense_data1p6 gt 0
-meas tran cut_data1p6 find differential at=80.8950n
-meas tran settled_data1p6 find differential at=$&sense_data1p6
-let size_data1p6 = settled_data1p6
-let drift_data1p6 = (settled_data1p6 - cut_data1p6)
+let sense_wakep6 = -1
+meas tran sense_wakep6 when v(xcol.sae)=$&onset rise=1 from=80.5000n to=85.5000n
+let size_wakep6 = 0
+let width_wakep6 = 4.5e-11
+if sense_wakep6 gt 0
+meas tran cut_wakep6 find differential at=80.8950n
+meas tran settled_wakep6 find differential at=$&sense_wakep6
+let size_wakep6 = settled_wakep6
+let drift_wakep6 = (settled_wakep6 - cut_wakep6)
 end
-let found_data1 = 0
-if found_data1 eq 0 and sense_data1p0 gt 0 and sense_data1p1 gt 0 and size_data1p0 ge target and size_data1p1 lt target
-let width_data1 = width_data1p0 + (target - size_data1p0) * (width_data1p1 - width_data1p0) / (size_data1p1 - size_data1p0)
-let found_data1 = 1
+let found_wake = 0
+if found_wake eq 0 and sense_wakep0 gt 0 and sense_wakep1 gt 0 and size_wakep0 ge target and size_wakep1 lt target
+let width_wake = width_wakep0 + (target - size_wakep0) * (width_wakep1 - width_wakep0) / (size_wakep1 - size_wakep0)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p1 gt 0 and sense_data1p2 gt 0 and size_data1p1 ge target and size_data1p2 lt target
-let width_data1 = width_data1p1 + (target - size_data1p1) * (width_data1p2 - width_data1p1) / (size_data1p2 - size_data1p1)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep1 gt 0 and sense_wakep2 gt 0 and size_wakep1 ge target and size_wakep2 lt target
+let width_wake = width_wakep1 + (target - size_wakep1) * (width_wakep2 - width_wakep1) / (size_wakep2 - size_wakep1)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p2 gt 0 and sense_data1p3 gt 0 and size_data1p2 ge target and size_data1p3 lt target
-let width_data1 = width_data1p2 + (target - size_data1p2) * (width_data1p3 - width_data1p2) / (size_data1p3 - size_data1p2)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep2 gt 0 and sense_wakep3 gt 0 and size_wakep2 ge target and size_wakep3 lt target
+let width_wake = width_wakep2 + (target - size_wakep2) * (width_wakep3 - width_wakep2) / (size_wakep3 - size_wakep2)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p3 gt 0 and sense_data1p4 gt 0 and size_data1p3 ge target and size_data1p4 lt target
-let width_data1 = width_data1p3 + (target - size_data1p3) * (width_data1p4 - width_data1p3) / (size_data1p4 - size_data1p3)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep3 gt 0 and sense_wakep4 gt 0 and size_wakep3 ge target and size_wakep4 lt target
+let width_wake = width_wakep3 + (target - size_wakep3) * (width_wakep4 - width_wakep3) / (size_wakep4 - size_wakep3)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p4 gt 0 and sense_data1p5 gt 0 and size_data1p4 ge target and size_data1p5 lt target
-let width_data1 = width_data1p4 + (target - size_data1p4) * (width_data1p5 - width_data1p4) / (size_data1p5 - size_data1p4)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep4 gt 0 and sense_wakep5 gt 0 and size_wakep4 ge target and size_wakep5 lt target
+let width_wake = width_wakep4 + (target - size_wakep4) * (width_wakep5 - width_wakep4) / (size_wakep5 - size_wakep4)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p5 gt 0 and sense_data1p6 gt 0 and size_data1p5 ge target and size_data1p6 lt target
-let width_data1 = width_data1p5 + (target - size_data1p5) * (width_data1p6 - width_data1p5) / (size_data1p6 - size_data1p5)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep5 gt 0 and sense_wakep6 gt 0 and size_wakep5 ge target and size_wakep6 lt target
+let width_wake = width_wakep5 + (target - size_wakep5) * (width_wakep6 - width_wakep5) / (size_wakep6 - size_wakep5)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p5 gt 0 and sense_data1p6 gt 0 and size_data1p6 ge target and size_data1p6 lt target + 0.01
-let width_data1 = width_data1p5 + (target - size_data1p5) * (width_data1p6 - width_data1p5) / (size_data1p6 - size_data1p5)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep5 gt 0 and sense_wakep6 gt 0 and size_wakep6 ge target and size_wakep6 lt target + 0.01
+let width_wake = width_wakep5 + (target - size_wakep5) * (width_wakep6 - width_wakep5) / (size_wakep6 - size_wakep5)
+let found_wake = 1
 end
-if found_data1 eq 0 and sense_data1p0 gt 0 and sense_data1p1 gt 0 and size_data1p0 lt target and size_data1p0 gt target - 0.01
-let width_data1 = width_data1p0 + (target - size_data1p0) * (width_data1p1 - width_data1p0) / (size_data1p1 - size_data1p0)
-let found_data1 = 1
+if found_wake eq 0 and sense_wakep0 gt 0 and sense_wakep1 gt 0 and size_wakep0 lt target and size_wakep0 gt target - 0.01
+let width_wake = width_wakep0 + (target - size_wakep0) * (width_wakep1 - width_wakep0) / (size_wakep1 - size_wakep0)
+let found_wake = 1
 end
-if found_data1 eq 0
-echo width search data1: no pilots reach the target
+if found_wake eq 0
+echo width search wake: no pilots reach the target
 end
-let width = width_data1
+let width = width_wake
 if width lt 1e-12
 let width = 1e-12
 end
-alterparam wread1 = $&width
+alterparam wread = $&width
 alterparam wpilot1 = 4e-10
 alterparam wpilot2 = 4e-10
 alterparam wpilot3 = 4e-10

@@ -19,8 +19,10 @@ WINDOW_NS = 70.0
 SAVED = ("pd", "ready", "dout", "vr1", "vr2", "xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb",
          "xcol.trim0", "xcol.trim1", "xcol.trim2", "xcol.trim3", "vdd")
 
-# From PILOT_CYCLE, each data value that a phase reads is written into row 0 and read back
-# by a ladder of pilots, from which the first pass sets the read width; the phases follow.
+# From PILOT_CYCLE, the first phase's data is written into row 0 and read back by a ladder of
+# pilots, from which the first pass sets the read width; the phases follow. The bench has no
+# mismatch, so the width serves the complement as well (0.1 mV apart at tt), and each first read's
+# differential at SAE is printed.
 # Each phase prepares a cell with the first-read data and reads its complement,
 # then powers down and releases, and reads the prepared cell until its window ends.
 # A pulse is a second power-down, in ns after the release, and the figure is
@@ -40,13 +42,9 @@ UNSHIFTED = {
 }
 
 
-def values(phases):
-    return list(dict.fromkeys(phase["data"] for phase in phases))
-
-
 def shifted(phases):
     """The phases moved by whole cycles so that they start after the pilots."""
-    cycles = PILOT_CYCLE + (1 + len(LADDER)) * len(values(phases)) - phases[0]["prepare"]
+    cycles = PILOT_CYCLE + 1 + len(LADDER) - phases[0]["prepare"]
     moved = []
     for phase in phases:
         phase = dict(phase, prepare=phase["prepare"] + cycles, release=phase["release"] + cycles * PERIOD_NS,
@@ -66,12 +64,8 @@ def stop_ns(phases):
 
 
 def pilots(phases):
-    """(data, write cycle, pilot cycles) for each data value that the phases read."""
-    found = []
-    for index, data in enumerate(values(phases)):
-        write = PILOT_CYCLE + (1 + len(LADDER)) * index
-        found.append((data, write, [write + 1 + step for step in range(len(LADDER))]))
-    return found
+    """Data, write cycle and pilot cycles of the ladder."""
+    return phases[0]["data"], PILOT_CYCLE, [PILOT_CYCLE + 1 + step for step in range(len(LADDER))]
 
 
 def measured_release(phase):
@@ -85,15 +79,15 @@ def deck(scenario="wake"):
     rows = [Wave(high="{vdda}") for _ in range(decks.ROWS)]
 
     # pilots
-    for data, write, cycles in pilots(phases):
-        setup = rising_edge(write) - 1.5
-        select.set(setup, True)
-        write_enable.set(setup, True)
-        data_in.set(setup, bool(data))
-        rows[0].pulse(rising_edge(write) + WORD_LINE_DELAY_NS, WRITE_WIDTH)
-        write_enable.set(rising_edge(cycles[0]) - 1.5, False)
-        for step, cycle in enumerate(cycles):
-            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wpilot{step}")
+    data, write, cycles = pilots(phases)
+    setup = rising_edge(write) - 1.5
+    select.set(setup, True)
+    write_enable.set(setup, True)
+    data_in.set(setup, bool(data))
+    rows[0].pulse(rising_edge(write) + WORD_LINE_DELAY_NS, WRITE_WIDTH)
+    write_enable.set(rising_edge(cycles[0]) - 1.5, False)
+    for step, cycle in enumerate(cycles):
+        rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wpilot{step}")
 
     # phases
     for phase in phases:
@@ -115,7 +109,7 @@ def deck(scenario="wake"):
         select.set(phase["release"] - 1.5, True)
         write_enable.set(phase["release"] - 1.5, False)
         for cycle in range(first, last):
-            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wread{phase['data']}")
+            rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, "wread")
         select.set(rising_edge(last) - 1.5, False)
 
     name = "wake" if scenario == "wake" else f"wake_{scenario}"
@@ -123,16 +117,16 @@ def deck(scenario="wake"):
                           f"python3 -m hatch_sense.wake --scenario {scenario} --write benches/{name}.sp")
     lines += ["* pilot and read word-line widths; the first pass sets the reads, and the second makes every pilot long"]
     lines += [f".param wpilot{step}={width:g}" for step, width in enumerate(LADDER)]
-    lines += [f".param wread{data}={LADDER[0]:g}" for data in values(phases)]
+    lines += [f".param wread={LADDER[0]:g}"]
     lines += ["", "* bit-line differential at SAE, read by the control section", ".param dbl_mv=60", "Vtarget target 0 {dbl_mv*1e-3}", ""]
     lines += decks.supplies() + decks.controls(power_down, select, write_enable, data_in)
     lines += decks.word_lines(rows, gated=True) + decks.column()
 
     # run up to the last pilot's SAE, set the widths, then run the whole schedule
     saved = " ".join(f"v({node})" for node in SAVED)
-    ladders = [(f"data{data}", cycles, LADDER, data, f"wread{data}") for data, _, cycles in pilots(phases)]
-    lines += [".control", f"save {saved} v(target)", f"tran 100p {rising_edge(pilots(phases)[-1][2][-1]) + 3.5:.1f}n"]
-    lines += decks.width_search(ladders)
+    data, _, cycles = pilots(phases)
+    lines += [".control", f"save {saved} v(target)", f"tran 100p {rising_edge(cycles[-1]) + 3.5:.1f}n"]
+    lines += decks.width_search([("wake", cycles, LADDER, data, "wread")])
     lines += [f"alterparam wpilot{step} = {LADDER[0]:g}" for step in range(1, len(LADDER))]
     lines += ["reset", f"tran 100p {stop_ns(phases):.1f}n", "set wr_singlescale", "set wr_vecnames", f"wrdata wake.txt {saved}",
               ".endc", ".end", ""]
