@@ -8,7 +8,7 @@ from . import decks
 from .stimulus import PERIOD_NS, Wave, rising_edge
 from .waves import WaveError, crossing, level_at
 
-PILOT_CYCLE = 9
+PILOT_CYCLE = 8
 WRITE_WIDTH = "1.6e-9"
 WORD_LINE_DELAY_NS = decks.WORD_LINE_DELAY_NS
 SENSE_CHECK_NS = 1.2
@@ -27,7 +27,7 @@ SAVED = ("pd", "ready", "dout", "vr1", "vr2", "xcol.sae", "xcol.xanalog.out", "x
 # then powers down and releases, and reads the prepared cell until its window ends.
 # A pulse is a second power-down, in ns after the release, and the figure is
 # timed from its end; down_in_read drops PD 2.7 ns into the complement's read.
-FIRST_POWER_DOWN = (0.0, 5.2)
+FIRST_POWER_DOWN = (0.0, 0.2)
 UNSHIFTED = {
     "wake": (
         {"data": 1, "prepare": 10, "down": 70.2, "release": 110.2, "reads": (22, 36)},
