@@ -85,7 +85,10 @@ def deck():
 
 
 def control():
-    """A first pass with long read pulses and the pilots sets each read's width; the second pass, which stops before the pilots, is measured."""
+    """A first pass with long read pulses and the pilots sets each read's width.
+
+    The second pass, which stops before the pilots, is the one measured.
+    """
     search = [(f"wr{number}", cycle, rising_edge(cycle) + WORD_LINE_DELAY_NS, data) for number, cycle, _, data in reads()]
     saved = " ".join(f"v({node})" for node in SAVED)
     lines = [".control", f"save {saved} v(target) v(vdd)", f"tran 100p {rising_edge(pilot_cycles()[-1]) + 3.2:.1f}n"]
