@@ -110,7 +110,6 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 save v(dout) v(ready) v(vddp) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(target) v(vdd)
 tran 100p 398.7n
 let target = v(target)[0]
-let half = target / 2
 let onset = v(vdd)[0] * 0.1
 let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)
 * pilots column
@@ -120,10 +119,9 @@ let size_columnp0 = 0
 let width_columnp0 = 4e-10
 if sense_columnp0 gt 0
 meas tran cut_columnp0 find differential at=361.2500n
-meas tran early_columnp0 find differential at=361.2300n
 meas tran settled_columnp0 find differential at=$&sense_columnp0
 let size_columnp0 = -settled_columnp0
-let delay_columnp0 = (settled_columnp0 - cut_columnp0) * 2e-11 / (cut_columnp0 - early_columnp0)
+let drift_columnp0 = -(settled_columnp0 - cut_columnp0)
 end
 let sense_columnp1 = -1
 meas tran sense_columnp1 when v(xcol.sae)=$&onset rise=1 from=365.5000n to=370.5000n
@@ -131,10 +129,9 @@ let size_columnp1 = 0
 let width_columnp1 = 2.8e-10
 if sense_columnp1 gt 0
 meas tran cut_columnp1 find differential at=366.1300n
-meas tran early_columnp1 find differential at=366.1100n
 meas tran settled_columnp1 find differential at=$&sense_columnp1
 let size_columnp1 = -settled_columnp1
-let delay_columnp1 = (settled_columnp1 - cut_columnp1) * 2e-11 / (cut_columnp1 - early_columnp1)
+let drift_columnp1 = -(settled_columnp1 - cut_columnp1)
 end
 let sense_columnp2 = -1
 meas tran sense_columnp2 when v(xcol.sae)=$&onset rise=1 from=370.5000n to=375.5000n
@@ -142,10 +139,9 @@ let size_columnp2 = 0
 let width_columnp2 = 2e-10
 if sense_columnp2 gt 0
 meas tran cut_columnp2 find differential at=371.0500n
-meas tran early_columnp2 find differential at=371.0300n
 meas tran settled_columnp2 find differential at=$&sense_columnp2
 let size_columnp2 = -settled_columnp2
-let delay_columnp2 = (settled_columnp2 - cut_columnp2) * 2e-11 / (cut_columnp2 - early_columnp2)
+let drift_columnp2 = -(settled_columnp2 - cut_columnp2)
 end
 let sense_columnp3 = -1
 meas tran sense_columnp3 when v(xcol.sae)=$&onset rise=1 from=375.5000n to=380.5000n
@@ -153,10 +149,9 @@ let size_columnp3 = 0
 let width_columnp3 = 1.4e-10
 if sense_columnp3 gt 0
 meas tran cut_columnp3 find differential at=375.9900n
-meas tran early_columnp3 find differential at=375.9700n
 meas tran settled_columnp3 find differential at=$&sense_columnp3
 let size_columnp3 = -settled_columnp3
-let delay_columnp3 = (settled_columnp3 - cut_columnp3) * 2e-11 / (cut_columnp3 - early_columnp3)
+let drift_columnp3 = -(settled_columnp3 - cut_columnp3)
 end
 let sense_columnp4 = -1
 meas tran sense_columnp4 when v(xcol.sae)=$&onset rise=1 from=380.5000n to=385.5000n
@@ -164,10 +159,9 @@ let size_columnp4 = 0
 let width_columnp4 = 9e-11
 if sense_columnp4 gt 0
 meas tran cut_columnp4 find differential at=380.9400n
-meas tran early_columnp4 find differential at=380.9200n
 meas tran settled_columnp4 find differential at=$&sense_columnp4
 let size_columnp4 = -settled_columnp4
-let delay_columnp4 = (settled_columnp4 - cut_columnp4) * 2e-11 / (cut_columnp4 - early_columnp4)
+let drift_columnp4 = -(settled_columnp4 - cut_columnp4)
 end
 let sense_columnp5 = -1
 meas tran sense_columnp5 when v(xcol.sae)=$&onset rise=1 from=385.5000n to=390.5000n
@@ -175,10 +169,9 @@ let size_columnp5 = 0
 let width_columnp5 = 4.5e-11
 if sense_columnp5 gt 0
 meas tran cut_columnp5 find differential at=385.8950n
-meas tran early_columnp5 find differential at=385.8750n
 meas tran settled_columnp5 find differential at=$&sense_columnp5
 let size_columnp5 = -settled_columnp5
-let delay_columnp5 = (settled_columnp5 - cut_columnp5) * 2e-11 / (cut_columnp5 - early_columnp5)
+let drift_columnp5 = -(settled_columnp5 - cut_columnp5)
 end
 let sense_columnp6 = -1
 meas tran sense_columnp6 when v(xcol.sae)=$&onset rise=1 from=390.5000n to=395.5000n
@@ -186,10 +179,9 @@ let size_columnp6 = 0
 let width_columnp6 = 1.5e-11
 if sense_columnp6 gt 0
 meas tran cut_columnp6 find differential at=390.8650n
-meas tran early_columnp6 find differential at=390.8450n
 meas tran settled_columnp6 find differential at=$&sense_columnp6
 let size_columnp6 = -settled_columnp6
-let delay_columnp6 = (settled_columnp6 - cut_columnp6) * 2e-11 / (cut_columnp6 - early_columnp6)
+let drift_columnp6 = -(settled_columnp6 - cut_columnp6)
 end
 let sense_columnp7 = -1
 meas tran sense_columnp7 when v(xcol.sae)=$&onset rise=1 from=395.5000n to=400.5000n
@@ -197,461 +189,401 @@ let size_columnp7 = 0
 let width_columnp7 = 1e-12
 if sense_columnp7 gt 0
 meas tran cut_columnp7 find differential at=395.8510n
-meas tran early_columnp7 find differential at=395.8310n
 meas tran settled_columnp7 find differential at=$&sense_columnp7
 let size_columnp7 = -settled_columnp7
-let delay_columnp7 = (settled_columnp7 - cut_columnp7) * 2e-11 / (cut_columnp7 - early_columnp7)
+let drift_columnp7 = -(settled_columnp7 - cut_columnp7)
 end
 let found_column = 0
 if found_column eq 0 and sense_columnp0 gt 0 and sense_columnp1 gt 0 and size_columnp0 ge target and size_columnp1 lt target
-let delay_column = delay_columnp0 + (target - size_columnp0) * (delay_columnp1 - delay_columnp0) / (size_columnp1 - size_columnp0)
+let drift_column = drift_columnp0 + (target - size_columnp0) * (drift_columnp1 - drift_columnp0) / (size_columnp1 - size_columnp0)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp1 gt 0 and sense_columnp2 gt 0 and size_columnp1 ge target and size_columnp2 lt target
-let delay_column = delay_columnp1 + (target - size_columnp1) * (delay_columnp2 - delay_columnp1) / (size_columnp2 - size_columnp1)
+let drift_column = drift_columnp1 + (target - size_columnp1) * (drift_columnp2 - drift_columnp1) / (size_columnp2 - size_columnp1)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp2 gt 0 and sense_columnp3 gt 0 and size_columnp2 ge target and size_columnp3 lt target
-let delay_column = delay_columnp2 + (target - size_columnp2) * (delay_columnp3 - delay_columnp2) / (size_columnp3 - size_columnp2)
+let drift_column = drift_columnp2 + (target - size_columnp2) * (drift_columnp3 - drift_columnp2) / (size_columnp3 - size_columnp2)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp3 gt 0 and sense_columnp4 gt 0 and size_columnp3 ge target and size_columnp4 lt target
-let delay_column = delay_columnp3 + (target - size_columnp3) * (delay_columnp4 - delay_columnp3) / (size_columnp4 - size_columnp3)
+let drift_column = drift_columnp3 + (target - size_columnp3) * (drift_columnp4 - drift_columnp3) / (size_columnp4 - size_columnp3)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp4 gt 0 and sense_columnp5 gt 0 and size_columnp4 ge target and size_columnp5 lt target
-let delay_column = delay_columnp4 + (target - size_columnp4) * (delay_columnp5 - delay_columnp4) / (size_columnp5 - size_columnp4)
+let drift_column = drift_columnp4 + (target - size_columnp4) * (drift_columnp5 - drift_columnp4) / (size_columnp5 - size_columnp4)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp5 gt 0 and sense_columnp6 gt 0 and size_columnp5 ge target and size_columnp6 lt target
-let delay_column = delay_columnp5 + (target - size_columnp5) * (delay_columnp6 - delay_columnp5) / (size_columnp6 - size_columnp5)
+let drift_column = drift_columnp5 + (target - size_columnp5) * (drift_columnp6 - drift_columnp5) / (size_columnp6 - size_columnp5)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp6 gt 0 and sense_columnp7 gt 0 and size_columnp6 ge target and size_columnp7 lt target
-let delay_column = delay_columnp6 + (target - size_columnp6) * (delay_columnp7 - delay_columnp6) / (size_columnp7 - size_columnp6)
+let drift_column = drift_columnp6 + (target - size_columnp6) * (drift_columnp7 - drift_columnp6) / (size_columnp7 - size_columnp6)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp6 gt 0 and sense_columnp7 gt 0 and size_columnp7 ge target and size_columnp7 lt target + 0.01
-let delay_column = delay_columnp6 + (target - size_columnp6) * (delay_columnp7 - delay_columnp6) / (size_columnp7 - size_columnp6)
+let drift_column = drift_columnp6 + (target - size_columnp6) * (drift_columnp7 - drift_columnp6) / (size_columnp7 - size_columnp6)
 let found_column = 1
 end
 if found_column eq 0 and sense_columnp0 gt 0 and sense_columnp1 gt 0 and size_columnp0 lt target and size_columnp0 gt target - 0.01
-let delay_column = delay_columnp0 + (target - size_columnp0) * (delay_columnp1 - delay_columnp0) / (size_columnp1 - size_columnp0)
+let drift_column = drift_columnp0 + (target - size_columnp0) * (drift_columnp1 - drift_columnp0) / (size_columnp1 - size_columnp0)
 let found_column = 1
 end
 if found_column eq 0
 echo width search column: no pilots reach the target
 end
-meas tran middle_columnr0 when differential=-$&target cross=1 from=120.8000n to=121.2500n
-meas tran below_columnr0 when differential=-$&half cross=1 from=120.8000n to=121.2500n
-let level = -(target - delay_column * half / (middle_columnr0 - below_columnr0))
-meas tran guess_columnr0 when differential=$&level cross=1 from=120.8000n to=121.2500n
-let back = guess_columnr0 - 2e-11
-meas tran early_columnr0 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr0) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_column when differential=$&low cross=1 from=360.8000n to=361.2500n
+meas tran above_column when differential=$&high cross=1 from=360.8000n to=361.2500n
+let slope_column = 1e-2 / (above_column - below_column)
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr0 when differential=$&low cross=1 from=120.8000n to=121.2500n
+meas tran above_columnr0 when differential=$&high cross=1 from=120.8000n to=121.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr0 - below_columnr0) / slope_column)
 meas tran reach_columnr0 when differential=$&level cross=1 from=120.8000n to=121.2500n
 let width = reach_columnr0 - 1.208500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr0 = $&width
-meas tran middle_columnr1 when differential=$&target cross=1 from=125.8000n to=126.2500n
-meas tran below_columnr1 when differential=$&half cross=1 from=125.8000n to=126.2500n
-let level = (target - delay_column * half / (middle_columnr1 - below_columnr1))
-meas tran guess_columnr1 when differential=$&level cross=1 from=125.8000n to=126.2500n
-let back = guess_columnr1 - 2e-11
-meas tran early_columnr1 find differential at=$&back
-let level = target - delay_column * (level - early_columnr1) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr1 when differential=$&low cross=1 from=125.8000n to=126.2500n
+meas tran above_columnr1 when differential=$&high cross=1 from=125.8000n to=126.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr1 - below_columnr1) / slope_column)
 meas tran reach_columnr1 when differential=$&level cross=1 from=125.8000n to=126.2500n
 let width = reach_columnr1 - 1.258500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr1 = $&width
-meas tran middle_columnr2 when differential=-$&target cross=1 from=130.8000n to=131.2500n
-meas tran below_columnr2 when differential=-$&half cross=1 from=130.8000n to=131.2500n
-let level = -(target - delay_column * half / (middle_columnr2 - below_columnr2))
-meas tran guess_columnr2 when differential=$&level cross=1 from=130.8000n to=131.2500n
-let back = guess_columnr2 - 2e-11
-meas tran early_columnr2 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr2) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr2 when differential=$&low cross=1 from=130.8000n to=131.2500n
+meas tran above_columnr2 when differential=$&high cross=1 from=130.8000n to=131.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr2 - below_columnr2) / slope_column)
 meas tran reach_columnr2 when differential=$&level cross=1 from=130.8000n to=131.2500n
 let width = reach_columnr2 - 1.308500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr2 = $&width
-meas tran middle_columnr3 when differential=$&target cross=1 from=135.8000n to=136.2500n
-meas tran below_columnr3 when differential=$&half cross=1 from=135.8000n to=136.2500n
-let level = (target - delay_column * half / (middle_columnr3 - below_columnr3))
-meas tran guess_columnr3 when differential=$&level cross=1 from=135.8000n to=136.2500n
-let back = guess_columnr3 - 2e-11
-meas tran early_columnr3 find differential at=$&back
-let level = target - delay_column * (level - early_columnr3) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr3 when differential=$&low cross=1 from=135.8000n to=136.2500n
+meas tran above_columnr3 when differential=$&high cross=1 from=135.8000n to=136.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr3 - below_columnr3) / slope_column)
 meas tran reach_columnr3 when differential=$&level cross=1 from=135.8000n to=136.2500n
 let width = reach_columnr3 - 1.358500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr3 = $&width
-meas tran middle_columnr4 when differential=-$&target cross=1 from=140.8000n to=141.2500n
-meas tran below_columnr4 when differential=-$&half cross=1 from=140.8000n to=141.2500n
-let level = -(target - delay_column * half / (middle_columnr4 - below_columnr4))
-meas tran guess_columnr4 when differential=$&level cross=1 from=140.8000n to=141.2500n
-let back = guess_columnr4 - 2e-11
-meas tran early_columnr4 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr4) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr4 when differential=$&low cross=1 from=140.8000n to=141.2500n
+meas tran above_columnr4 when differential=$&high cross=1 from=140.8000n to=141.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr4 - below_columnr4) / slope_column)
 meas tran reach_columnr4 when differential=$&level cross=1 from=140.8000n to=141.2500n
 let width = reach_columnr4 - 1.408500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr4 = $&width
-meas tran middle_columnr5 when differential=$&target cross=1 from=145.8000n to=146.2500n
-meas tran below_columnr5 when differential=$&half cross=1 from=145.8000n to=146.2500n
-let level = (target - delay_column * half / (middle_columnr5 - below_columnr5))
-meas tran guess_columnr5 when differential=$&level cross=1 from=145.8000n to=146.2500n
-let back = guess_columnr5 - 2e-11
-meas tran early_columnr5 find differential at=$&back
-let level = target - delay_column * (level - early_columnr5) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr5 when differential=$&low cross=1 from=145.8000n to=146.2500n
+meas tran above_columnr5 when differential=$&high cross=1 from=145.8000n to=146.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr5 - below_columnr5) / slope_column)
 meas tran reach_columnr5 when differential=$&level cross=1 from=145.8000n to=146.2500n
 let width = reach_columnr5 - 1.458500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr5 = $&width
-meas tran middle_columnr6 when differential=-$&target cross=1 from=150.8000n to=151.2500n
-meas tran below_columnr6 when differential=-$&half cross=1 from=150.8000n to=151.2500n
-let level = -(target - delay_column * half / (middle_columnr6 - below_columnr6))
-meas tran guess_columnr6 when differential=$&level cross=1 from=150.8000n to=151.2500n
-let back = guess_columnr6 - 2e-11
-meas tran early_columnr6 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr6) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr6 when differential=$&low cross=1 from=150.8000n to=151.2500n
+meas tran above_columnr6 when differential=$&high cross=1 from=150.8000n to=151.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr6 - below_columnr6) / slope_column)
 meas tran reach_columnr6 when differential=$&level cross=1 from=150.8000n to=151.2500n
 let width = reach_columnr6 - 1.508500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr6 = $&width
-meas tran middle_columnr7 when differential=$&target cross=1 from=155.8000n to=156.2500n
-meas tran below_columnr7 when differential=$&half cross=1 from=155.8000n to=156.2500n
-let level = (target - delay_column * half / (middle_columnr7 - below_columnr7))
-meas tran guess_columnr7 when differential=$&level cross=1 from=155.8000n to=156.2500n
-let back = guess_columnr7 - 2e-11
-meas tran early_columnr7 find differential at=$&back
-let level = target - delay_column * (level - early_columnr7) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr7 when differential=$&low cross=1 from=155.8000n to=156.2500n
+meas tran above_columnr7 when differential=$&high cross=1 from=155.8000n to=156.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr7 - below_columnr7) / slope_column)
 meas tran reach_columnr7 when differential=$&level cross=1 from=155.8000n to=156.2500n
 let width = reach_columnr7 - 1.558500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr7 = $&width
-meas tran middle_columnr8 when differential=-$&target cross=1 from=160.8000n to=161.2500n
-meas tran below_columnr8 when differential=-$&half cross=1 from=160.8000n to=161.2500n
-let level = -(target - delay_column * half / (middle_columnr8 - below_columnr8))
-meas tran guess_columnr8 when differential=$&level cross=1 from=160.8000n to=161.2500n
-let back = guess_columnr8 - 2e-11
-meas tran early_columnr8 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr8) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr8 when differential=$&low cross=1 from=160.8000n to=161.2500n
+meas tran above_columnr8 when differential=$&high cross=1 from=160.8000n to=161.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr8 - below_columnr8) / slope_column)
 meas tran reach_columnr8 when differential=$&level cross=1 from=160.8000n to=161.2500n
 let width = reach_columnr8 - 1.608500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr8 = $&width
-meas tran middle_columnr9 when differential=$&target cross=1 from=165.8000n to=166.2500n
-meas tran below_columnr9 when differential=$&half cross=1 from=165.8000n to=166.2500n
-let level = (target - delay_column * half / (middle_columnr9 - below_columnr9))
-meas tran guess_columnr9 when differential=$&level cross=1 from=165.8000n to=166.2500n
-let back = guess_columnr9 - 2e-11
-meas tran early_columnr9 find differential at=$&back
-let level = target - delay_column * (level - early_columnr9) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr9 when differential=$&low cross=1 from=165.8000n to=166.2500n
+meas tran above_columnr9 when differential=$&high cross=1 from=165.8000n to=166.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr9 - below_columnr9) / slope_column)
 meas tran reach_columnr9 when differential=$&level cross=1 from=165.8000n to=166.2500n
 let width = reach_columnr9 - 1.658500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr9 = $&width
-meas tran middle_columnr10 when differential=-$&target cross=1 from=170.8000n to=171.2500n
-meas tran below_columnr10 when differential=-$&half cross=1 from=170.8000n to=171.2500n
-let level = -(target - delay_column * half / (middle_columnr10 - below_columnr10))
-meas tran guess_columnr10 when differential=$&level cross=1 from=170.8000n to=171.2500n
-let back = guess_columnr10 - 2e-11
-meas tran early_columnr10 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr10) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr10 when differential=$&low cross=1 from=170.8000n to=171.2500n
+meas tran above_columnr10 when differential=$&high cross=1 from=170.8000n to=171.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr10 - below_columnr10) / slope_column)
 meas tran reach_columnr10 when differential=$&level cross=1 from=170.8000n to=171.2500n
 let width = reach_columnr10 - 1.708500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr10 = $&width
-meas tran middle_columnr11 when differential=$&target cross=1 from=175.8000n to=176.2500n
-meas tran below_columnr11 when differential=$&half cross=1 from=175.8000n to=176.2500n
-let level = (target - delay_column * half / (middle_columnr11 - below_columnr11))
-meas tran guess_columnr11 when differential=$&level cross=1 from=175.8000n to=176.2500n
-let back = guess_columnr11 - 2e-11
-meas tran early_columnr11 find differential at=$&back
-let level = target - delay_column * (level - early_columnr11) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr11 when differential=$&low cross=1 from=175.8000n to=176.2500n
+meas tran above_columnr11 when differential=$&high cross=1 from=175.8000n to=176.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr11 - below_columnr11) / slope_column)
 meas tran reach_columnr11 when differential=$&level cross=1 from=175.8000n to=176.2500n
 let width = reach_columnr11 - 1.758500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr11 = $&width
-meas tran middle_columnr12 when differential=-$&target cross=1 from=180.8000n to=181.2500n
-meas tran below_columnr12 when differential=-$&half cross=1 from=180.8000n to=181.2500n
-let level = -(target - delay_column * half / (middle_columnr12 - below_columnr12))
-meas tran guess_columnr12 when differential=$&level cross=1 from=180.8000n to=181.2500n
-let back = guess_columnr12 - 2e-11
-meas tran early_columnr12 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr12) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr12 when differential=$&low cross=1 from=180.8000n to=181.2500n
+meas tran above_columnr12 when differential=$&high cross=1 from=180.8000n to=181.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr12 - below_columnr12) / slope_column)
 meas tran reach_columnr12 when differential=$&level cross=1 from=180.8000n to=181.2500n
 let width = reach_columnr12 - 1.808500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr12 = $&width
-meas tran middle_columnr13 when differential=$&target cross=1 from=185.8000n to=186.2500n
-meas tran below_columnr13 when differential=$&half cross=1 from=185.8000n to=186.2500n
-let level = (target - delay_column * half / (middle_columnr13 - below_columnr13))
-meas tran guess_columnr13 when differential=$&level cross=1 from=185.8000n to=186.2500n
-let back = guess_columnr13 - 2e-11
-meas tran early_columnr13 find differential at=$&back
-let level = target - delay_column * (level - early_columnr13) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr13 when differential=$&low cross=1 from=185.8000n to=186.2500n
+meas tran above_columnr13 when differential=$&high cross=1 from=185.8000n to=186.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr13 - below_columnr13) / slope_column)
 meas tran reach_columnr13 when differential=$&level cross=1 from=185.8000n to=186.2500n
 let width = reach_columnr13 - 1.858500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr13 = $&width
-meas tran middle_columnr14 when differential=-$&target cross=1 from=190.8000n to=191.2500n
-meas tran below_columnr14 when differential=-$&half cross=1 from=190.8000n to=191.2500n
-let level = -(target - delay_column * half / (middle_columnr14 - below_columnr14))
-meas tran guess_columnr14 when differential=$&level cross=1 from=190.8000n to=191.2500n
-let back = guess_columnr14 - 2e-11
-meas tran early_columnr14 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr14) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr14 when differential=$&low cross=1 from=190.8000n to=191.2500n
+meas tran above_columnr14 when differential=$&high cross=1 from=190.8000n to=191.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr14 - below_columnr14) / slope_column)
 meas tran reach_columnr14 when differential=$&level cross=1 from=190.8000n to=191.2500n
 let width = reach_columnr14 - 1.908500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr14 = $&width
-meas tran middle_columnr15 when differential=$&target cross=1 from=195.8000n to=196.2500n
-meas tran below_columnr15 when differential=$&half cross=1 from=195.8000n to=196.2500n
-let level = (target - delay_column * half / (middle_columnr15 - below_columnr15))
-meas tran guess_columnr15 when differential=$&level cross=1 from=195.8000n to=196.2500n
-let back = guess_columnr15 - 2e-11
-meas tran early_columnr15 find differential at=$&back
-let level = target - delay_column * (level - early_columnr15) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr15 when differential=$&low cross=1 from=195.8000n to=196.2500n
+meas tran above_columnr15 when differential=$&high cross=1 from=195.8000n to=196.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr15 - below_columnr15) / slope_column)
 meas tran reach_columnr15 when differential=$&level cross=1 from=195.8000n to=196.2500n
 let width = reach_columnr15 - 1.958500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr15 = $&width
-meas tran middle_columnr16 when differential=$&target cross=1 from=280.8000n to=281.2500n
-meas tran below_columnr16 when differential=$&half cross=1 from=280.8000n to=281.2500n
-let level = (target - delay_column * half / (middle_columnr16 - below_columnr16))
-meas tran guess_columnr16 when differential=$&level cross=1 from=280.8000n to=281.2500n
-let back = guess_columnr16 - 2e-11
-meas tran early_columnr16 find differential at=$&back
-let level = target - delay_column * (level - early_columnr16) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr16 when differential=$&low cross=1 from=280.8000n to=281.2500n
+meas tran above_columnr16 when differential=$&high cross=1 from=280.8000n to=281.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr16 - below_columnr16) / slope_column)
 meas tran reach_columnr16 when differential=$&level cross=1 from=280.8000n to=281.2500n
 let width = reach_columnr16 - 2.808500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr16 = $&width
-meas tran middle_columnr17 when differential=-$&target cross=1 from=285.8000n to=286.2500n
-meas tran below_columnr17 when differential=-$&half cross=1 from=285.8000n to=286.2500n
-let level = -(target - delay_column * half / (middle_columnr17 - below_columnr17))
-meas tran guess_columnr17 when differential=$&level cross=1 from=285.8000n to=286.2500n
-let back = guess_columnr17 - 2e-11
-meas tran early_columnr17 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr17) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr17 when differential=$&low cross=1 from=285.8000n to=286.2500n
+meas tran above_columnr17 when differential=$&high cross=1 from=285.8000n to=286.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr17 - below_columnr17) / slope_column)
 meas tran reach_columnr17 when differential=$&level cross=1 from=285.8000n to=286.2500n
 let width = reach_columnr17 - 2.858500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr17 = $&width
-meas tran middle_columnr18 when differential=$&target cross=1 from=290.8000n to=291.2500n
-meas tran below_columnr18 when differential=$&half cross=1 from=290.8000n to=291.2500n
-let level = (target - delay_column * half / (middle_columnr18 - below_columnr18))
-meas tran guess_columnr18 when differential=$&level cross=1 from=290.8000n to=291.2500n
-let back = guess_columnr18 - 2e-11
-meas tran early_columnr18 find differential at=$&back
-let level = target - delay_column * (level - early_columnr18) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr18 when differential=$&low cross=1 from=290.8000n to=291.2500n
+meas tran above_columnr18 when differential=$&high cross=1 from=290.8000n to=291.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr18 - below_columnr18) / slope_column)
 meas tran reach_columnr18 when differential=$&level cross=1 from=290.8000n to=291.2500n
 let width = reach_columnr18 - 2.908500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr18 = $&width
-meas tran middle_columnr19 when differential=-$&target cross=1 from=295.8000n to=296.2500n
-meas tran below_columnr19 when differential=-$&half cross=1 from=295.8000n to=296.2500n
-let level = -(target - delay_column * half / (middle_columnr19 - below_columnr19))
-meas tran guess_columnr19 when differential=$&level cross=1 from=295.8000n to=296.2500n
-let back = guess_columnr19 - 2e-11
-meas tran early_columnr19 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr19) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr19 when differential=$&low cross=1 from=295.8000n to=296.2500n
+meas tran above_columnr19 when differential=$&high cross=1 from=295.8000n to=296.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr19 - below_columnr19) / slope_column)
 meas tran reach_columnr19 when differential=$&level cross=1 from=295.8000n to=296.2500n
 let width = reach_columnr19 - 2.958500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr19 = $&width
-meas tran middle_columnr20 when differential=$&target cross=1 from=300.8000n to=301.2500n
-meas tran below_columnr20 when differential=$&half cross=1 from=300.8000n to=301.2500n
-let level = (target - delay_column * half / (middle_columnr20 - below_columnr20))
-meas tran guess_columnr20 when differential=$&level cross=1 from=300.8000n to=301.2500n
-let back = guess_columnr20 - 2e-11
-meas tran early_columnr20 find differential at=$&back
-let level = target - delay_column * (level - early_columnr20) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr20 when differential=$&low cross=1 from=300.8000n to=301.2500n
+meas tran above_columnr20 when differential=$&high cross=1 from=300.8000n to=301.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr20 - below_columnr20) / slope_column)
 meas tran reach_columnr20 when differential=$&level cross=1 from=300.8000n to=301.2500n
 let width = reach_columnr20 - 3.008500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr20 = $&width
-meas tran middle_columnr21 when differential=-$&target cross=1 from=305.8000n to=306.2500n
-meas tran below_columnr21 when differential=-$&half cross=1 from=305.8000n to=306.2500n
-let level = -(target - delay_column * half / (middle_columnr21 - below_columnr21))
-meas tran guess_columnr21 when differential=$&level cross=1 from=305.8000n to=306.2500n
-let back = guess_columnr21 - 2e-11
-meas tran early_columnr21 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr21) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr21 when differential=$&low cross=1 from=305.8000n to=306.2500n
+meas tran above_columnr21 when differential=$&high cross=1 from=305.8000n to=306.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr21 - below_columnr21) / slope_column)
 meas tran reach_columnr21 when differential=$&level cross=1 from=305.8000n to=306.2500n
 let width = reach_columnr21 - 3.058500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr21 = $&width
-meas tran middle_columnr22 when differential=$&target cross=1 from=310.8000n to=311.2500n
-meas tran below_columnr22 when differential=$&half cross=1 from=310.8000n to=311.2500n
-let level = (target - delay_column * half / (middle_columnr22 - below_columnr22))
-meas tran guess_columnr22 when differential=$&level cross=1 from=310.8000n to=311.2500n
-let back = guess_columnr22 - 2e-11
-meas tran early_columnr22 find differential at=$&back
-let level = target - delay_column * (level - early_columnr22) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr22 when differential=$&low cross=1 from=310.8000n to=311.2500n
+meas tran above_columnr22 when differential=$&high cross=1 from=310.8000n to=311.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr22 - below_columnr22) / slope_column)
 meas tran reach_columnr22 when differential=$&level cross=1 from=310.8000n to=311.2500n
 let width = reach_columnr22 - 3.108500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr22 = $&width
-meas tran middle_columnr23 when differential=-$&target cross=1 from=315.8000n to=316.2500n
-meas tran below_columnr23 when differential=-$&half cross=1 from=315.8000n to=316.2500n
-let level = -(target - delay_column * half / (middle_columnr23 - below_columnr23))
-meas tran guess_columnr23 when differential=$&level cross=1 from=315.8000n to=316.2500n
-let back = guess_columnr23 - 2e-11
-meas tran early_columnr23 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr23) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr23 when differential=$&low cross=1 from=315.8000n to=316.2500n
+meas tran above_columnr23 when differential=$&high cross=1 from=315.8000n to=316.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr23 - below_columnr23) / slope_column)
 meas tran reach_columnr23 when differential=$&level cross=1 from=315.8000n to=316.2500n
 let width = reach_columnr23 - 3.158500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr23 = $&width
-meas tran middle_columnr24 when differential=$&target cross=1 from=320.8000n to=321.2500n
-meas tran below_columnr24 when differential=$&half cross=1 from=320.8000n to=321.2500n
-let level = (target - delay_column * half / (middle_columnr24 - below_columnr24))
-meas tran guess_columnr24 when differential=$&level cross=1 from=320.8000n to=321.2500n
-let back = guess_columnr24 - 2e-11
-meas tran early_columnr24 find differential at=$&back
-let level = target - delay_column * (level - early_columnr24) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr24 when differential=$&low cross=1 from=320.8000n to=321.2500n
+meas tran above_columnr24 when differential=$&high cross=1 from=320.8000n to=321.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr24 - below_columnr24) / slope_column)
 meas tran reach_columnr24 when differential=$&level cross=1 from=320.8000n to=321.2500n
 let width = reach_columnr24 - 3.208500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr24 = $&width
-meas tran middle_columnr25 when differential=-$&target cross=1 from=325.8000n to=326.2500n
-meas tran below_columnr25 when differential=-$&half cross=1 from=325.8000n to=326.2500n
-let level = -(target - delay_column * half / (middle_columnr25 - below_columnr25))
-meas tran guess_columnr25 when differential=$&level cross=1 from=325.8000n to=326.2500n
-let back = guess_columnr25 - 2e-11
-meas tran early_columnr25 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr25) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr25 when differential=$&low cross=1 from=325.8000n to=326.2500n
+meas tran above_columnr25 when differential=$&high cross=1 from=325.8000n to=326.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr25 - below_columnr25) / slope_column)
 meas tran reach_columnr25 when differential=$&level cross=1 from=325.8000n to=326.2500n
 let width = reach_columnr25 - 3.258500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr25 = $&width
-meas tran middle_columnr26 when differential=$&target cross=1 from=330.8000n to=331.2500n
-meas tran below_columnr26 when differential=$&half cross=1 from=330.8000n to=331.2500n
-let level = (target - delay_column * half / (middle_columnr26 - below_columnr26))
-meas tran guess_columnr26 when differential=$&level cross=1 from=330.8000n to=331.2500n
-let back = guess_columnr26 - 2e-11
-meas tran early_columnr26 find differential at=$&back
-let level = target - delay_column * (level - early_columnr26) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr26 when differential=$&low cross=1 from=330.8000n to=331.2500n
+meas tran above_columnr26 when differential=$&high cross=1 from=330.8000n to=331.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr26 - below_columnr26) / slope_column)
 meas tran reach_columnr26 when differential=$&level cross=1 from=330.8000n to=331.2500n
 let width = reach_columnr26 - 3.308500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr26 = $&width
-meas tran middle_columnr27 when differential=-$&target cross=1 from=335.8000n to=336.2500n
-meas tran below_columnr27 when differential=-$&half cross=1 from=335.8000n to=336.2500n
-let level = -(target - delay_column * half / (middle_columnr27 - below_columnr27))
-meas tran guess_columnr27 when differential=$&level cross=1 from=335.8000n to=336.2500n
-let back = guess_columnr27 - 2e-11
-meas tran early_columnr27 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr27) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr27 when differential=$&low cross=1 from=335.8000n to=336.2500n
+meas tran above_columnr27 when differential=$&high cross=1 from=335.8000n to=336.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr27 - below_columnr27) / slope_column)
 meas tran reach_columnr27 when differential=$&level cross=1 from=335.8000n to=336.2500n
 let width = reach_columnr27 - 3.358500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr27 = $&width
-meas tran middle_columnr28 when differential=$&target cross=1 from=340.8000n to=341.2500n
-meas tran below_columnr28 when differential=$&half cross=1 from=340.8000n to=341.2500n
-let level = (target - delay_column * half / (middle_columnr28 - below_columnr28))
-meas tran guess_columnr28 when differential=$&level cross=1 from=340.8000n to=341.2500n
-let back = guess_columnr28 - 2e-11
-meas tran early_columnr28 find differential at=$&back
-let level = target - delay_column * (level - early_columnr28) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr28 when differential=$&low cross=1 from=340.8000n to=341.2500n
+meas tran above_columnr28 when differential=$&high cross=1 from=340.8000n to=341.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr28 - below_columnr28) / slope_column)
 meas tran reach_columnr28 when differential=$&level cross=1 from=340.8000n to=341.2500n
 let width = reach_columnr28 - 3.408500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr28 = $&width
-meas tran middle_columnr29 when differential=-$&target cross=1 from=345.8000n to=346.2500n
-meas tran below_columnr29 when differential=-$&half cross=1 from=345.8000n to=346.2500n
-let level = -(target - delay_column * half / (middle_columnr29 - below_columnr29))
-meas tran guess_columnr29 when differential=$&level cross=1 from=345.8000n to=346.2500n
-let back = guess_columnr29 - 2e-11
-meas tran early_columnr29 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr29) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr29 when differential=$&low cross=1 from=345.8000n to=346.2500n
+meas tran above_columnr29 when differential=$&high cross=1 from=345.8000n to=346.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr29 - below_columnr29) / slope_column)
 meas tran reach_columnr29 when differential=$&level cross=1 from=345.8000n to=346.2500n
 let width = reach_columnr29 - 3.458500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr29 = $&width
-meas tran middle_columnr30 when differential=$&target cross=1 from=350.8000n to=351.2500n
-meas tran below_columnr30 when differential=$&half cross=1 from=350.8000n to=351.2500n
-let level = (target - delay_column * half / (middle_columnr30 - below_columnr30))
-meas tran guess_columnr30 when differential=$&level cross=1 from=350.8000n to=351.2500n
-let back = guess_columnr30 - 2e-11
-meas tran early_columnr30 find differential at=$&back
-let level = target - delay_column * (level - early_columnr30) / 2e-11
+let low = (target - drift_column - 5e-3)
+let high = (target - drift_column + 5e-3)
+meas tran below_columnr30 when differential=$&low cross=1 from=350.8000n to=351.2500n
+meas tran above_columnr30 when differential=$&high cross=1 from=350.8000n to=351.2500n
+let level = (target - drift_column * 1e-2 / (above_columnr30 - below_columnr30) / slope_column)
 meas tran reach_columnr30 when differential=$&level cross=1 from=350.8000n to=351.2500n
 let width = reach_columnr30 - 3.508500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr30 = $&width
-meas tran middle_columnr31 when differential=-$&target cross=1 from=355.8000n to=356.2500n
-meas tran below_columnr31 when differential=-$&half cross=1 from=355.8000n to=356.2500n
-let level = -(target - delay_column * half / (middle_columnr31 - below_columnr31))
-meas tran guess_columnr31 when differential=$&level cross=1 from=355.8000n to=356.2500n
-let back = guess_columnr31 - 2e-11
-meas tran early_columnr31 find differential at=$&back
-let level = -target - delay_column * (level - early_columnr31) / 2e-11
+let low = -(target - drift_column - 5e-3)
+let high = -(target - drift_column + 5e-3)
+meas tran below_columnr31 when differential=$&low cross=1 from=355.8000n to=356.2500n
+meas tran above_columnr31 when differential=$&high cross=1 from=355.8000n to=356.2500n
+let level = -(target - drift_column * 1e-2 / (above_columnr31 - below_columnr31) / slope_column)
 meas tran reach_columnr31 when differential=$&level cross=1 from=355.8000n to=356.2500n
 let width = reach_columnr31 - 3.558500e-07
 if width lt 1e-12

@@ -102,7 +102,6 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 save v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(target)
 tran 100p 79.0n
 let target = v(target)[0]
-let half = target / 2
 let onset = v(vdd)[0] * 0.1
 let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)
 * pilots wake
@@ -112,10 +111,9 @@ let size_wakep0 = 0
 let width_wakep0 = 4e-10
 if sense_wakep0 gt 0
 meas tran cut_wakep0 find differential at=46.2500n
-meas tran early_wakep0 find differential at=46.2300n
 meas tran settled_wakep0 find differential at=$&sense_wakep0
 let size_wakep0 = -settled_wakep0
-let delay_wakep0 = (settled_wakep0 - cut_wakep0) * 2e-11 / (cut_wakep0 - early_wakep0)
+let drift_wakep0 = -(settled_wakep0 - cut_wakep0)
 end
 let sense_wakep1 = -1
 meas tran sense_wakep1 when v(xcol.sae)=$&onset rise=1 from=50.5000n to=55.5000n
@@ -123,10 +121,9 @@ let size_wakep1 = 0
 let width_wakep1 = 2.8e-10
 if sense_wakep1 gt 0
 meas tran cut_wakep1 find differential at=51.1300n
-meas tran early_wakep1 find differential at=51.1100n
 meas tran settled_wakep1 find differential at=$&sense_wakep1
 let size_wakep1 = -settled_wakep1
-let delay_wakep1 = (settled_wakep1 - cut_wakep1) * 2e-11 / (cut_wakep1 - early_wakep1)
+let drift_wakep1 = -(settled_wakep1 - cut_wakep1)
 end
 let sense_wakep2 = -1
 meas tran sense_wakep2 when v(xcol.sae)=$&onset rise=1 from=55.5000n to=60.5000n
@@ -134,10 +131,9 @@ let size_wakep2 = 0
 let width_wakep2 = 2e-10
 if sense_wakep2 gt 0
 meas tran cut_wakep2 find differential at=56.0500n
-meas tran early_wakep2 find differential at=56.0300n
 meas tran settled_wakep2 find differential at=$&sense_wakep2
 let size_wakep2 = -settled_wakep2
-let delay_wakep2 = (settled_wakep2 - cut_wakep2) * 2e-11 / (cut_wakep2 - early_wakep2)
+let drift_wakep2 = -(settled_wakep2 - cut_wakep2)
 end
 let sense_wakep3 = -1
 meas tran sense_wakep3 when v(xcol.sae)=$&onset rise=1 from=60.5000n to=65.5000n
@@ -145,10 +141,9 @@ let size_wakep3 = 0
 let width_wakep3 = 1.4e-10
 if sense_wakep3 gt 0
 meas tran cut_wakep3 find differential at=60.9900n
-meas tran early_wakep3 find differential at=60.9700n
 meas tran settled_wakep3 find differential at=$&sense_wakep3
 let size_wakep3 = -settled_wakep3
-let delay_wakep3 = (settled_wakep3 - cut_wakep3) * 2e-11 / (cut_wakep3 - early_wakep3)
+let drift_wakep3 = -(settled_wakep3 - cut_wakep3)
 end
 let sense_wakep4 = -1
 meas tran sense_wakep4 when v(xcol.sae)=$&onset rise=1 from=65.5000n to=70.5000n
@@ -156,10 +151,9 @@ let size_wakep4 = 0
 let width_wakep4 = 1e-10
 if sense_wakep4 gt 0
 meas tran cut_wakep4 find differential at=65.9500n
-meas tran early_wakep4 find differential at=65.9300n
 meas tran settled_wakep4 find differential at=$&sense_wakep4
 let size_wakep4 = -settled_wakep4
-let delay_wakep4 = (settled_wakep4 - cut_wakep4) * 2e-11 / (cut_wakep4 - early_wakep4)
+let drift_wakep4 = -(settled_wakep4 - cut_wakep4)
 end
 let sense_wakep5 = -1
 meas tran sense_wakep5 when v(xcol.sae)=$&onset rise=1 from=70.5000n to=75.5000n
@@ -167,10 +161,9 @@ let size_wakep5 = 0
 let width_wakep5 = 7e-11
 if sense_wakep5 gt 0
 meas tran cut_wakep5 find differential at=70.9200n
-meas tran early_wakep5 find differential at=70.9000n
 meas tran settled_wakep5 find differential at=$&sense_wakep5
 let size_wakep5 = -settled_wakep5
-let delay_wakep5 = (settled_wakep5 - cut_wakep5) * 2e-11 / (cut_wakep5 - early_wakep5)
+let drift_wakep5 = -(settled_wakep5 - cut_wakep5)
 end
 let sense_wakep6 = -1
 meas tran sense_wakep6 when v(xcol.sae)=$&onset rise=1 from=75.5000n to=80.5000n
@@ -178,10 +171,9 @@ let size_wakep6 = 0
 let width_wakep6 = 4.5e-11
 if sense_wakep6 gt 0
 meas tran cut_wakep6 find differential at=75.8950n
-meas tran early_wakep6 find differential at=75.8750n
 meas tran settled_wakep6 find differential at=$&sense_wakep6
 let size_wakep6 = -settled_wakep6
-let delay_wakep6 = (settled_wakep6 - cut_wakep6) * 2e-11 / (cut_wakep6 - early_wakep6)
+let drift_wakep6 = -(settled_wakep6 - cut_wakep6)
 end
 let found_wake = 0
 if found_wake eq 0 and sense_wakep0 gt 0 and sense_wakep1 gt 0 and size_wakep0 ge target and size_wakep1 lt target

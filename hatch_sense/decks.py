@@ -69,7 +69,6 @@ def loads():
 
 
 NEAREST_V = 10e-3
-SLOPE_NS = 0.02
 LADDER = (400e-12, 280e-12, 200e-12, 140e-12, 90e-12, 45e-12, 15e-12, 1e-12)
 
 
@@ -86,20 +85,20 @@ def width_search(ladders):
     When reads holds (parameter, cycle, start in ns, data) of reads whose first-pass pulse was
     widths[0] long, each is of a cell of its own. What the differential gains or loses from the start
     of the word line's fall to SAE (the drift) is neither constant nor proportional to the
-    differential: it follows the slope at the fall, which at ss_cold peaks near the target because
-    the bit lines are still being released when the word line rises. The pilots measure the drift
-    over that slope (a delay) at the target, and a read's word line then falls where its own
-    first-pass trajectory reaches the target less that delay times its own slope there.
+    differential, so the pilots measure it at the target, and a read's word line then falls where its
+    own first-pass trajectory reaches the target less that drift, scaled by its slope over the pilot's.
+    At ss_cold the drift peaks near the target, because the bit lines are still being released when
+    the word line rises, so the ladder is dense where the slow corners cross the target.
 
     Beyond the ladder's ends the two end pilots are extrapolated, by at most NEAREST_V. A pilot that
     leaves too small a differential can cost the next access its cycle, so a pilot whose SAE never
     came is skipped.
     """
-    lines = ["let target = v(target)[0]", "let half = target / 2", f"let onset = v(vdd)[0] * {SAE_START}",
+    lines = ["let target = v(target)[0]", f"let onset = v(vdd)[0] * {SAE_START}",
              "let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)"]
     for name, cycles, widths, data, reads in ladders:
         sign = "" if data else "-"
-        quantity = "width" if isinstance(reads, str) else "delay"
+        quantity = "width" if isinstance(reads, str) else "drift"
         lines += [f"* pilots {name}"]
         for step, (cycle, width) in enumerate(zip(cycles, widths)):
             edge = rising_edge(cycle)
@@ -110,10 +109,9 @@ def width_search(ladders):
                       f"let size_{pilot} = 0", f"let width_{pilot} = {width:g}",
                       f"if sense_{pilot} gt 0",
                       f"meas tran cut_{pilot} find differential at={fall:.4f}n",
-                      f"meas tran early_{pilot} find differential at={fall - SLOPE_NS:.4f}n",
                       f"meas tran settled_{pilot} find differential at=$&sense_{pilot}",
                       f"let size_{pilot} = {sign}settled_{pilot}",
-                      f"let delay_{pilot} = (settled_{pilot} - cut_{pilot}) * {SLOPE_NS * 1e-9:g} / (cut_{pilot} - early_{pilot})",
+                      f"let drift_{pilot} = {sign}(settled_{pilot} - cut_{pilot})",
                       "end"]
 
         # pair of pilots that straddles the target, or the end pair within NEAREST_V of it
@@ -134,18 +132,22 @@ def width_search(ladders):
             lines += [f"let width = width_{name}", "if width lt 1e-12", "let width = 1e-12", "end", f"alterparam {reads} = $&width"]
             continue
 
-        # each read's fall where its own trajectory reaches the target less the drift time times its slope there
+        # slope of the longest pilot where it nears the level
+        first = rising_edge(cycles[0]) + WORD_LINE_DELAY_NS
+        window = f"from={first:.4f}n to={first + (EDGE + widths[0]) * 1e9:.4f}n"
+        lines += [f"let low = {sign}(target - drift_{name} - 5e-3)", f"let high = {sign}(target - drift_{name} + 5e-3)",
+                  f"meas tran below_{name} when differential=$&low cross=1 {window}",
+                  f"meas tran above_{name} when differential=$&high cross=1 {window}",
+                  f"let slope_{name} = 1e-2 / (above_{name} - below_{name})"]
+
         for number, (parameter, cycle, start_ns, read_data) in enumerate(reads):
             read = f"{name}r{number}"
             sign = "" if read_data else "-"
             window = f"from={start_ns:.4f}n to={start_ns + (EDGE + widths[0]) * 1e9:.4f}n"
-            lines += [f"meas tran middle_{read} when differential={sign}$&target cross=1 {window}",
-                      f"meas tran below_{read} when differential={sign}$&half cross=1 {window}",
-                      f"let level = {sign}(target - delay_{name} * half / (middle_{read} - below_{read}))",
-                      f"meas tran guess_{read} when differential=$&level cross=1 {window}",
-                      f"let back = guess_{read} - {SLOPE_NS * 1e-9:g}",
-                      f"meas tran early_{read} find differential at=$&back",
-                      f"let level = {sign}target - delay_{name} * (level - early_{read}) / {SLOPE_NS * 1e-9:g}",
+            lines += [f"let low = {sign}(target - drift_{name} - 5e-3)", f"let high = {sign}(target - drift_{name} + 5e-3)",
+                      f"meas tran below_{read} when differential=$&low cross=1 {window}",
+                      f"meas tran above_{read} when differential=$&high cross=1 {window}",
+                      f"let level = {sign}(target - drift_{name} * 1e-2 / (above_{read} - below_{read}) / slope_{name})",
                       f"meas tran reach_{read} when differential=$&level cross=1 {window}",
                       f"let width = reach_{read} - {start_ns * 1e-9 + EDGE:.6e}",
                       "if width lt 1e-12", "let width = 1e-12", "end",
