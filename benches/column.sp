@@ -110,6 +110,7 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 save v(dout) v(ready) v(vddp) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(target) v(vdd)
 tran 100p 398.7n
 let target = v(target)[0]
+let half = target / 2
 let onset = v(vdd)[0] * 0.1
 let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)
 * pilots column
@@ -233,357 +234,291 @@ end
 if found_column eq 0
 echo width search column: no pilots reach the target
 end
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_column when differential=$&low cross=1 from=360.8000n to=361.2500n
-meas tran above_column when differential=$&high cross=1 from=360.8000n to=361.2500n
-let slope_column = 1e-2 / (above_column - below_column)
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr0 when differential=$&low cross=1 from=120.8000n to=121.2500n
-meas tran above_columnr0 when differential=$&high cross=1 from=120.8000n to=121.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr0 - below_columnr0) / slope_column)
+meas tran below_column when differential=-$&half cross=1 from=360.8000n to=361.2500n
+meas tran above_column when differential=-$&target cross=1 from=360.8000n to=361.2500n
+let slope_column = half / (above_column - below_column)
+meas tran below_columnr0 when differential=-$&half cross=1 from=120.8000n to=121.2500n
+meas tran above_columnr0 when differential=-$&target cross=1 from=120.8000n to=121.2500n
+let level = -(target - drift_column * half / (above_columnr0 - below_columnr0) / slope_column)
 meas tran reach_columnr0 when differential=$&level cross=1 from=120.8000n to=121.2500n
 let width = reach_columnr0 - 1.208500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr0 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr1 when differential=$&low cross=1 from=125.8000n to=126.2500n
-meas tran above_columnr1 when differential=$&high cross=1 from=125.8000n to=126.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr1 - below_columnr1) / slope_column)
+meas tran below_columnr1 when differential=$&half cross=1 from=125.8000n to=126.2500n
+meas tran above_columnr1 when differential=$&target cross=1 from=125.8000n to=126.2500n
+let level = (target - drift_column * half / (above_columnr1 - below_columnr1) / slope_column)
 meas tran reach_columnr1 when differential=$&level cross=1 from=125.8000n to=126.2500n
 let width = reach_columnr1 - 1.258500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr1 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr2 when differential=$&low cross=1 from=130.8000n to=131.2500n
-meas tran above_columnr2 when differential=$&high cross=1 from=130.8000n to=131.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr2 - below_columnr2) / slope_column)
+meas tran below_columnr2 when differential=-$&half cross=1 from=130.8000n to=131.2500n
+meas tran above_columnr2 when differential=-$&target cross=1 from=130.8000n to=131.2500n
+let level = -(target - drift_column * half / (above_columnr2 - below_columnr2) / slope_column)
 meas tran reach_columnr2 when differential=$&level cross=1 from=130.8000n to=131.2500n
 let width = reach_columnr2 - 1.308500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr2 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr3 when differential=$&low cross=1 from=135.8000n to=136.2500n
-meas tran above_columnr3 when differential=$&high cross=1 from=135.8000n to=136.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr3 - below_columnr3) / slope_column)
+meas tran below_columnr3 when differential=$&half cross=1 from=135.8000n to=136.2500n
+meas tran above_columnr3 when differential=$&target cross=1 from=135.8000n to=136.2500n
+let level = (target - drift_column * half / (above_columnr3 - below_columnr3) / slope_column)
 meas tran reach_columnr3 when differential=$&level cross=1 from=135.8000n to=136.2500n
 let width = reach_columnr3 - 1.358500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr3 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr4 when differential=$&low cross=1 from=140.8000n to=141.2500n
-meas tran above_columnr4 when differential=$&high cross=1 from=140.8000n to=141.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr4 - below_columnr4) / slope_column)
+meas tran below_columnr4 when differential=-$&half cross=1 from=140.8000n to=141.2500n
+meas tran above_columnr4 when differential=-$&target cross=1 from=140.8000n to=141.2500n
+let level = -(target - drift_column * half / (above_columnr4 - below_columnr4) / slope_column)
 meas tran reach_columnr4 when differential=$&level cross=1 from=140.8000n to=141.2500n
 let width = reach_columnr4 - 1.408500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr4 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr5 when differential=$&low cross=1 from=145.8000n to=146.2500n
-meas tran above_columnr5 when differential=$&high cross=1 from=145.8000n to=146.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr5 - below_columnr5) / slope_column)
+meas tran below_columnr5 when differential=$&half cross=1 from=145.8000n to=146.2500n
+meas tran above_columnr5 when differential=$&target cross=1 from=145.8000n to=146.2500n
+let level = (target - drift_column * half / (above_columnr5 - below_columnr5) / slope_column)
 meas tran reach_columnr5 when differential=$&level cross=1 from=145.8000n to=146.2500n
 let width = reach_columnr5 - 1.458500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr5 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr6 when differential=$&low cross=1 from=150.8000n to=151.2500n
-meas tran above_columnr6 when differential=$&high cross=1 from=150.8000n to=151.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr6 - below_columnr6) / slope_column)
+meas tran below_columnr6 when differential=-$&half cross=1 from=150.8000n to=151.2500n
+meas tran above_columnr6 when differential=-$&target cross=1 from=150.8000n to=151.2500n
+let level = -(target - drift_column * half / (above_columnr6 - below_columnr6) / slope_column)
 meas tran reach_columnr6 when differential=$&level cross=1 from=150.8000n to=151.2500n
 let width = reach_columnr6 - 1.508500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr6 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr7 when differential=$&low cross=1 from=155.8000n to=156.2500n
-meas tran above_columnr7 when differential=$&high cross=1 from=155.8000n to=156.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr7 - below_columnr7) / slope_column)
+meas tran below_columnr7 when differential=$&half cross=1 from=155.8000n to=156.2500n
+meas tran above_columnr7 when differential=$&target cross=1 from=155.8000n to=156.2500n
+let level = (target - drift_column * half / (above_columnr7 - below_columnr7) / slope_column)
 meas tran reach_columnr7 when differential=$&level cross=1 from=155.8000n to=156.2500n
 let width = reach_columnr7 - 1.558500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr7 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr8 when differential=$&low cross=1 from=160.8000n to=161.2500n
-meas tran above_columnr8 when differential=$&high cross=1 from=160.8000n to=161.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr8 - below_columnr8) / slope_column)
+meas tran below_columnr8 when differential=-$&half cross=1 from=160.8000n to=161.2500n
+meas tran above_columnr8 when differential=-$&target cross=1 from=160.8000n to=161.2500n
+let level = -(target - drift_column * half / (above_columnr8 - below_columnr8) / slope_column)
 meas tran reach_columnr8 when differential=$&level cross=1 from=160.8000n to=161.2500n
 let width = reach_columnr8 - 1.608500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr8 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr9 when differential=$&low cross=1 from=165.8000n to=166.2500n
-meas tran above_columnr9 when differential=$&high cross=1 from=165.8000n to=166.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr9 - below_columnr9) / slope_column)
+meas tran below_columnr9 when differential=$&half cross=1 from=165.8000n to=166.2500n
+meas tran above_columnr9 when differential=$&target cross=1 from=165.8000n to=166.2500n
+let level = (target - drift_column * half / (above_columnr9 - below_columnr9) / slope_column)
 meas tran reach_columnr9 when differential=$&level cross=1 from=165.8000n to=166.2500n
 let width = reach_columnr9 - 1.658500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr9 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr10 when differential=$&low cross=1 from=170.8000n to=171.2500n
-meas tran above_columnr10 when differential=$&high cross=1 from=170.8000n to=171.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr10 - below_columnr10) / slope_column)
+meas tran below_columnr10 when differential=-$&half cross=1 from=170.8000n to=171.2500n
+meas tran above_columnr10 when differential=-$&target cross=1 from=170.8000n to=171.2500n
+let level = -(target - drift_column * half / (above_columnr10 - below_columnr10) / slope_column)
 meas tran reach_columnr10 when differential=$&level cross=1 from=170.8000n to=171.2500n
 let width = reach_columnr10 - 1.708500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr10 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr11 when differential=$&low cross=1 from=175.8000n to=176.2500n
-meas tran above_columnr11 when differential=$&high cross=1 from=175.8000n to=176.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr11 - below_columnr11) / slope_column)
+meas tran below_columnr11 when differential=$&half cross=1 from=175.8000n to=176.2500n
+meas tran above_columnr11 when differential=$&target cross=1 from=175.8000n to=176.2500n
+let level = (target - drift_column * half / (above_columnr11 - below_columnr11) / slope_column)
 meas tran reach_columnr11 when differential=$&level cross=1 from=175.8000n to=176.2500n
 let width = reach_columnr11 - 1.758500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr11 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr12 when differential=$&low cross=1 from=180.8000n to=181.2500n
-meas tran above_columnr12 when differential=$&high cross=1 from=180.8000n to=181.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr12 - below_columnr12) / slope_column)
+meas tran below_columnr12 when differential=-$&half cross=1 from=180.8000n to=181.2500n
+meas tran above_columnr12 when differential=-$&target cross=1 from=180.8000n to=181.2500n
+let level = -(target - drift_column * half / (above_columnr12 - below_columnr12) / slope_column)
 meas tran reach_columnr12 when differential=$&level cross=1 from=180.8000n to=181.2500n
 let width = reach_columnr12 - 1.808500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr12 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr13 when differential=$&low cross=1 from=185.8000n to=186.2500n
-meas tran above_columnr13 when differential=$&high cross=1 from=185.8000n to=186.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr13 - below_columnr13) / slope_column)
+meas tran below_columnr13 when differential=$&half cross=1 from=185.8000n to=186.2500n
+meas tran above_columnr13 when differential=$&target cross=1 from=185.8000n to=186.2500n
+let level = (target - drift_column * half / (above_columnr13 - below_columnr13) / slope_column)
 meas tran reach_columnr13 when differential=$&level cross=1 from=185.8000n to=186.2500n
 let width = reach_columnr13 - 1.858500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr13 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr14 when differential=$&low cross=1 from=190.8000n to=191.2500n
-meas tran above_columnr14 when differential=$&high cross=1 from=190.8000n to=191.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr14 - below_columnr14) / slope_column)
+meas tran below_columnr14 when differential=-$&half cross=1 from=190.8000n to=191.2500n
+meas tran above_columnr14 when differential=-$&target cross=1 from=190.8000n to=191.2500n
+let level = -(target - drift_column * half / (above_columnr14 - below_columnr14) / slope_column)
 meas tran reach_columnr14 when differential=$&level cross=1 from=190.8000n to=191.2500n
 let width = reach_columnr14 - 1.908500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr14 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr15 when differential=$&low cross=1 from=195.8000n to=196.2500n
-meas tran above_columnr15 when differential=$&high cross=1 from=195.8000n to=196.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr15 - below_columnr15) / slope_column)
+meas tran below_columnr15 when differential=$&half cross=1 from=195.8000n to=196.2500n
+meas tran above_columnr15 when differential=$&target cross=1 from=195.8000n to=196.2500n
+let level = (target - drift_column * half / (above_columnr15 - below_columnr15) / slope_column)
 meas tran reach_columnr15 when differential=$&level cross=1 from=195.8000n to=196.2500n
 let width = reach_columnr15 - 1.958500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr15 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr16 when differential=$&low cross=1 from=280.8000n to=281.2500n
-meas tran above_columnr16 when differential=$&high cross=1 from=280.8000n to=281.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr16 - below_columnr16) / slope_column)
+meas tran below_columnr16 when differential=$&half cross=1 from=280.8000n to=281.2500n
+meas tran above_columnr16 when differential=$&target cross=1 from=280.8000n to=281.2500n
+let level = (target - drift_column * half / (above_columnr16 - below_columnr16) / slope_column)
 meas tran reach_columnr16 when differential=$&level cross=1 from=280.8000n to=281.2500n
 let width = reach_columnr16 - 2.808500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr16 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr17 when differential=$&low cross=1 from=285.8000n to=286.2500n
-meas tran above_columnr17 when differential=$&high cross=1 from=285.8000n to=286.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr17 - below_columnr17) / slope_column)
+meas tran below_columnr17 when differential=-$&half cross=1 from=285.8000n to=286.2500n
+meas tran above_columnr17 when differential=-$&target cross=1 from=285.8000n to=286.2500n
+let level = -(target - drift_column * half / (above_columnr17 - below_columnr17) / slope_column)
 meas tran reach_columnr17 when differential=$&level cross=1 from=285.8000n to=286.2500n
 let width = reach_columnr17 - 2.858500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr17 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr18 when differential=$&low cross=1 from=290.8000n to=291.2500n
-meas tran above_columnr18 when differential=$&high cross=1 from=290.8000n to=291.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr18 - below_columnr18) / slope_column)
+meas tran below_columnr18 when differential=$&half cross=1 from=290.8000n to=291.2500n
+meas tran above_columnr18 when differential=$&target cross=1 from=290.8000n to=291.2500n
+let level = (target - drift_column * half / (above_columnr18 - below_columnr18) / slope_column)
 meas tran reach_columnr18 when differential=$&level cross=1 from=290.8000n to=291.2500n
 let width = reach_columnr18 - 2.908500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr18 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr19 when differential=$&low cross=1 from=295.8000n to=296.2500n
-meas tran above_columnr19 when differential=$&high cross=1 from=295.8000n to=296.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr19 - below_columnr19) / slope_column)
+meas tran below_columnr19 when differential=-$&half cross=1 from=295.8000n to=296.2500n
+meas tran above_columnr19 when differential=-$&target cross=1 from=295.8000n to=296.2500n
+let level = -(target - drift_column * half / (above_columnr19 - below_columnr19) / slope_column)
 meas tran reach_columnr19 when differential=$&level cross=1 from=295.8000n to=296.2500n
 let width = reach_columnr19 - 2.958500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr19 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr20 when differential=$&low cross=1 from=300.8000n to=301.2500n
-meas tran above_columnr20 when differential=$&high cross=1 from=300.8000n to=301.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr20 - below_columnr20) / slope_column)
+meas tran below_columnr20 when differential=$&half cross=1 from=300.8000n to=301.2500n
+meas tran above_columnr20 when differential=$&target cross=1 from=300.8000n to=301.2500n
+let level = (target - drift_column * half / (above_columnr20 - below_columnr20) / slope_column)
 meas tran reach_columnr20 when differential=$&level cross=1 from=300.8000n to=301.2500n
 let width = reach_columnr20 - 3.008500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr20 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr21 when differential=$&low cross=1 from=305.8000n to=306.2500n
-meas tran above_columnr21 when differential=$&high cross=1 from=305.8000n to=306.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr21 - below_columnr21) / slope_column)
+meas tran below_columnr21 when differential=-$&half cross=1 from=305.8000n to=306.2500n
+meas tran above_columnr21 when differential=-$&target cross=1 from=305.8000n to=306.2500n
+let level = -(target - drift_column * half / (above_columnr21 - below_columnr21) / slope_column)
 meas tran reach_columnr21 when differential=$&level cross=1 from=305.8000n to=306.2500n
 let width = reach_columnr21 - 3.058500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr21 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr22 when differential=$&low cross=1 from=310.8000n to=311.2500n
-meas tran above_columnr22 when differential=$&high cross=1 from=310.8000n to=311.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr22 - below_columnr22) / slope_column)
+meas tran below_columnr22 when differential=$&half cross=1 from=310.8000n to=311.2500n
+meas tran above_columnr22 when differential=$&target cross=1 from=310.8000n to=311.2500n
+let level = (target - drift_column * half / (above_columnr22 - below_columnr22) / slope_column)
 meas tran reach_columnr22 when differential=$&level cross=1 from=310.8000n to=311.2500n
 let width = reach_columnr22 - 3.108500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr22 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr23 when differential=$&low cross=1 from=315.8000n to=316.2500n
-meas tran above_columnr23 when differential=$&high cross=1 from=315.8000n to=316.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr23 - below_columnr23) / slope_column)
+meas tran below_columnr23 when differential=-$&half cross=1 from=315.8000n to=316.2500n
+meas tran above_columnr23 when differential=-$&target cross=1 from=315.8000n to=316.2500n
+let level = -(target - drift_column * half / (above_columnr23 - below_columnr23) / slope_column)
 meas tran reach_columnr23 when differential=$&level cross=1 from=315.8000n to=316.2500n
 let width = reach_columnr23 - 3.158500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr23 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr24 when differential=$&low cross=1 from=320.8000n to=321.2500n
-meas tran above_columnr24 when differential=$&high cross=1 from=320.8000n to=321.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr24 - below_columnr24) / slope_column)
+meas tran below_columnr24 when differential=$&half cross=1 from=320.8000n to=321.2500n
+meas tran above_columnr24 when differential=$&target cross=1 from=320.8000n to=321.2500n
+let level = (target - drift_column * half / (above_columnr24 - below_columnr24) / slope_column)
 meas tran reach_columnr24 when differential=$&level cross=1 from=320.8000n to=321.2500n
 let width = reach_columnr24 - 3.208500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr24 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr25 when differential=$&low cross=1 from=325.8000n to=326.2500n
-meas tran above_columnr25 when differential=$&high cross=1 from=325.8000n to=326.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr25 - below_columnr25) / slope_column)
+meas tran below_columnr25 when differential=-$&half cross=1 from=325.8000n to=326.2500n
+meas tran above_columnr25 when differential=-$&target cross=1 from=325.8000n to=326.2500n
+let level = -(target - drift_column * half / (above_columnr25 - below_columnr25) / slope_column)
 meas tran reach_columnr25 when differential=$&level cross=1 from=325.8000n to=326.2500n
 let width = reach_columnr25 - 3.258500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr25 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr26 when differential=$&low cross=1 from=330.8000n to=331.2500n
-meas tran above_columnr26 when differential=$&high cross=1 from=330.8000n to=331.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr26 - below_columnr26) / slope_column)
+meas tran below_columnr26 when differential=$&half cross=1 from=330.8000n to=331.2500n
+meas tran above_columnr26 when differential=$&target cross=1 from=330.8000n to=331.2500n
+let level = (target - drift_column * half / (above_columnr26 - below_columnr26) / slope_column)
 meas tran reach_columnr26 when differential=$&level cross=1 from=330.8000n to=331.2500n
 let width = reach_columnr26 - 3.308500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr26 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr27 when differential=$&low cross=1 from=335.8000n to=336.2500n
-meas tran above_columnr27 when differential=$&high cross=1 from=335.8000n to=336.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr27 - below_columnr27) / slope_column)
+meas tran below_columnr27 when differential=-$&half cross=1 from=335.8000n to=336.2500n
+meas tran above_columnr27 when differential=-$&target cross=1 from=335.8000n to=336.2500n
+let level = -(target - drift_column * half / (above_columnr27 - below_columnr27) / slope_column)
 meas tran reach_columnr27 when differential=$&level cross=1 from=335.8000n to=336.2500n
 let width = reach_columnr27 - 3.358500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr27 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr28 when differential=$&low cross=1 from=340.8000n to=341.2500n
-meas tran above_columnr28 when differential=$&high cross=1 from=340.8000n to=341.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr28 - below_columnr28) / slope_column)
+meas tran below_columnr28 when differential=$&half cross=1 from=340.8000n to=341.2500n
+meas tran above_columnr28 when differential=$&target cross=1 from=340.8000n to=341.2500n
+let level = (target - drift_column * half / (above_columnr28 - below_columnr28) / slope_column)
 meas tran reach_columnr28 when differential=$&level cross=1 from=340.8000n to=341.2500n
 let width = reach_columnr28 - 3.408500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr28 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr29 when differential=$&low cross=1 from=345.8000n to=346.2500n
-meas tran above_columnr29 when differential=$&high cross=1 from=345.8000n to=346.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr29 - below_columnr29) / slope_column)
+meas tran below_columnr29 when differential=-$&half cross=1 from=345.8000n to=346.2500n
+meas tran above_columnr29 when differential=-$&target cross=1 from=345.8000n to=346.2500n
+let level = -(target - drift_column * half / (above_columnr29 - below_columnr29) / slope_column)
 meas tran reach_columnr29 when differential=$&level cross=1 from=345.8000n to=346.2500n
 let width = reach_columnr29 - 3.458500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr29 = $&width
-let low = (target - drift_column - 5e-3)
-let high = (target - drift_column + 5e-3)
-meas tran below_columnr30 when differential=$&low cross=1 from=350.8000n to=351.2500n
-meas tran above_columnr30 when differential=$&high cross=1 from=350.8000n to=351.2500n
-let level = (target - drift_column * 1e-2 / (above_columnr30 - below_columnr30) / slope_column)
+meas tran below_columnr30 when differential=$&half cross=1 from=350.8000n to=351.2500n
+meas tran above_columnr30 when differential=$&target cross=1 from=350.8000n to=351.2500n
+let level = (target - drift_column * half / (above_columnr30 - below_columnr30) / slope_column)
 meas tran reach_columnr30 when differential=$&level cross=1 from=350.8000n to=351.2500n
 let width = reach_columnr30 - 3.508500e-07
 if width lt 1e-12
 let width = 1e-12
 end
 alterparam wr30 = $&width
-let low = -(target - drift_column - 5e-3)
-let high = -(target - drift_column + 5e-3)
-meas tran below_columnr31 when differential=$&low cross=1 from=355.8000n to=356.2500n
-meas tran above_columnr31 when differential=$&high cross=1 from=355.8000n to=356.2500n
-let level = -(target - drift_column * 1e-2 / (above_columnr31 - below_columnr31) / slope_column)
+meas tran below_columnr31 when differential=-$&half cross=1 from=355.8000n to=356.2500n
+meas tran above_columnr31 when differential=-$&target cross=1 from=355.8000n to=356.2500n
+let level = -(target - drift_column * half / (above_columnr31 - below_columnr31) / slope_column)
 meas tran reach_columnr31 when differential=$&level cross=1 from=355.8000n to=356.2500n
 let width = reach_columnr31 - 3.558500e-07
 if width lt 1e-12

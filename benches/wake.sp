@@ -102,6 +102,7 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 save v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(target)
 tran 100p 79.0n
 let target = v(target)[0]
+let half = target / 2
 let onset = v(vdd)[0] * 0.1
 let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)
 * pilots wake

@@ -94,7 +94,7 @@ def width_search(ladders):
     leaves too small a differential can cost the next access its cycle, so a pilot whose SAE never
     came is skipped.
     """
-    lines = ["let target = v(target)[0]", f"let onset = v(vdd)[0] * {SAE_START}",
+    lines = ["let target = v(target)[0]", "let half = target / 2", f"let onset = v(vdd)[0] * {SAE_START}",
              "let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)"]
     for name, cycles, widths, data, reads in ladders:
         sign = "" if data else "-"
@@ -132,22 +132,20 @@ def width_search(ladders):
             lines += [f"let width = width_{name}", "if width lt 1e-12", "let width = 1e-12", "end", f"alterparam {reads} = $&width"]
             continue
 
-        # slope of the longest pilot where it nears the level
+        # slopes from half the target to the target, wide enough to ride over the release's wiggles at ss_cold
         first = rising_edge(cycles[0]) + WORD_LINE_DELAY_NS
         window = f"from={first:.4f}n to={first + (EDGE + widths[0]) * 1e9:.4f}n"
-        lines += [f"let low = {sign}(target - drift_{name} - 5e-3)", f"let high = {sign}(target - drift_{name} + 5e-3)",
-                  f"meas tran below_{name} when differential=$&low cross=1 {window}",
-                  f"meas tran above_{name} when differential=$&high cross=1 {window}",
-                  f"let slope_{name} = 1e-2 / (above_{name} - below_{name})"]
+        lines += [f"meas tran below_{name} when differential={sign}$&half cross=1 {window}",
+                  f"meas tran above_{name} when differential={sign}$&target cross=1 {window}",
+                  f"let slope_{name} = half / (above_{name} - below_{name})"]
 
         for number, (parameter, cycle, start_ns, read_data) in enumerate(reads):
             read = f"{name}r{number}"
             sign = "" if read_data else "-"
             window = f"from={start_ns:.4f}n to={start_ns + (EDGE + widths[0]) * 1e9:.4f}n"
-            lines += [f"let low = {sign}(target - drift_{name} - 5e-3)", f"let high = {sign}(target - drift_{name} + 5e-3)",
-                      f"meas tran below_{read} when differential=$&low cross=1 {window}",
-                      f"meas tran above_{read} when differential=$&high cross=1 {window}",
-                      f"let level = {sign}(target - drift_{name} * 1e-2 / (above_{read} - below_{read}) / slope_{name})",
+            lines += [f"meas tran below_{read} when differential={sign}$&half cross=1 {window}",
+                      f"meas tran above_{read} when differential={sign}$&target cross=1 {window}",
+                      f"let level = {sign}(target - drift_{name} * half / (above_{read} - below_{read}) / slope_{name})",
                       f"meas tran reach_{read} when differential=$&level cross=1 {window}",
                       f"let width = reach_{read} - {start_ns * 1e-9 + EDGE:.6e}",
                       "if width lt 1e-12", "let width = 1e-12", "end",
