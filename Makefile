@@ -7,6 +7,8 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 
 CELLS := hs_bitcell hs_pre hs_wdrv hs_sa hs_trim hs_ladder hs_olatch hs_pswitch
+# hs_trim is drawn in xschem; the other leaves are typed out from their .cir sources
+TYPED := $(filter-out hs_trim,$(CELLS))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/hs_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hatch_sense.toml
@@ -21,10 +23,10 @@ cells: $(CELL_NETLISTS)
 
 # Regenerate the xschem views from the leaf sources
 schematics:
-	$(PYTHON) tools/typesch.py $(CELLS:%=cells/%.cir)
+	$(PYTHON) tools/typesch.py $(TYPED:%=cells/%.cir)
 
 check-schematics:
-	$(PYTHON) tools/typesch.py --check $(CELLS:%=cells/%.cir)
+	$(PYTHON) tools/typesch.py --check $(TYPED:%=cells/%.cir)
 
 # Type out the whole-column decks, or check the committed ones against their generators
 DECKS := column power wake wake_pd_cal2 wake_pd_read

@@ -17,10 +17,14 @@ RANGE_MV = 100.0
 RESOLUTION_MV = 0.1
 CODES = ("clear", "F-M", "F-N", "S-M", "S-N")
 
+STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEAVES = ("hs_sa", "hs_pre")
+
 DECK = """\
 * hatch-sense offset bench
 .include {header}
 .include {netlist}
+.include {stdcells}
 
 * supplies
 Vdd vdd 0 {{vdd}}
@@ -42,32 +46,57 @@ Req pres eqb 200
 Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
 Rsae saes sae 200
 
-* trim code and ladder
-Vpd pd 0 0
+* power switch, enabled through the driver resistance of the power-down input
+Vpd pds 0 0
+Rpd pds pd 200
+Xswitch pd vddp pgood vdd vss hs_pswitch
+
+* trim code from buffers on VDDP, as the sequencer's outputs are
 Vt0 t0s 0 0
 Vt1 t1s 0 0
 Vt2 t2s 0 0
 Vt3 t3s 0 0
-Rt0 t0s t0 1k
-Rt1 t1s t1 1k
-Rt2 t2s t2 1k
-Rt3 t3s t3 1k
-Cvf vf vss 60f
-Cvs vs vss 60f
+Xbuf0 t0 t0s vddp vss sg13g2_buf_1
+Xbuf1 t1 t1s vddp vss sg13g2_buf_1
+Xbuf2 t2 t2s vddp vss sg13g2_buf_1
+Xbuf3 t3 t3s vddp vss sg13g2_buf_1
 
 * amplifier core, trim, ladder and output latch
-Xcore bl blb preb eqb sae vf vs out outb vdd vss hs_core
+Xcore bl blb preb eqb sae vf vs out outb vddp vss hs_core
 Xtrim vr1 vr2 t0 t1 t2 t3 vf vs vdd vss hs_trim
 Xladder vr1 vr2 pd vdd vss hs_ladder
-Xlatch out outb vdd dout done vdd vss hs_olatch
+Xlatch out outb pgood dout done vdd vss hs_olatch
+
+* sequencer inputs
 Cdout dout vss 10f
 Cdone done vss 10f
+Cpgood pgood vss 5f
 .end
 """
 
 
 def deck_text(header, netlist):
-    return DECK.format(header=header, netlist=netlist, root=ROOT, sae_at=SAE_AT_NS)
+    return DECK.format(header=header, netlist=netlist, sae_at=SAE_AT_NS,
+                       stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+
+
+def core_extracted(netlist):
+    """1 when the netlist's hs_core is flat (extracted), 0 when it holds hs_pre and hs_sa; no hs_core raises."""
+    inside, found, plain = False, False, False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "hs_core"
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and any(word.lower() in LEAVES for word in words[1:]):
+            plain = True
+    if not found:
+        raise SimulationError(f"{netlist} defines no hs_core")
+    return 0 if plain else 1
 
 
 def rule(first, second):
@@ -142,18 +171,21 @@ def measure(session, vdd, repeat=False):
 
 
 def steps(session, vdd):
-    """Steps M and N in mV, bisected with VF at VR1 and at VR2, and the trim slope at VR1."""
+    """Steps M and N in mV on both sides, bisected with VF and then VS at VR1 and at VR2, and the trim slope at VR1."""
     bench = Bench(session, vdd)
     bench.set_code(0)
     plain = bench.offset()
-    bench.set_code(1)
-    large = plain - bench.offset()
-    drop = vdd - session.run(f"meas tran vr1_at find v(vr1) at={SAE_AT_NS}n")["vr1_at"]
-    bench.set_code(2)
-    small = plain - bench.offset()
+    found = {}
+    for code, name in ((1, "m_mv"), (2, "n_mv"), (3, "m_vs_mv"), (4, "n_vs_mv")):
+        bench.set_code(code)
+        shifted = bench.offset()
+        found[name] = plain - shifted if code <= 2 else shifted - plain
+        print(f"offset: code {CODES[code]}, offset {shifted:.2f} mV, step {found[name]:.2f} mV", flush=True)
+        if code == 1:
+            drop = vdd - session.run(f"meas tran vr1_at find v(vr1) at={SAE_AT_NS}n")["vr1_at"]
     if drop <= 0:
         raise SimulationError(f"VR1 is not below VDD (drop {drop * 1e3:.2f} mV)")
-    return {"plain_mv": plain, "m_mv": large, "n_mv": small, "vr1_drop_mv": 1e3 * drop, "k_mv_per_v": large / drop}
+    return {"plain_mv": plain} | found | {"vr1_drop_mv": 1e3 * drop, "k_mv_per_v": found["m_mv"] / drop}
 
 
 def main():
@@ -172,6 +204,8 @@ def main():
     deck = folder / "offset.sp"
     deck.write_text(deck_text(header, netlist))
     try:
+        extracted = core_extracted(netlist)
+        print(f"offset: hs_core from {netlist}, {'extracted' if extracted else 'schematic'}", flush=True)
         session = Session(deck, folder / "offset.log")
         if arguments.steps:
             results = steps(session, vdd)
@@ -181,6 +215,7 @@ def main():
     except SimulationError as error:
         sys.exit(f"offset: {error}")
     print(f"offset: trim code {CODES[results['trim_code']]}")
+    results["core_extracted"] = extracted
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
