@@ -1,5 +1,8 @@
 * hatch-sense sense delay, 40 mV input, both polarities
-.include ../spice/hs_core.sp
+.include ../build/cells/hs_trim.spice
+.include ../build/cells/hs_ladder.spice
+.include ../build/cells/hs_olatch.spice
+.include ../build/cells/hs_pswitch.spice
 .param vin_mv=40
 
 * supplies
@@ -14,24 +17,35 @@ Rblb blbs blb 2k
 Cbl bl vss 12f
 Cblb blb vss 12f
 
-* precharge low between reads; SAE 1 ns after each release
-Vpre pres 0 pwl(0 0 4.1n 0 4.15n {vdd} 6.5n {vdd} 6.55n 0 9.1n 0 9.15n {vdd} 11.5n {vdd} 11.55n 0 14.1n 0 14.15n {vdd} 16.5n {vdd} 16.55n 0)
-Rpre pres preb 200
-Req pres eqb 200
-Vsae saes 0 pwl(0 0 5n 0 5.05n {vdd} 6.5n {vdd} 6.55n 0 10n 0 10.05n {vdd} 11.5n {vdd} 11.55n 0 15n 0 15.05n {vdd} 16.5n {vdd} 16.55n 0)
-Rsae saes sae 200
+* power switch, enabled through the driver resistance of the power-down input
+Vpd pds 0 0
+Rpd pds pd 200
+Xswitch pd vddp pgood vdd vss hs_pswitch
 
-* uncalibrated trim and the output latch as load
-Vpd pd 0 0
+* precharge low between reads, SAE 1 ns after each release, from the sequencer's drivers on VDDP
+Vpre pres 0 pwl(0 0 4.1n 0 4.15n {vdd} 6.5n {vdd} 6.55n 0 9.1n 0 9.15n {vdd} 11.5n {vdd} 11.55n 0 14.1n 0 14.15n {vdd} 16.5n {vdd} 16.55n 0)
+Vsae saes 0 pwl(0 0 5n 0 5.05n {vdd} 6.5n {vdd} 6.55n 0 10n 0 10.05n {vdd} 11.5n {vdd} 11.55n 0 15n 0 15.05n {vdd} 16.5n {vdd} 16.55n 0)
+Xpre_driver preb pres vddp vss sg13g2_buf_2
+Xeq_driver eqb pres vddp vss sg13g2_buf_2
+Xsae_driver sae saes vddp vss sg13g2_buf_2
+
+* trim code cleared, from the sequencer's outputs on VDDP
 Vt t 0 0
-Xcore bl blb preb eqb sae vf vs out outb vdd vss hs_core
-Xtrim vr1 vr2 t t t t vf vs vdd vss hs_trim
+Xbuf0 t0 t vddp vss sg13g2_buf_1
+Xbuf1 t1 t vddp vss sg13g2_buf_1
+Xbuf2 t2 t vddp vss sg13g2_buf_1
+Xbuf3 t3 t vddp vss sg13g2_buf_1
+
+* amplifier core, trim, ladder and output latch
+Xcore bl blb preb eqb sae vf vs out outb vddp vss hs_core
+Xtrim vr1 vr2 t0 t1 t2 t3 vf vs vdd vss hs_trim
 Xladder vr1 vr2 pd vdd vss hs_ladder
-Xlatch out outb vdd dout done vdd vss hs_olatch
+Xlatch out outb pgood dout done vdd vss hs_olatch
+
+* sequencer inputs and the output register
 Cdout dout vss 10f
 Cdone done vss 10f
-Cvr1 vr1 vss 60f
-Cvr2 vr2 vss 60f
+Cpgood pgood vss 5f
 
 .tran 10p 17n
 * DOUT falls in the second read and rises in the third

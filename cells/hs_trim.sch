@@ -81,26 +81,26 @@ T {same as MN9} 1780 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 840 0 0 {name=MN12 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {same as MN9} 1780 830 0 0 0.2 0.2 {}
-T {level switches, each level behind 2.8 kOhm} 0 1040 0 0 0.3 0.3 {}
+T {level switches, each level behind 3.1 kOhm} 0 1040 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP9 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {2 um stays well below the 2.8 kOhm
+T {2 um stays well below the 3.1 kOhm
 behind it, so VF is within 0.25 mV
 of VR1 2.5 ns after the code
 changes at ss_cold} 80 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MP10 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {same as MP9} 480 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1310 0 0 {name=R1 w=1u l=5.7u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-T {1.5 kOhm, which with the ladder's
-1.27 kOhm at VR2 matches the 2.8
+C {sg13g2_pr/rppd.sym} 420 1310 0 0 {name=R1 w=1u l=6.3u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+T {1.7 kOhm, which with the ladder's
+1.4 kOhm at VR2 matches the 3.1
 kOhm behind VR1, so kickback moves
 VF alike at every level} 460 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MP11 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {same as MP9} 880 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 1310 0 0 {name=R2 w=1u l=10.6u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-T {2.8 kOhm, the ladder's source
+C {sg13g2_pr/rppd.sym} 820 1310 0 0 {name=R2 w=1u l=11.8u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+T {3.1 kOhm, the ladder's source
 resistance at VR1} 860 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1520 0 0 {name=C1 w=7.3u l=7.3u m=1 model=cap_cmim spiceprefix=X}
 T {80 fF holds VF against the trim
@@ -112,12 +112,12 @@ T {same as MP9} 1480 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MP13 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {same as MP9} 1880 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1820 1310 0 0 {name=R3 w=1u l=5.7u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1820 1310 0 0 {name=R3 w=1u l=6.3u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 T {same as R1} 1860 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=MP14 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {same as MP9} 2280 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2220 1310 0 0 {name=R4 w=1u l=10.6u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2220 1310 0 0 {name=R4 w=1u l=11.8u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 T {same as R2} 2260 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1520 0 0 {name=C2 w=7.3u l=7.3u m=1 model=cap_cmim spiceprefix=X}
 T {same as C1} 2440 1510 0 0 0.2 0.2 {}

@@ -39,12 +39,12 @@ Rblb blbs blb 2k
 Cbl bl vss 12f
 Cblb blb vss 12f
 
-* precharge, equalize and sense enable
+* precharge, equalize and sense enable from the sequencer's drivers on VDDP
 Vpre pres 0 {{vdd}}
-Rpre pres preb 200
-Req pres eqb 200
 Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
-Rsae saes sae 200
+Xpre_driver preb pres vddp vss sg13g2_buf_2
+Xeq_driver eqb pres vddp vss sg13g2_buf_2
+Xsae_driver sae saes vddp vss sg13g2_buf_2
 
 * power switch, enabled through the driver resistance of the power-down input
 Vpd pds 0 0
