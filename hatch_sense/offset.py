@@ -8,7 +8,6 @@ import sys
 from .bisect import Undecided, bisect, decision
 from .session import Session, SimulationError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 SAE_AT_NS = 1.0
 END_NS = 2.4
 SLOW_END_NS = 5.0
