@@ -8,7 +8,7 @@ export PDK_ROOT
 
 CELLS := hs_bitcell hs_pre hs_wdrv hs_sa hs_trim hs_ladder hs_olatch hs_pswitch
 # leaves still typed out from a SPICE source; the others are drawn in xschem
-TYPED := hs_bitcell hs_wdrv hs_trim hs_ladder hs_olatch hs_pswitch
+TYPED := hs_bitcell hs_wdrv hs_ladder hs_olatch hs_pswitch
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/hs_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hatch_sense.toml
