@@ -10,7 +10,7 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OFFSET_CELLS = ("hs_core", "hs_trim", "hs_ladder", "hs_olatch")
+OFFSET_CELLS = ("hs_core", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
 COLUMN_CELLS = ("hs_bitcell", "hs_core", "hs_wdrv", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
 
 

@@ -4,9 +4,7 @@ import re
 
 import pytest
 
-from kit import header, netlist, run_python
-
-CELLS = ("hs_core", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
+from kit import OFFSET_CELLS, header, netlist, run_python
 
 PLANTED = """
 import pathlib, sys
@@ -30,7 +28,7 @@ def planted(tmp_path, millivolts):
     folder = tmp_path / f"planted{millivolts}"
     folder.mkdir()
     header(folder)
-    netlist(folder, CELLS)
+    netlist(folder, OFFSET_CELLS)
     done = run_python(folder, PLANTED.format(planted=millivolts))
     assert done.returncode == 0
     return figures(done.stdout)["found"]
@@ -45,7 +43,7 @@ def test_planted_offset_both_signs(tmp_path):
 
 def test_one_seed_twice_in_a_session(tmp_path):
     header(tmp_path, seed=5)
-    netlist(tmp_path, CELLS)
+    netlist(tmp_path, OFFSET_CELLS)
     done = run_python(tmp_path, "from hatch_sense import offset; import sys; sys.argv = ['offset', '--repeat']; offset.main()")
     assert done.returncode == 0
     found = figures(done.stdout)
