@@ -9,8 +9,8 @@ XMP3 TOP PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p p
 XMP2 PDB PD VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum for leakage
 XMN2 PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum for leakage
 * ladder
-XR1 TOP VR2 VSS rppd w=1u l=4.77u b=0 m=1 ; VDD to VR2 drop 17.2 mV at tt, which the steps bench bisects to step N = 3.1 mV, 0.56 sigma
-XR2 VR2 VR1 VSS rppd w=1u l=6.62u b=0 m=1 ; VDD to VR1 drop 38.6 mV at tt, which the steps bench bisects to step M = 7.2 mV, 1.30 sigma
+XR1 TOP VR2 VSS rppd w=1u l=5.01u b=0 m=1 ; VDD to VR2 drop about 18 mV at tt, which the steps bench bisects to step N on the extracted core
+XR2 VR2 VR1 VSS rppd w=1u l=6.95u b=0 m=1 ; VDD to VR1 drop about 40.5 mV at tt, which the steps bench bisects to step M on the extracted core
 XR3 VR1 MID1 VSS rppd w=0.5u l=45.9u b=0 m=1 ; four equal segments make 96.5 kOhm end to end, 14.5 uW at tt
 XR4 MID1 MID2 VSS rppd w=0.5u l=45.9u b=0 m=1 ; same as XR3
 XR5 MID2 MID3 VSS rppd w=0.5u l=45.9u b=0 m=1 ; same as XR3

@@ -49,14 +49,14 @@ C {lab_pin.sym} 120 670 0 1 {name=p24 lab=VSS}
 C {lab_pin.sym} 120 640 0 1 {name=p25 lab=VSS}
 T {minimum for leakage} 260 620 0 0 0.2 0.2 {}
 T {ladder} 0 740 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R1 w=1u l=4.77u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R1 w=1u l=5.01u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 100 770 0 0 {name=p26 lab=TOP}
 C {lab_pin.sym} 100 830 0 0 {name=p27 lab=VR2}
-T {VDD to VR2 drop 17.2 mV at tt, which the steps bench bisects to step N = 3.1 mV, 0.56 sigma} 260 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 960 0 0 {name=R2 w=1u l=6.62u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+T {VDD to VR2 drop about 18 mV at tt, which the steps bench bisects to step N on the extracted core} 260 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 960 0 0 {name=R2 w=1u l=6.95u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 100 930 0 0 {name=p28 lab=VR2}
 C {lab_pin.sym} 100 990 0 0 {name=p29 lab=VR1}
-T {VDD to VR1 drop 38.6 mV at tt, which the steps bench bisects to step M = 7.2 mV, 1.30 sigma} 260 940 0 0 0.2 0.2 {}
+T {VDD to VR1 drop about 40.5 mV at tt, which the steps bench bisects to step M on the extracted core} 260 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 1120 0 0 {name=R3 w=0.5u l=45.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 100 1090 0 0 {name=p30 lab=VR1}
 C {lab_pin.sym} 100 1150 0 0 {name=p31 lab=MID1}

@@ -72,3 +72,58 @@ The plan of hatch-sense was reviewed before any circuit was designed, by reviewe
      - high
      - The trim code after READY is checked against planted latch mismatches of both signs, one below M and one above.
      - ``tests/test_direction.py`` on the transistor column.
+
+Review of the first cut
+-----------------------
+
+The landed first cut met every built row at every corner on the schematic. A review of its netlists and waveforms, and short runs of its own benches with one change each, found that the offset rows judged a circuit the column does not have. The rows R3-1 to R3-8 keep those findings and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The offset and steps benches put 60 fF of bench capacitance on VF and VS, which the column lacks. Without it, the latch's kickback moved VF by 109 mV and VR1 by 64 mV in a decision, and the unequal source impedance of the VDD level (a stiff PMOS) and the VR levels (a switch and about 2.8 kOhm of ladder) set both steps near 15 mV, so calibration made three seeds at tt worse.
+     - high
+     - hs_trim gives every level that VF and VS can take the same source impedance (3.1 kOhm, with rppd in series with the VDD and VR2 switches) and carries 80 fF of MIM decoupling on VF and on VS. The offset, steps and sa_delay benches drive VF and VS through hs_trim from hs_ladder, VDDP from hs_pswitch, and the trim code, SAE, PREB and EQB from kit buffers on VDDP, as the sequencer's outputs are.
+     - ``offset`` and ``steps`` at every corner on the column's trim path; ``tests/test_planted_offset.py``, which wakes the whole transistor column with planted offsets of both signs and searches the residual offset in that deck; ``tests/test_bench_nodes.py`` and ``tests/test_offset_deck.py``, which refuse any bench element on VF, VS, VR1, VR2 or VDDP.
+   * - R3-2
+     - VDDP drooped 78 to 104 mV during reads against a 50 mV budget, and hs_trim's VDD-path switches, driven from VDDP-level TRIM, were left weakly on by the droop.
+     - high
+     - The header is one 18/0.3 um PMOS and VDDP carries 6 pF of MIM decoupling. hs_trim drives its VDD-path switches from NAND gates in the VDD domain, so they are fully off while a side is lowered.
+     - Own row vddp_droop (``column``, at most 50 mV at every corner).
+   * - R3-3
+     - The wake bench's first read used a 300 ps word line (hundreds of mV), so it timed a read that the column never makes. No read at 60 mV can show a calibration in the wrong direction either.
+     - medium
+     - The wake benches set the first read's word line from a ladder of pilot reads so that about 60 mV stands at SAE. The direction of the calibration is shown by the planted-offset test.
+     - ``wake``, ``wake_pd_cal2`` and ``wake_pd_read``; own rows wake_read_differential_min and wake_read_differential_max; ``tests/test_planted_offset.py``.
+   * - R3-4
+     - The column bench read with 72 to 81 mV at SAE at ff_hot and fs_hot, because the change of the differential after the word line falls does not scale with the differential.
+     - medium
+     - Pilot reads in the first pass measure that change at the 60 mV target, and each read's word line falls where its own first-pass trajectory reaches the target less that change.
+     - Own rows read_differential_min and read_differential_max (``column``, 57 to 63 mV at every corner).
+   * - R3-5
+     - The column decks put 60 fF bench capacitors on VR1 and VR2, which stiffen the ladder against the kick of R3-1.
+     - medium
+     - The bench capacitors are gone. VR1 and VR2 carry no other column's load, because the shared reference per bank is later work.
+     - ``tests/test_bench_nodes.py`` on every committed deck.
+   * - R3-6
+     - The worst sense delay is at ss, 1.08 V and 85 C, and the power-down current is worst at ff with slow passives. No crossing had run the column.
+     - low
+     - ``make crossings`` runs sa_delay, steps, leak, wake and the column at every crossing of process, supply, temperature and passives, outside CI.
+     - ``doc/crossings.md``, with the run that made it.
+   * - R3-7
+     - The offset and steps benches included their own hs_core, so once the core was drawn they would still have simulated the schematic.
+     - high
+     - The command benches list hs_core in ``cell``, take every block from ``$SIGNOFF_NETLIST`` and print core_extracted.
+     - ``tests/test_offset_deck.py``, on a generated deck; core_extracted = 1 in every ``offset`` and ``steps`` run.
+   * - R3-8
+     - A circuit fault planted in hs_sa or hs_pre no longer reaches the simulator once hs_core is simulated from its layout.
+     - high
+     - The circuit fault is planted in hs_trim, which stays a schematic. The layout fault is planted in layout/hs_core.tcl.
+     - Faults ``trim_vs_level`` (``signoff/hatch_sense.toml``, caught by the steps rows) and ``pair_gate_swap`` (``signoff/hs_core.toml``, caught by LVS).

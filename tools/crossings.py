@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import datetime
+import json
 import pathlib
 import subprocess
 import sys
@@ -11,6 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = pathlib.Path("build/crossings/crossings.toml")
 REPORT = pathlib.Path("doc/crossings.md")
+RESULTS = pathlib.Path("build/crossings/results.json")
 LOCKED = {("ss", 1.08, -40, "wcs"): "ss_cold", ("ff", 1.32, 85, "bcs"): "ff_hot",
           ("sf", 1.08, -40, None): "sf_cold", ("fs", 1.32, 85, None): "fs_hot"}
 OWN_PASSIVES = {"ss": "wcs", "ff": "bcs", "sf": None, "fs": None}
@@ -37,7 +39,7 @@ def corners():
 
 def config_text():
     lines = ["# Crossing corners, typed out by tools/crossings.py; not a sign-off configuration",
-             'include = "signoff/hatch_sense.toml"', 'name = "crossings-$worker"', "", "[vars]", 'worker = "0"', ""]
+             'include = "signoff/hatch_sense.toml"', 'name = "crossings"', ""]
     for name, process, vdd, temp, passive in corners():
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if passive:
@@ -48,8 +50,9 @@ def config_text():
 
 def run(job):
     """One bench at one corner in a run folder of its own; signoff's own row lines are kept as printed."""
-    worker, bench, corner = job
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-D", f"worker={worker}"]
+    bench, corner = job
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", f"build/crossings/runs/{bench}-{corner}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line.strip() for line in done.stdout.splitlines() if line.startswith("row ")]
     if done.returncode != 0 or not lines:
@@ -62,38 +65,46 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
+    parser.add_argument("--corners", nargs="+", help="only these crossing corners")
     arguments = parser.parse_args()
 
     (ROOT / CONFIG).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / CONFIG).write_text(config_text())
     names = [corner[0] for corner in corners()]
-    jobs = [(bench, name) for bench in arguments.benches for name in names]
-    print(f"crossings: {len(jobs)} runs of {', '.join(arguments.benches)} at {len(names)} corners", flush=True)
+    chosen = [name for name in names if not arguments.corners or name in arguments.corners]
+    jobs = [(bench, name) for bench in arguments.benches for name in chosen]
+    print(f"crossings: {len(jobs)} runs of {', '.join(arguments.benches)} at {len(chosen)} corners", flush=True)
 
-    started = datetime.datetime.now(datetime.timezone.utc)
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        futures = [pool.submit(run, (index, bench, name)) for index, (bench, name) in enumerate(jobs)]
-        for future in concurrent.futures.as_completed(futures):
-            bench, corner, lines = future.result()
-            results[(bench, corner)] = lines
-            print(f"crossings: {bench} at {corner}: " + "; ".join(lines), flush=True)
-    ended = datetime.datetime.now(datetime.timezone.utc)
-
+    # Keep earlier runs' results, so that a bench can be run at some corners later
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout
+    revision += "+" if dirty.strip() else ""
+    stored = json.loads((ROOT / RESULTS).read_text()) if (ROOT / RESULTS).exists() else {}
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        futures = [pool.submit(run, job) for job in jobs]
+        for future in concurrent.futures.as_completed(futures):
+            bench, corner, lines = future.result()
+            stamp = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
+            stored[f"{bench} {corner}"] = {"lines": lines, "revision": revision, "ended": stamp}
+            (ROOT / RESULTS).write_text(json.dumps(stored, indent=1))
+            print(f"crossings: {bench} at {corner}: " + "; ".join(lines), flush=True)
+
     report = ["# Crossings", "",
-              f"Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs on revision {revision}"
-              f"{' with uncommitted changes' if dirty.strip() else ''}, {started:%Y-%m-%d %H:%M} to {ended:%H:%M} UTC, "
-              f"{arguments.jobs} runs at a time. Every figure comes from the schematic netlists that the sign-off "
-              "configuration simulates, and each line below is signoff's own row line, as printed.", "",
+              "Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one bench at one corner each, "
+              "with the sign-off configuration's netlists: the extracted core and the other blocks' schematics. "
+              "Each line gives the revision that ran (+ for uncommitted changes), when the run ended, and signoff's own "
+              "row lines as printed. Rows with mismatch samples are left out (--samples 0).", "",
               "| Corner | Process | VDD (V) | Temp (C) | Passives |", "|---|---|---|---|---|"]
     report += [f"| {name} | {process} | {vdd} | {temp} | {passive or 'typical'} |" for name, process, vdd, temp, passive in corners()]
-    for bench in arguments.benches:
+    for bench in BENCHES:
         report += ["", f"## {bench}", ""]
         for name in names:
-            for line in results.get((bench, name), ["not run"]):
-                report.append(f"- {name}: {line}")
+            found = stored.get(f"{bench} {name}")
+            if not found:
+                report.append(f"- {name}: not run")
+                continue
+            for line in found["lines"]:
+                report.append(f"- {name} ({found['revision']}, {found['ended']}): {line}")
     (ROOT / REPORT).write_text("\n".join(report) + "\n")
     print(f"crossings: wrote {REPORT}")
 

@@ -12,6 +12,28 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **Latch nodes recovered too slowly.** With 2 um precharge, 1 um equalizer and 1.5 um pass gates, OUT minus OUTB was still 6.7 mV 1.3 ns after a read at ss_cold. The precharge is now 4 um, the equalizer 2 um and the pass gates 2.5 um.
 
+## Trim path
+
+**Kickback set both steps on the column's trim path.** With the first-cut hs_trim and no bench capacitors on VF and VS, the steps bench gave M = 14.4 mV and N = 13.9 mV at tt. VF and VS had no capacitance, and the VDD level reached them through a stiff PMOS while VR1 and VR2 came through a switch and the ladder. The 60 fF that the bench had put on VF and VS hid this. hs_trim now puts the same 3.1 kOhm behind every level and carries 80 fF of MIM on VF and on VS, so the ladder sets the steps again (kickback moves VF by 28 mV and VR1 by 19 mV at tt).
+
+**150 fF on VF left it unsettled at CAL2.** The steps were free of kickback (6.5 and 2.8 mV), but at ss_cold VF was still 2.3 mV from VR1 2.5 ns after the code changed, and CAL2 senses half a cycle after the code edge. VR1 itself jumps by 13 mV when VF's capacitor dumps its charge, and recovers through the ladder's 2.8 kOhm. 80 fF with 2 um switches leaves 0.23 mV.
+
+**Driving SAE, PREB and EQB from VDDP buffers lowered the slope.** k fell from 196 to 185 mV/V and M to 1.16 sigma on the schematic, so the ladder's top resistors were lengthened by about 11%.
+
+**The extracted core lowered the slope again.** The drawn core's wiring brought k from about 185 to 159 to 172 mV/V, and M at ss_cold to 5.76 mV, near 1.0 sigma. The ladder's top resistors were lengthened once more, for the extracted core.
+
+## Power switch
+
+**VDDP drooped 78 to 104 mV during reads.** The header's resistance sets an IR floor of about 22 mV at ff_hot (250 Ohm), and the rest comes from dips at each clock edge and in the precharge after SAE. At ff_hot, 3.6 pF with the old stacked header gave 65 mV, and 2.4, 3.6 and 6 pF with one 18/0.3 um header gave 68, 56.5 and 43.7 mV. The switch now has the single header and 6 pF, and the clamp is 4 um wide to discharge it. PGOOD now misses one clock edge more, so the wake is 5 ns longer (33 ns at tt, 38.2 ns at ss_cold).
+
+## Drawn core
+
+**Common centroid put unequal wiring on Q and QB.** The first drawn core had 5.11 fF of wiring on Q against 4.61 fF on QB, because Q sits on the outer drains and its track ran over the tail device, and the mismatch-free offset on the extracted core was +0.54 mV against -0.05 mV on the schematic. Balancing the totals was not enough: each fF on OUT moved the offset by about 12 mV, and each fF of OUT-to-TAIL imbalance by about 17 mV. Q and QB now twist between the two drain tracks, the pair's gate tracks twist the same way, TAIL runs on Metal1 below them, a second VDDP track shields the bit lines from OUT, and a small TAIL plate under OUT's gate track matches the coupling of the end dummies into the outer OUTB gates. Every mirrored pair of nets now matches within 0.3%, and the mismatch-free offset is 0.15 mV.
+
+**Shifting the rows for the shield shorted OUT, OUTB and VDDP, and the gate twist shorted OUTB to VSS.** LVS caught both. The pass-gate drain columns reached over the latch source columns, and OUTB's low gate track reached a weak-PMOS gate stub. The top row moved up 0.55 um and both stubs moved to the high row.
+
+**A dummy with its gate on VSS is not a shorted dummy.** Tying the NMOS end dummies' gates to VSS, to remove their coupling into OUTB, made LVS count them as devices. They stay tied to TAIL, and the TAIL plate balances their coupling.
+
 ## Output latch and power switch
 
 **The output latch set an offset.** The first latch loaded OUTB with more gate than OUT, and bisection showed 4.3 mV of systematic offset at tt. OUT and OUTB now see identical loads, and the latch moves the offset by 0.02 mV.
@@ -57,3 +79,13 @@ Each entry is a failure met while designing the column, with its cause and the f
 **The trim slope depends on the bench.** The amplifier's own scratch bench (inputs at VDDP and one line lowered, 5 fF loads) gave k = 120 to 146 mV/V and an uncalibrated sigma of 3.3 mV. The offset bench (common mode 30 mV below VDDP, the output latch as load, passive mismatch loaded) gives k = 177 to 218 mV/V and 5.3 to 5.8 mV. The ladder kept its 35 mV and 16 mV drops, which the steps bench bisects to M = 6.9 mV and N = 3.1 mV at tt, 1.27 and 0.57 times the offset bench's sigma. A retune to 57 mV and 25 mV, taken from the scratch slope, would have set M at 2.2 sigma, so the ladder is sized from the offset bench alone.
 
 **The wake bench's first read at ss_cold saw no differential.** The bench's word-line pulse of 100 ps, passed through a kit AND gate with READY as a row driver enabled by READY, reached only half swing at ss_cold, so the bit lines split by under 1 mV and the nominal amplifier read the stored 1 as 0. The bench pulse is now 300 ps wide, and the wake figure at ss_cold is 33.2 ns.
+
+**The column overshot at ff_hot and fs_hot.** The first pass's 400 ps pulses reached 450 to 500 mV at ff_hot, where the latch PMOS conduct and the differential falls 40 to 53 mV after the word line falls, while near 60 mV it rises 25 to 34 mV. The change after the fall was therefore neither proportional to the differential nor constant, and the reads stood at 72 to 81 mV. Pilot reads in the first pass now measure that change at the target. A model of the change as a delay times the slope gave 86 to 88 mV at ff_hot and was dropped.
+
+**A short pilot ladder left reads at 63.6 to 63.9 mV at ss_cold.** There the bit lines are released about 0.25 ns into the word-line pulse, and the change after the fall peaks near the target, so seven pilots were too coarse. The ladder is denser, and the read slopes are taken from half the target to the target, because a slope over 5 mV caught the release's ripple.
+
+**Edges alone overshoot at ff_hot.** A 1 ps word-line pulse already builds 52 mV there, so the pilot ladder goes down to 1 ps and extrapolates past its ends.
+
+**The first read after a wake builds less than the pilots.** The wake bench sets its first read from pilots read in steady state, and the first read after READY gets 2 to 3.4 mV less (57.8 mV at ss_cold against 61.2 mV for the reads after it). The wake rows at 57 to 63 mV are met with this shortfall.
+
+**The planted-offset test widened a bit-cell device.** The test searched the combined netlist for the first XMN1, which is the bit cell's pull-down, so the amplifier carried no planted offset. It now edits the device inside hs_sa's subcircuit only.
