@@ -77,7 +77,9 @@ column: build
 	signoff sim $(CONFIG) column --corner tt
 
 test: build
+	rm -rf build/tests
 	$(PYTHON) -m pytest -q -n auto tests
+	cat build/tests/planted_offset/*.txt
 	signoff run $(CONFIG)
 	signoff run signoff/hs_core.toml
 

@@ -68,9 +68,15 @@ def test_planted_offset_in_column(tmp_path, device, case):
     assert done.returncode == 0, "the column search did not finish"
     found = json.loads(done.stdout.strip().splitlines()[-1])
     after, code = found["residual_mv"], found["code"]
-    print(f"{device} x{CASES[case]}: before {before:+.2f} mV, after {after:+.2f} mV in the column "
-          f"(+-{found['uncertainty_mv']:.2f}), offset bench {bench_after:+.2f} mV, code "
-          f"{' '.join(f'TRIM{bit}' for bit in code) or 'none'}")
+    summary = (f"{device} x{CASES[case]} ({case.replace('_', ' ')}): before {before:+.2f} mV, after {after:+.2f} mV in the "
+               f"column (+-{found['uncertainty_mv']:.2f}), offset bench {bench_after:+.2f} mV, code "
+               f"{' '.join(f'TRIM{bit}' for bit in code) or 'none'}")
+    print(summary)
+
+    # Keep the summary for the run's log, since the parallel runner hides what a passing test prints
+    report = ROOT / "build/tests/planted_offset"
+    report.mkdir(parents=True, exist_ok=True)
+    (report / f"{device}_{case}.txt").write_text(summary + "\n")
 
     assert len(code) == 1, f"the wake left code {code}"
     assert abs(after) < abs(before), "the calibration did not reduce the offset in the column"

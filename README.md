@@ -9,7 +9,7 @@ The technique is that of *Offset voltage suppressed sense amplifier with self-ad
 ```
              VDD (always on)                               VDDA (array)
               |                                               |
-   PD ---> [hs_pswitch] --- VDDP (switched, 1.2 pF MIM) --+  [hs_array: 16 x hs_bitcell] <--- WL0..WL15
+   PD ---> [hs_pswitch] --- VDDP (switched, 6 pF MIM) ----+  [hs_array: 16 x hs_bitcell] <--- WL0..WL15
               | PGOOD                                     |        |  BL / BLB
               v                                           |  [hs_pre]  precharge, equalize (PREB, EQB)
    CLK, CS, WE -------> [hs_seq] -------------------------+  [hs_wdrv] write driver (WEN, DIN)
@@ -23,18 +23,18 @@ The technique is that of *Offset voltage suppressed sense amplifier with self-ad
 |---|---|---|
 | hs_bitcell | cells/hs_bitcell.cir | 6T cell, access 0.2/0.13 um, pull-down 0.4/0.13 um, pull-up 0.15/0.13 um |
 | hs_array | spice/hs_array.sp | 16 cells, bit-line wire and the word-line load of the 15 other columns of a bank (estimates) |
-| hs_pre | cells/hs_pre.cir | PMOS precharge (4 um) and equalizer (2 um) |
+| hs_pre | cells/hs_pre.sch (drawn) | PMOS precharge (4 um) and equalizer (2 um) |
 | hs_wdrv | cells/hs_wdrv.cir | NMOS write pull-downs under one WEN device |
-| hs_sa | cells/hs_sa.cir | voltage latch with PMOS pass gates, transmission gates between latch and pull-down nodes, trim NMOS on VF and VS |
-| hs_core | spice/hs_core.sp | hs_pre and hs_sa, the block that is to be drawn |
-| hs_trim | cells/hs_trim.cir | PMOS switches that give VF and VS one of VDD, VR1 or VR2 |
+| hs_sa | cells/hs_sa.sch (drawn) | voltage latch with PMOS pass gates, transmission gates between latch and pull-down nodes, trim NMOS on VF and VS |
+| hs_core | spice/hs_core.sp, layout/hs_core.tcl | hs_pre and hs_sa, drawn in Magic: both pairs in common centroid with dummies, 306.7 um2 |
+| hs_trim | cells/hs_trim.sch (drawn) | equal PMOS switches that give VF and VS one of VDD, VR1 or VR2, each through 3.1 kOhm, with 80 fF of MIM on VF and VS and VDD-domain drive |
 | hs_ladder | cells/hs_ladder.cir | 96.5 kOhm rppd ladder with power-down switches |
 | hs_olatch | cells/hs_olatch.cir | static output latch with differential detection, DONE, and PGOOD isolation |
-| hs_pswitch | cells/hs_pswitch.cir | stacked PMOS header, VDDP clamp, Schmitt PGOOD detector, 1.2 pF MIM decap |
+| hs_pswitch | cells/hs_pswitch.cir | 18/0.3 um PMOS header, VDDP clamp, Schmitt PGOOD detector, 6 pF MIM decap |
 | hs_seq | rtl/hs_seq.sv | wake, calibration and cycle timing, synthesised to sg13g2 cells |
 | hs_analog, hs_col | spice/ | the analog blocks together, and the whole column |
 
-Leaf cells are written as SPICE subcircuits (cells/*.cir) with the reason for each size beside the device. `tools/typesch.py` types each one out as the xschem schematic and symbol beside it (cells/*.sch, cells/*.sym), and the build netlists those schematics with xschem. The sequencer is synthesised by yosys onto the kit's standard cells and written as SPICE, so every bench that runs it simulates transistors.
+hs_pre, hs_sa and hs_trim are drawn xschem schematics, each the one source of its block, with the reason for each size beside its device. The other leaves are still written as SPICE subcircuits (cells/*.cir), and `tools/typesch.py` types each of those out as the xschem schematic and symbol beside it. The build netlists every schematic with xschem, and the core's layout with Magic (`make layout`, GDS under build/layout). The sequencer is synthesised by yosys onto the kit's standard cells and written as SPICE, so every bench that runs it simulates transistors.
 
 ## Operation
 
@@ -98,12 +98,14 @@ The column runs, two passes each, dominate `signoff run`: it used 171 minutes of
 
 ## Building and testing
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with its shared library, yosys with read_slang, Python 3 with NumPy, pytest and pytest-xdist, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: it runs every bench at every corner of `signoff/hatch_sense.limits.toml` and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, ngspice with its shared library, yosys with read_slang, Python 3 with NumPy, pytest and pytest-xdist, the klayout Python module (`$PYTHON_EXE`), and the sign-off command `signoff`. `signoff` is the project's sign-off tool: it runs every bench at every corner of `signoff/hatch_sense.limits.toml` on the column and of `signoff/hs_core.limits.toml` on the drawn core alone (with DRC, LVS and extraction), and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves with xschem, synthesises the sequencer, and runs the column bench at tt |
-| `make test` | runs pytest and then `signoff run signoff/hatch_sense.toml` whole |
+| `make` | netlists the leaves with xschem, draws the core with Magic and measures its latch-up and wide-metal spacing, synthesises the sequencer, and runs the column bench at tt |
+| `make test` | runs pytest, then `signoff run` on signoff/hatch_sense.toml and signoff/hs_core.toml, whole |
+| `make picture` | draws doc/hs_core_layout.png from the built GDS |
+| `make crossings` | runs sa_delay, steps, leak, wake and the column at the crossing corners, outside CI, into doc/crossings.md |
 | `make schematics` | types the xschem views out again after a change to a cells/*.cir source |
 | `make decks` | types the whole-column decks out again after a change to their generators |
 | `signoff sim signoff/hatch_sense.toml BENCH --corner tt` | runs one bench at one corner while you work |
@@ -114,5 +116,6 @@ The whole-column decks (benches/column.sp, power.sp and the wake decks) are type
 
 - doc/design_review.rst holds the review of the plan, with the test or run that covers each finding.
 - doc/failures.md keeps each design failure met on the way, with its cause and fix.
+- doc/crossings.md holds the crossing runs of `make crossings`, failures too.
 - doc/datasheet.md gives the pins, timing and characteristics, with the offset and read plots made by `doc/plots.py`.
 - signoff/pending lists every figure not yet met and every part not yet built.

@@ -2,7 +2,7 @@
 
 hatch-sense is one read column of an SRAM on IHP SG13G2: sixteen 6T cells, a latch-type voltage sense amplifier that calibrates its own offset at every wake-up, a static output latch, a power switch for the periphery, and the sequencer that runs it. It reads and writes at 200 MHz from 1.08 to 1.32 V over -40 to 85 C.
 
-Every figure here comes from a schematic simulation (no block is drawn yet), with junction areas on every MOS and estimated wire loads, in the run named beside it. Offsets are input-referred: BL minus BLB must exceed the offset to read 1.
+The sense-amplifier core (hs_core: the amplifier with its precharge, equalize and trim devices) is drawn, and every bench simulates its extracted layout. The other blocks are simulated from their schematics, with junction areas on every MOS and estimated wire loads. Each figure names the run that made it. Offsets are input-referred: BL minus BLB must exceed the offset to read 1.
 
 ## Pins
 
@@ -48,4 +48,6 @@ Over the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff,
 
 ![Reads of alternating data](column_tt.png)
 
-The plots are made by `python3 doc/plots.py` from the run folder of `signoff run signoff/hatch_sense.toml` (build/signoff/hatch_sense).
+![The drawn core, 15.2 by 20.15 um](hs_core_layout.png)
+
+The offset and read plots are made by `python3 doc/plots.py` from the run folder of `signoff run signoff/hatch_sense.toml` (build/signoff/hatch_sense), and the layout picture by `make picture` (tools/layout_picture.py) from the built GDS.

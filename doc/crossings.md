@@ -1,0 +1,712 @@
+# Crossings
+
+Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one bench at one corner each, with the sign-off configuration's netlists: the extracted core and the other blocks' schematics. Each line gives the revision that ran (+ for uncommitted changes), when the run ended, and signoff's own row lines as printed. Rows with mismatch samples are left out (--samples 0).
+
+| Corner | Process | VDD (V) | Temp (C) | Passives |
+|---|---|---|---|---|
+| ss_low_hot_wcs | ss | 1.08 | 85 | wcs |
+| ss_high_cold_wcs | ss | 1.32 | -40 | wcs |
+| ss_high_hot_wcs | ss | 1.32 | 85 | wcs |
+| ss_low_cold_bcs | ss | 1.08 | -40 | bcs |
+| ss_low_hot_bcs | ss | 1.08 | 85 | bcs |
+| ss_high_cold_bcs | ss | 1.32 | -40 | bcs |
+| ss_high_hot_bcs | ss | 1.32 | 85 | bcs |
+| ff_low_cold_bcs | ff | 1.08 | -40 | bcs |
+| ff_low_hot_bcs | ff | 1.08 | 85 | bcs |
+| ff_high_cold_bcs | ff | 1.32 | -40 | bcs |
+| ff_low_cold_wcs | ff | 1.08 | -40 | wcs |
+| ff_low_hot_wcs | ff | 1.08 | 85 | wcs |
+| ff_high_cold_wcs | ff | 1.32 | -40 | wcs |
+| ff_high_hot_wcs | ff | 1.32 | 85 | wcs |
+| sf_low_hot | sf | 1.08 | 85 | typical |
+| sf_high_cold | sf | 1.32 | -40 | typical |
+| sf_high_hot | sf | 1.32 | 85 | typical |
+| fs_low_cold | fs | 1.08 | -40 | typical |
+| fs_low_hot | fs | 1.08 | 85 | typical |
+| fs_high_cold | fs | 1.32 | -40 | typical |
+
+## sa_delay
+
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.691592 ns (at most 1.2) at ss_low_hot_wcs vin_mv=40
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.391267 ns (at most 1.2) at ss_high_cold_wcs vin_mv=40
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.460464 ns (at most 1.2) at ss_high_hot_wcs vin_mv=40
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.643371 ns (at most 1.2) at ss_low_cold_bcs vin_mv=40
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.692499 ns (at most 1.2) at ss_low_hot_bcs vin_mv=40
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.391804 ns (at most 1.2) at ss_high_cold_bcs vin_mv=40
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.460969 ns (at most 1.2) at ss_high_hot_bcs vin_mv=40
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.435642 ns (at most 1.2) at ff_low_cold_bcs vin_mv=40
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.48147 ns (at most 1.2) at ff_low_hot_bcs vin_mv=40
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.297436 ns (at most 1.2) at ff_high_cold_bcs vin_mv=40
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.434997 ns (at most 1.2) at ff_low_cold_wcs vin_mv=40
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.480924 ns (at most 1.2) at ff_low_hot_wcs vin_mv=40
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.297044 ns (at most 1.2) at ff_high_cold_wcs vin_mv=40
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.353415 ns (at most 1.2) at ff_high_hot_wcs vin_mv=40
+- sf_low_hot (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.579013 ns (at most 1.2) at sf_low_hot vin_mv=40
+- sf_high_cold (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.344639 ns (at most 1.2) at sf_high_cold vin_mv=40
+- sf_high_hot (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.404035 ns (at most 1.2) at sf_high_hot vin_mv=40
+- fs_low_cold (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.519706 ns (at most 1.2) at fs_low_cold vin_mv=40
+- fs_low_hot (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.568305 ns (at most 1.2) at fs_low_hot vin_mv=40
+- fs_high_cold (bcf565e, 2026-12-24 18:08 UTC): row sae_delay, met on the schematic: 0.336383 ns (at most 1.2) at fs_high_cold vin_mv=40
+
+## steps
+
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m, met on the schematic: 6.543 mV (at least 5.91, at most 7.7) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n, met on the schematic: 2.832 mV (at least 2.42, at most 3.33) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs, met on the schematic: 6.543 mV (at least 5.91, at most 7.7) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs, met on the schematic: 2.93 mV (at least 2.42, at most 3.33) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_tt, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ss_cold, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ff_hot, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_sf_cold, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_fs_hot, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_tt, measured on the schematic: 2.832 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ss_cold, measured on the schematic: 2.832 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ff_hot, measured on the schematic: 2.832 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_sf_cold, measured on the schematic: 2.832 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_fs_hot, measured on the schematic: 2.832 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_tt, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.543 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_tt, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row trim_slope, measured on the schematic: 181.2 mV/V (no limit) at ss_low_hot_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m, met on the schematic: 7.227 mV (at least 5.91, at most 7.7) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs, met on the schematic: 7.129 mV (at least 5.91, at most 7.7) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs, met on the schematic: 3.027 mV (at least 2.42, at most 3.33) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_tt, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ss_cold, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ff_hot, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_sf_cold, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_fs_hot, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_tt, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ss_cold, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ff_hot, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_sf_cold, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_fs_hot, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_tt, measured on the schematic: 7.129 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.129 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.129 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.129 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.129 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_tt, measured on the schematic: 3.027 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.027 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.027 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.027 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.027 mV (no limit) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:10 UTC): row trim_slope, measured on the schematic: 163.1 mV/V (no limit) at ss_high_cold_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m, met on the schematic: 7.422 mV (at least 5.91, at most 7.7) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n, met on the schematic: 3.223 mV (at least 2.42, at most 3.33) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs, met on the schematic: 7.422 mV (at least 5.91, at most 7.7) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_tt, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ss_cold, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ff_hot, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_sf_cold, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_fs_hot, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_tt, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ss_cold, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ff_hot, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_sf_cold, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_fs_hot, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_tt, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.422 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_tt, measured on the schematic: 3.125 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.125 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.125 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.125 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.125 mV (no limit) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:10 UTC): row trim_slope, measured on the schematic: 168.2 mV/V (no limit) at ss_high_hot_wcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m, met on the schematic: 6.152 mV (at least 5.91, at most 7.7) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs, met on the schematic: 6.152 mV (at least 5.91, at most 7.7) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_tt, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ss_cold, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ff_hot, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_sf_cold, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_fs_hot, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_tt, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ss_cold, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ff_hot, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_sf_cold, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_fs_hot, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_tt, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.152 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_tt, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.734 mV (no limit) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row trim_slope, measured on the schematic: 168.1 mV/V (no limit) at ss_low_cold_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m, met on the schematic: 6.641 mV (at least 5.91, at most 7.7) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n, met on the schematic: 2.93 mV (at least 2.42, at most 3.33) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs, met on the schematic: 6.641 mV (at least 5.91, at most 7.7) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs, met on the schematic: 3.027 mV (at least 2.42, at most 3.33) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_tt, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ss_cold, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ff_hot, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_sf_cold, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_fs_hot, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_tt, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ss_cold, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ff_hot, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_sf_cold, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_fs_hot, measured on the schematic: 2.93 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_tt, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.641 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_tt, measured on the schematic: 3.027 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.027 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.027 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.027 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.027 mV (no limit) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:10 UTC): row trim_slope, measured on the schematic: 182.2 mV/V (no limit) at ss_low_hot_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m, met on the schematic: 7.324 mV (at least 5.91, at most 7.7) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n, met on the schematic: 3.223 mV (at least 2.42, at most 3.33) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs, met on the schematic: 7.227 mV (at least 5.91, at most 7.7) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_tt, measured on the schematic: 7.324 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ss_cold, measured on the schematic: 7.324 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_ff_hot, measured on the schematic: 7.324 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_sf_cold, measured on the schematic: 7.324 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_fs_hot, measured on the schematic: 7.324 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_tt, measured on the schematic: 3.223 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ss_cold, measured on the schematic: 3.223 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_ff_hot, measured on the schematic: 3.223 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_sf_cold, measured on the schematic: 3.223 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_fs_hot, measured on the schematic: 3.223 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_tt, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.227 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_tt, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.125 mV (no limit) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:10 UTC): row trim_slope, measured on the schematic: 163.6 mV/V (no limit) at ss_high_cold_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m, met on the schematic: 7.52 mV (at least 5.91, at most 7.7) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n, met on the schematic: 3.32 mV (at least 2.42, at most 3.33) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs, met on the schematic: 7.52 mV (at least 5.91, at most 7.7) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs, met on the schematic: 3.223 mV (at least 2.42, at most 3.33) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_tt, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ss_cold, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ff_hot, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_sf_cold, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_fs_hot, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_tt, measured on the schematic: 3.32 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ss_cold, measured on the schematic: 3.32 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ff_hot, measured on the schematic: 3.32 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_sf_cold, measured on the schematic: 3.32 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_fs_hot, measured on the schematic: 3.32 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_tt, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.52 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_tt, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.223 mV (no limit) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row trim_slope, measured on the schematic: 168.8 mV/V (no limit) at ss_high_hot_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m, met on the schematic: 6.348 mV (at least 5.91, at most 7.7) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs, met on the schematic: 6.445 mV (at least 5.91, at most 7.7) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs, met on the schematic: 2.832 mV (at least 2.42, at most 3.33) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_tt, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ss_cold, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ff_hot, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_sf_cold, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_fs_hot, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_tt, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ss_cold, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ff_hot, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_sf_cold, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_fs_hot, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_tt, measured on the schematic: 6.445 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.445 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.445 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.445 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.445 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_tt, measured on the schematic: 2.832 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row trim_slope, measured on the schematic: 174.9 mV/V (no limit) at ff_low_cold_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m, met on the schematic: 6.543 mV (at least 5.91, at most 7.7) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n, met on the schematic: 2.832 mV (at least 2.42, at most 3.33) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs, met on the schematic: 6.543 mV (at least 5.91, at most 7.7) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs, met on the schematic: 2.832 mV (at least 2.42, at most 3.33) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_tt, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ss_cold, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ff_hot, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_sf_cold, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_fs_hot, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_tt, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ss_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ff_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_sf_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_fs_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_tt, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.543 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_tt, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:11 UTC): row trim_slope, measured on the schematic: 181.6 mV/V (no limit) at ff_low_hot_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m, met on the schematic: 7.52 mV (at least 5.91, at most 7.7) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n, met on the schematic: 3.223 mV (at least 2.42, at most 3.33) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs, met on the schematic: 7.52 mV (at least 5.91, at most 7.7) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs, met on the schematic: 3.223 mV (at least 2.42, at most 3.33) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_tt, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ss_cold, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ff_hot, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_sf_cold, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_fs_hot, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_tt, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ss_cold, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ff_hot, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_sf_cold, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_fs_hot, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_tt, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.52 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_tt, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.223 mV (no limit) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:11 UTC): row trim_slope, measured on the schematic: 169.5 mV/V (no limit) at ff_high_cold_bcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m, met on the schematic: 6.25 mV (at least 5.91, at most 7.7) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n, met on the schematic: 2.637 mV (at least 2.42, at most 3.33) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs, met on the schematic: 6.348 mV (at least 5.91, at most 7.7) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_tt, measured on the schematic: 6.25 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ss_cold, measured on the schematic: 6.25 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ff_hot, measured on the schematic: 6.25 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_sf_cold, measured on the schematic: 6.25 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_fs_hot, measured on the schematic: 6.25 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_tt, measured on the schematic: 2.637 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ss_cold, measured on the schematic: 2.637 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ff_hot, measured on the schematic: 2.637 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_sf_cold, measured on the schematic: 2.637 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_fs_hot, measured on the schematic: 2.637 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_tt, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.348 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_tt, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.734 mV (no limit) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:11 UTC): row trim_slope, measured on the schematic: 173.7 mV/V (no limit) at ff_low_cold_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m, met on the schematic: 6.445 mV (at least 5.91, at most 7.7) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n, met on the schematic: 2.832 mV (at least 2.42, at most 3.33) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs, met on the schematic: 6.445 mV (at least 5.91, at most 7.7) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_tt, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ss_cold, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_ff_hot, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_sf_cold, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_fs_hot, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_tt, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ss_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_ff_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_sf_cold, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_fs_hot, measured on the schematic: 2.832 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_tt, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.445 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_tt, measured on the schematic: 2.734 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.734 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.734 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.734 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.734 mV (no limit) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:11 UTC): row trim_slope, measured on the schematic: 180.3 mV/V (no limit) at ff_low_hot_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m, met on the schematic: 7.422 mV (at least 5.91, at most 7.7) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, met on the schematic: 7.422 mV (at least 5.91, at most 7.7) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.422 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 168.8 mV/V (no limit) at ff_high_cold_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m, met on the schematic: 7.324 mV (at least 5.91, at most 7.7) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, met on the schematic: 7.324 mV (at least 5.91, at most 7.7) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.324 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.125 mV (no limit) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 167.7 mV/V (no limit) at ff_high_hot_wcs
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m, met on the schematic: 6.738 mV (at least 5.91, at most 7.7) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n, met on the schematic: 2.93 mV (at least 2.42, at most 3.33) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, met on the schematic: 6.836 mV (at least 5.91, at most 7.7) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 3.027 mV (at least 2.42, at most 3.33) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 6.738 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 6.738 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 6.738 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 6.738 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 6.738 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 2.93 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 2.93 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 2.93 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 2.93 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 2.93 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 6.836 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.836 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.836 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.836 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.836 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 3.027 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.027 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.027 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.027 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.027 mV (no limit) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 187.8 mV/V (no limit) at sf_low_hot
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m, met on the schematic: 7.617 mV (at least 5.91, at most 7.7) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n, met on the schematic: 3.32 mV (at least 2.42, at most 3.33) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, met on the schematic: 7.52 mV (at least 5.91, at most 7.7) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 3.223 mV (at least 2.42, at most 3.33) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 7.617 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 7.617 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 7.617 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 7.617 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 7.617 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 3.32 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 3.32 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 3.32 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 7.52 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.52 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.52 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.52 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.52 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 172.3 mV/V (no limit) at sf_high_cold
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m, missed on the schematic: 7.812 mV (at least 5.91, at most 7.7) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n, missed on the schematic: 3.418 mV (at least 2.42, at most 3.33) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, missed on the schematic: 7.715 mV (at least 5.91, at most 7.7) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 3.32 mV (at least 2.42, at most 3.33) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 177.8 mV/V (no limit) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): did not run to its rows (exit 1): row step_n_vs_fs_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_hot / row trim_slope, measured on the schematic: 177.8 mV/V (no limit) at sf_high_hot / Not a sign-off. Schematic of hs_trim, hs_ladder, hs_olatch, hs_pswitch; runs in build/crossings/runs/steps-sf_high_hot/spec
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m, met on the schematic: 6.055 mV (at least 5.91, at most 7.7) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n, met on the schematic: 2.637 mV (at least 2.42, at most 3.33) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, met on the schematic: 6.152 mV (at least 5.91, at most 7.7) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 6.055 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 6.055 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 6.055 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 6.055 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 6.055 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 2.637 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 2.637 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 2.637 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 2.637 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 2.637 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 6.152 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.152 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.152 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.152 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.152 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 2.734 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.734 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.734 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.734 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.734 mV (no limit) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 165.9 mV/V (no limit) at fs_low_cold
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m, met on the schematic: 6.348 mV (at least 5.91, at most 7.7) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs, met on the schematic: 6.25 mV (at least 5.91, at most 7.7) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs, met on the schematic: 2.734 mV (at least 2.42, at most 3.33) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_tt, measured on the schematic: 6.348 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_ss_cold, measured on the schematic: 6.348 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_ff_hot, measured on the schematic: 6.348 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_sf_cold, measured on the schematic: 6.348 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_fs_hot, measured on the schematic: 6.348 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_tt, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_ss_cold, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_ff_hot, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_sf_cold, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_fs_hot, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_tt, measured on the schematic: 6.25 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_ss_cold, measured on the schematic: 6.25 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_ff_hot, measured on the schematic: 6.25 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_sf_cold, measured on the schematic: 6.25 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_fs_hot, measured on the schematic: 6.25 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_tt, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_ss_cold, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_ff_hot, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_sf_cold, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_fs_hot, measured on the schematic: 2.734 mV (no limit) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:13 UTC): row trim_slope, measured on the schematic: 174.7 mV/V (no limit) at fs_low_hot
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m, met on the schematic: 7.129 mV (at least 5.91, at most 7.7) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n, met on the schematic: 3.125 mV (at least 2.42, at most 3.33) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs, met on the schematic: 7.129 mV (at least 5.91, at most 7.7) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs, met on the schematic: 3.027 mV (at least 2.42, at most 3.33) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_tt, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_ss_cold, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_ff_hot, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_sf_cold, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_fs_hot, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_tt, measured on the schematic: 3.125 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_ss_cold, measured on the schematic: 3.125 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_ff_hot, measured on the schematic: 3.125 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_sf_cold, measured on the schematic: 3.125 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_fs_hot, measured on the schematic: 3.125 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_tt, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.129 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_tt, measured on the schematic: 3.027 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.027 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.027 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.027 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.027 mV (no limit) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:13 UTC): row trim_slope, measured on the schematic: 160.2 mV/V (no limit) at fs_high_cold
+
+## leak
+
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:13 UTC): row pd_leakage, met on the schematic: 0.774612 nA (at most 25) at ss_low_hot_wcs
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:13 UTC): row pd_vddp_clamped, met on the schematic: -0.176274 mV (at most 20) at ss_low_hot_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:13 UTC): row pd_leakage, met on the schematic: 0.28535 nA (at most 25) at ss_high_cold_wcs
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:13 UTC): row pd_vddp_clamped, met on the schematic: -0.0937783 mV (at most 20) at ss_high_cold_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:13 UTC): row pd_leakage, met on the schematic: 1.16944 nA (at most 25) at ss_high_hot_wcs
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:13 UTC): row pd_vddp_clamped, met on the schematic: -0.148689 mV (at most 20) at ss_high_hot_wcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:13 UTC): row pd_leakage, met on the schematic: 0.140646 nA (at most 25) at ss_low_cold_bcs
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:13 UTC): row pd_vddp_clamped, met on the schematic: -0.125644 mV (at most 20) at ss_low_cold_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_leakage, met on the schematic: 0.77372 nA (at most 25) at ss_low_hot_bcs
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_vddp_clamped, met on the schematic: -0.168377 mV (at most 20) at ss_low_hot_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_leakage, met on the schematic: 0.284069 nA (at most 25) at ss_high_cold_bcs
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_vddp_clamped, met on the schematic: -0.0707072 mV (at most 20) at ss_high_cold_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_leakage, met on the schematic: 1.16686 nA (at most 25) at ss_high_hot_bcs
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_vddp_clamped, met on the schematic: -0.126678 mV (at most 20) at ss_high_hot_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_leakage, met on the schematic: 0.841675 nA (at most 25) at ff_low_cold_bcs
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_vddp_clamped, met on the schematic: -0.101774 mV (at most 20) at ff_low_cold_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_leakage, met on the schematic: 16.1276 nA (at most 25) at ff_low_hot_bcs
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_vddp_clamped, met on the schematic: -0.143005 mV (at most 20) at ff_low_hot_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_leakage, met on the schematic: 2.48719 nA (at most 25) at ff_high_cold_bcs
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:14 UTC): row pd_vddp_clamped, met on the schematic: -0.0705905 mV (at most 20) at ff_high_cold_bcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_leakage, met on the schematic: 0.849731 nA (at most 25) at ff_low_cold_wcs
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_vddp_clamped, met on the schematic: -0.119227 mV (at most 20) at ff_low_cold_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_leakage, met on the schematic: 16.1359 nA (at most 25) at ff_low_hot_wcs
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_vddp_clamped, met on the schematic: -0.155193 mV (at most 20) at ff_low_hot_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_leakage, met on the schematic: 2.49314 nA (at most 25) at ff_high_cold_wcs
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_vddp_clamped, met on the schematic: -0.0939664 mV (at most 20) at ff_high_cold_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_leakage, met on the schematic: 20.7759 nA (at most 25) at ff_high_hot_wcs
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:15 UTC): row pd_vddp_clamped, met on the schematic: -0.143592 mV (at most 20) at ff_high_hot_wcs
+- sf_low_hot (bcf565e, 2026-12-24 18:15 UTC): row pd_leakage, met on the schematic: 4.67069 nA (at most 25) at sf_low_hot
+- sf_low_hot (bcf565e, 2026-12-24 18:15 UTC): row pd_vddp_clamped, met on the schematic: -0.168559 mV (at most 20) at sf_low_hot
+- sf_high_cold (bcf565e, 2026-12-24 18:16 UTC): row pd_leakage, met on the schematic: 0.65439 nA (at most 25) at sf_high_cold
+- sf_high_cold (bcf565e, 2026-12-24 18:16 UTC): row pd_vddp_clamped, met on the schematic: -0.0823027 mV (at most 20) at sf_high_cold
+- sf_high_hot (bcf565e, 2026-12-24 18:16 UTC): row pd_leakage, met on the schematic: 5.94521 nA (at most 25) at sf_high_hot
+- sf_high_hot (bcf565e, 2026-12-24 18:16 UTC): row pd_vddp_clamped, met on the schematic: -0.137797 mV (at most 20) at sf_high_hot
+- fs_low_cold (bcf565e, 2026-12-24 18:16 UTC): row pd_leakage, met on the schematic: 0.320939 nA (at most 25) at fs_low_cold
+- fs_low_cold (bcf565e, 2026-12-24 18:16 UTC): row pd_vddp_clamped, met on the schematic: -0.114733 mV (at most 20) at fs_low_cold
+- fs_low_hot (bcf565e, 2026-12-24 18:16 UTC): row pd_leakage, met on the schematic: 4.08653 nA (at most 25) at fs_low_hot
+- fs_low_hot (bcf565e, 2026-12-24 18:16 UTC): row pd_vddp_clamped, met on the schematic: -0.152921 mV (at most 20) at fs_low_hot
+- fs_high_cold (bcf565e, 2026-12-24 18:16 UTC): row pd_leakage, met on the schematic: 1.05764 nA (at most 25) at fs_high_cold
+- fs_high_cold (bcf565e, 2026-12-24 18:16 UTC): row pd_vddp_clamped, met on the schematic: -0.0804276 mV (at most 20) at fs_high_cold
+
+## wake
+
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): row wake, met on the schematic: 38.2913 ns (at most 40) at ss_low_hot_wcs fclk_mhz=200
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): row wake_read_differential_min, missed on the schematic: 50.5919 mV (at least 57) at ss_low_hot_wcs fclk_mhz=200
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): row wake_read_differential_max, met on the schematic: 50.6466 mV (at most 63) at ss_low_hot_wcs fclk_mhz=200
+- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 50.5919 mV (at least 57) at ss_low_hot_wcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 50.6466 mV (at most 63) at ss_low_hot_wcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_low_hot_wcs/spec
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): row wake, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log
+- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_high_cold_wcs/spec
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:20 UTC): row wake, met on the schematic: 33.114 ns (at most 40) at ss_high_hot_wcs fclk_mhz=200
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_min, met on the schematic: 57.8247 mV (at least 57) at ss_high_hot_wcs fclk_mhz=200
+- ss_high_hot_wcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_max, met on the schematic: 57.9448 mV (at most 63) at ss_high_hot_wcs fclk_mhz=200
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): row wake, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log
+- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_low_cold_bcs/spec
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): row wake, met on the schematic: 38.2914 ns (at most 40) at ss_low_hot_bcs fclk_mhz=200
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_min, missed on the schematic: 50.6756 mV (at least 57) at ss_low_hot_bcs fclk_mhz=200
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_max, met on the schematic: 50.7384 mV (at most 63) at ss_low_hot_bcs fclk_mhz=200
+- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 50.6756 mV (at least 57) at ss_low_hot_bcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 50.7384 mV (at most 63) at ss_low_hot_bcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_low_hot_bcs/spec
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake, met on the schematic: 33.0864 ns (at most 40) at ss_high_cold_bcs fclk_mhz=200
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_min, missed on the schematic: 56.902 mV (at least 57) at ss_high_cold_bcs fclk_mhz=200
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_max, met on the schematic: 56.9026 mV (at most 63) at ss_high_cold_bcs fclk_mhz=200
+- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.902 mV (at least 57) at ss_high_cold_bcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.9026 mV (at most 63) at ss_high_cold_bcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_high_cold_bcs/spec
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake, met on the schematic: 33.1139 ns (at most 40) at ss_high_hot_bcs fclk_mhz=200
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_min, met on the schematic: 58.1399 mV (at least 57) at ss_high_hot_bcs fclk_mhz=200
+- ss_high_hot_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_max, met on the schematic: 58.2483 mV (at most 63) at ss_high_hot_bcs fclk_mhz=200
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake, met on the schematic: 33.0957 ns (at most 40) at ff_low_cold_bcs fclk_mhz=200
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_min, met on the schematic: 57.9881 mV (at least 57) at ff_low_cold_bcs fclk_mhz=200
+- ff_low_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_max, met on the schematic: 58.0587 mV (at most 63) at ff_low_cold_bcs fclk_mhz=200
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:23 UTC): row wake, met on the schematic: 33.1002 ns (at most 40) at ff_low_hot_bcs fclk_mhz=200
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:23 UTC): row wake_read_differential_min, met on the schematic: 57.183 mV (at least 57) at ff_low_hot_bcs fclk_mhz=200
+- ff_low_hot_bcs (bcf565e, 2026-12-24 18:23 UTC): row wake_read_differential_max, met on the schematic: 57.4602 mV (at most 63) at ff_low_hot_bcs fclk_mhz=200
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): row wake, met on the schematic: 27.9959 ns (at most 40) at ff_high_cold_bcs fclk_mhz=200
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_min, missed on the schematic: 56.3708 mV (at least 57) at ff_high_cold_bcs fclk_mhz=200
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_max, met on the schematic: 56.4661 mV (at most 63) at ff_high_cold_bcs fclk_mhz=200
+- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.3708 mV (at least 57) at ff_high_cold_bcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.4661 mV (at most 63) at ff_high_cold_bcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_high_cold_bcs/spec
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake, met on the schematic: 33.0956 ns (at most 40) at ff_low_cold_wcs fclk_mhz=200
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, met on the schematic: 57.9682 mV (at least 57) at ff_low_cold_wcs fclk_mhz=200
+- ff_low_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, met on the schematic: 58.035 mV (at most 63) at ff_low_cold_wcs fclk_mhz=200
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:24 UTC): row wake, met on the schematic: 33.1002 ns (at most 40) at ff_low_hot_wcs fclk_mhz=200
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_min, met on the schematic: 57.2727 mV (at least 57) at ff_low_hot_wcs fclk_mhz=200
+- ff_low_hot_wcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_max, met on the schematic: 57.7696 mV (at most 63) at ff_low_hot_wcs fclk_mhz=200
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake, met on the schematic: 32.9957 ns (at most 40) at ff_high_cold_wcs fclk_mhz=200
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, missed on the schematic: 56.4333 mV (at least 57) at ff_high_cold_wcs fclk_mhz=200
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, met on the schematic: 56.5249 mV (at most 63) at ff_high_cold_wcs fclk_mhz=200
+- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.4333 mV (at least 57) at ff_high_cold_wcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.5249 mV (at most 63) at ff_high_cold_wcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_high_cold_wcs/spec
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake, met on the schematic: 33.012 ns (at most 40) at ff_high_hot_wcs fclk_mhz=200
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, met on the schematic: 57.809 mV (at least 57) at ff_high_hot_wcs fclk_mhz=200
+- ff_high_hot_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, met on the schematic: 58.3858 mV (at most 63) at ff_high_hot_wcs fclk_mhz=200
+- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): row wake, met on the schematic: 33.1739 ns (at most 40) at sf_low_hot fclk_mhz=200
+- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): row wake_read_differential_min, missed on the schematic: 56.9587 mV (at least 57) at sf_low_hot fclk_mhz=200
+- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): row wake_read_differential_max, met on the schematic: 57.005 mV (at most 63) at sf_low_hot fclk_mhz=200
+- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.9587 mV (at least 57) at sf_low_hot fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 57.005 mV (at most 63) at sf_low_hot fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-sf_low_hot/spec
+- sf_high_cold (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 33.0351 ns (at most 40) at sf_high_cold fclk_mhz=200
+- sf_high_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, met on the schematic: 58.3367 mV (at least 57) at sf_high_cold fclk_mhz=200
+- sf_high_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 58.4168 mV (at most 63) at sf_high_cold fclk_mhz=200
+- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 33.0549 ns (at most 40) at sf_high_hot fclk_mhz=200
+- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, missed on the schematic: 56.2181 mV (at least 57) at sf_high_hot fclk_mhz=200
+- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 56.2881 mV (at most 63) at sf_high_hot fclk_mhz=200
+- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.2181 mV (at least 57) at sf_high_hot fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.2881 mV (at most 63) at sf_high_hot fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-sf_high_hot/spec
+- fs_low_cold (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 33.1873 ns (at most 40) at fs_low_cold fclk_mhz=200
+- fs_low_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, met on the schematic: 58.1917 mV (at least 57) at fs_low_cold fclk_mhz=200
+- fs_low_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 58.2674 mV (at most 63) at fs_low_cold fclk_mhz=200
+- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 38.1921 ns (at most 40) at fs_low_hot fclk_mhz=200
+- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, missed on the schematic: 55.4279 mV (at least 57) at fs_low_hot fclk_mhz=200
+- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 55.6396 mV (at most 63) at fs_low_hot fclk_mhz=200
+- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 55.4279 mV (at least 57) at fs_low_hot fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 55.6396 mV (at most 63) at fs_low_hot fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-fs_low_hot/spec
+- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): row wake, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log
+- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log
+- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log
+- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-fs_high_cold/spec
+
+## column
+
+- ss_low_hot_wcs: not run
+- ss_high_cold_wcs: not run
+- ss_high_hot_wcs: not run
+- ss_low_cold_bcs: not run
+- ss_low_hot_bcs: not run
+- ss_high_cold_bcs: not run
+- ss_high_hot_bcs: not run
+- ff_low_cold_bcs: not run
+- ff_low_hot_bcs: not run
+- ff_high_cold_bcs: not run
+- ff_low_cold_wcs: not run
+- ff_low_hot_wcs: not run
+- ff_high_cold_wcs: not run
+- ff_high_hot_wcs: not run
+- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 33.853 mV (at most 50) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 57.7231 mV (at least 57) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 59.7251 mV (at most 63) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 34.6135 mV (at most 50) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 59.3938 mV (at least 57) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 60.8783 mV (at most 63) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 40.132 mV (at most 50) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 59.0418 mV (at least 57) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 60.8165 mV (at most 63) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 30.3577 mV (at most 50) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 58.4607 mV (at least 57) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 61.4815 mV (at most 63) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 35.6849 mV (at most 50) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, missed on the schematic: 55.3709 mV (at least 57) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 58.0361 mV (at most 63) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): did not run to its rows (exit 1): row read_differential_min, missed on the schematic: 55.3709 mV (at least 57) at fs_low_hot dbl_mv=60 fclk_mhz=200 / row read_differential_max, met on the schematic: 58.0361 mV (at most 63) at fs_low_hot dbl_mv=60 fclk_mhz=200 / Not a sign-off. Schematic of hs_pswitch, hs_ladder, hs_trim, hs_wdrv, hs_olatch and 19 more; runs in build/crossings/runs/column-fs_low_hot/spec
+- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 35.2124 mV (at most 50) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 59.8973 mV (at least 57) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 61.5 mV (at most 63) at fs_high_cold dbl_mv=60 fclk_mhz=200
