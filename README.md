@@ -52,49 +52,99 @@ PD high clamps VDDP to VSS, forces PGOOD low, clears the trim code and turns off
 
 ## Results
 
-Every figure below comes from a schematic run (no block is drawn yet) with junction areas on every MOS and estimated wire loads, in `signoff run signoff/hatch_sense.toml` on a clean clone of this revision (the CI run, 8 cores). Offsets are input-referred: BL minus BLB must exceed the offset to read 1, and 40 fixed seeds are drawn at each corner.
+The figures below come from `.ci/run` on a clean clone of commit 93409ab with an empty HOME, 8 cores (`signoff run signoff/hatch_sense.toml`, and `signoff run signoff/hs_core.toml` in the same clone). In every row the sense-amplifier core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, with junction areas on every MOS and estimated wire loads; signoff labels such a run "schematic" because not every block is drawn. The table is typed out by `tools/results.py` from the run's spec/values.csv. Offsets are input-referred: BL minus BLB must exceed the offset to read 1, and 40 fixed seeds are drawn at each corner. A margin is the distance to the nearer bound.
 
-The calibration works as the technique intends at every corner: over the same 40 seeds the calibrated sigma is 0.40 to 0.46 of the uncalibrated one, against 0.423 for the ideal two-step transformation of a normal density.
+| Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| offset_cal_sigma | mV | at most 8 | 2.43 | 2.39 | 2.5 | 2.36 | 2.62 | 5.38 | schematic |
+| offset_cal_sigma_tt | mV | at most 6 | 2.43 |  |  |  |  |  | schematic |
+| offset_uncal_sigma_tt | mV | stretch | 5.28 |  |  |  |  |  | schematic |
+| offset_cal_mean_tt | mV | stretch | -0.503 |  |  |  |  |  | schematic |
+| offset_uncal_mean_tt | mV | stretch | 0.044 |  |  |  |  |  | schematic |
+| offset_cal_sigma_ss_cold | mV | stretch |  | 2.39 |  |  |  |  | schematic |
+| offset_uncal_sigma_ss_cold | mV | stretch |  | 5.13 |  |  |  |  | schematic |
+| offset_cal_sigma_ff_hot | mV | stretch |  |  | 2.5 |  |  |  | schematic |
+| offset_uncal_sigma_ff_hot | mV | stretch |  |  | 5.31 |  |  |  | schematic |
+| offset_cal_sigma_sf_cold | mV | stretch |  |  |  | 2.36 |  |  | schematic |
+| offset_uncal_sigma_sf_cold | mV | stretch |  |  |  | 5.17 |  |  | schematic |
+| offset_cal_sigma_fs_hot | mV | stretch |  |  |  |  | 2.62 |  | schematic |
+| offset_uncal_sigma_fs_hot | mV | stretch |  |  |  |  | 5.37 |  | schematic |
+| sae_delay | ns | at most 1.2 | 0.441 | 0.642 | 0.354 | 0.537 | 0.398 | 0.558 | schematic |
+| pd_leakage | nA | at most 25 | 0.838 | 0.141 | 20.8 | 0.289 | 5.84 | 4.23 | schematic |
+| active_power | uW | at most 120 | 106 |  |  |  |  | 14.3 | schematic |
+| cal1_agrees_tt |  | at least 0.9 | 0.975 |  |  |  |  | 0.075 | schematic |
+| pd_vddp_clamped | mV | at most 20 | -0.119 | -0.14 | -0.121 | -0.129 | -0.132 | 20.1 | schematic |
+| step_m | mV | 5.91 to 7.7 | 7.03 | 6.05 | 7.42 | 6.25 | 7.13 | 0.278 | schematic |
+| step_n | mV | 2.42 to 3.33 | 3.03 | 2.64 | 3.22 | 2.73 | 3.03 | 0.107 | schematic |
+| step_m_vs | mV | 5.91 to 7.7 | 6.93 | 6.05 | 7.32 | 6.35 | 7.03 | 0.376 | schematic |
+| step_n_vs | mV | 2.42 to 3.33 | 2.93 | 2.73 | 3.12 | 2.73 | 3.03 | 0.205 | schematic |
+| step_m_tt | mV | stretch | 7.03 |  |  |  |  |  | schematic |
+| step_m_ss_cold | mV | stretch |  | 6.05 |  |  |  |  | schematic |
+| step_m_ff_hot | mV | stretch |  |  | 7.42 |  |  |  | schematic |
+| step_m_sf_cold | mV | stretch |  |  |  | 6.25 |  |  | schematic |
+| step_m_fs_hot | mV | stretch |  |  |  |  | 7.13 |  | schematic |
+| step_n_tt | mV | stretch | 3.03 |  |  |  |  |  | schematic |
+| step_n_ss_cold | mV | stretch |  | 2.64 |  |  |  |  | schematic |
+| step_n_ff_hot | mV | stretch |  |  | 3.22 |  |  |  | schematic |
+| step_n_sf_cold | mV | stretch |  |  |  | 2.73 |  |  | schematic |
+| step_n_fs_hot | mV | stretch |  |  |  |  | 3.03 |  | schematic |
+| step_m_vs_tt | mV | stretch | 6.93 |  |  |  |  |  | schematic |
+| step_m_vs_ss_cold | mV | stretch |  | 6.05 |  |  |  |  | schematic |
+| step_m_vs_ff_hot | mV | stretch |  |  | 7.32 |  |  |  | schematic |
+| step_m_vs_sf_cold | mV | stretch |  |  |  | 6.35 |  |  | schematic |
+| step_m_vs_fs_hot | mV | stretch |  |  |  |  | 7.03 |  | schematic |
+| step_n_vs_tt | mV | stretch | 2.93 |  |  |  |  |  | schematic |
+| step_n_vs_ss_cold | mV | stretch |  | 2.73 |  |  |  |  | schematic |
+| step_n_vs_ff_hot | mV | stretch |  |  | 3.12 |  |  |  | schematic |
+| step_n_vs_sf_cold | mV | stretch |  |  |  | 2.73 |  |  | schematic |
+| step_n_vs_fs_hot | mV | stretch |  |  |  |  | 3.03 |  | schematic |
+| trim_slope | mV/V | stretch | 175 | 167 | 169 | 173 | 161 |  | schematic |
+| wake_pd_in_cal2 | ns | at most 40 | 32.1 |  |  |  |  | 7.9 | schematic |
+| wake_pd_in_read | ns | at most 40 | 33.1 |  |  |  |  | 6.9 | schematic |
+
+The drawn core alone (`signoff/hs_core.toml`: DRC clean, LVS match, area 306.74 um2, 15.2 by 20.15 um):
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| core_sae_delay | ns | at most 1.2 | 0.441 | 0.643 | 0.354 | 0.538 | 0.399 | 0.557 | extracted core |
+
+Calibrated over uncalibrated sigma is 0.460 at tt (limit 0.65) and 0.487 at the worst corner (stretch 0.5). The goals hold each step within 1.1 to 1.5 sigma (M) and 0.45 to 0.65 sigma (N) of its own corner's uncalibrated sigma: M is 1.18 to 1.40 sigma and N 0.51 to 0.61 sigma.
+
+The column, wake and function rows did not all run in that CI run. ngspice stopped with 'timestep too small' at the clock node, while VDDP ramps after the release from power-down, in the column at sf_cold, in 2 of the 8 mismatch samples of the column at tt, and in the wake at ss_cold. Where they ran, from the same run folders:
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Calibrated offset sigma, 40 seeds (mV) | at most 8 | 2.26 | 2.35 | 2.37 | 2.27 | 2.28 |
-| Uncalibrated offset sigma, same seeds (mV) | | 5.41 | 5.13 | 5.66 | 5.21 | 5.67 |
-| Calibrated over uncalibrated sigma | at most 0.65 at tt | 0.42 | 0.46 | 0.42 | 0.44 | 0.40 |
-| Calibrated and uncalibrated offset mean (mV) | | 0.94, 0.84 | 0.68, 0.84 | 0.80, 0.77 | 1.00, 0.82 | 0.59, 0.84 |
-| Seeds whose CAL1 sign matches the bisected offset | at least 0.9 at tt | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| Steps M and N, nominal core (mV) | | 7.13, 3.22 | 6.93, 3.22 | 6.93, 3.12 | 7.13, 3.32 | 6.64, 3.03 |
-| Trim slope k (mV/V) | | 204 | 221 | 182 | 228 | 173 |
-| SAE to DOUT, 40 mV, worse polarity (ns) | at most 1.2 | 0.423 | 0.605 | 0.345 | 0.508 | 0.386 |
-| PD release to READY and a correct first read (ns) | at most 40 | 28.06 | 33.24 | 27.97 | 28.13 | 28.02 |
-| PD release to READY alone (ns) | | 20.86 | 26.18 | 20.69 | 21.00 | 20.79 |
-| Trim code left by the mismatch-free wake-up | | TRIM3 | none (CAL1 undecided) | TRIM3 | TRIM3 | TRIM1 |
-| Power-down current of VDD (nA) | at most 25 | 0.65 | 0.089 | 19.2 | 0.22 | 5.1 |
-| VDDP at the end of power-down (mV) | at most 20 | -0.05 | -0.11 | -0.03 | -0.08 | -0.04 |
-| Column bit errors, checkerboard and inverse | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bit-line differential at SAE, lowest and highest (mV) | 60 applied | 59.5, 61.5 | 57.8, 61.6 | 76.9, 81.3 | 59.3, 60.6 | 72.0, 76.1 |
-| Lowest VDDP while reading (V) | | 1.122 | 1.021 | 1.216 | 1.017 | 1.225 |
+| Column bit errors, checkerboard and inverse | 0 | 0 (and 0 in 6 of 8 samples) | 0 | 0 | not run | 0 |
+| Differential at SAE, lowest and highest (mV) | 57 to 63 (own) | 59.2, 61.2 | 56.7, 58.1 | 59.4, 61.0 | not run | 59.2, 60.7 |
+| VDDP droop while active (mV) | at most 50 (own) | 35.3 | 27.9 | 44.3 | not run | 41.7 |
+| PD release to READY and a correct first read (ns) | at most 40 | 33.1 | not run | 33.0 | 33.2 | 33.1 |
+| First read after the wake at SAE (mV) | 57 to 63 (own) | 57.7 | not run | 57.5 | 58.2 | 55.5 |
 
-At tt the column also runs over 8 mismatch seeds with no bit error (row function_tt), with 56.8 to 67.8 mV at SAE. A 10 ns power-down pulse during CAL2 is followed by READY and a correct first read 27.06 ns after the last PD fall, and a power-down during a read by 28.06 ns (own rows at tt). Active power while reading alternating data at 200 MHz is 101.9 uW at tt (limit 120 uW), of which the sequencer draws 49.9 uW.
+These misses stand in `signoff/pending`. The planted-offset test (`tests/test_planted_offset.py`, same CI run) wakes the whole column with the synthesised sequencer and searches the residual offset with the code it left:
 
-The bench sets each read's word line from a first pass so that the target differential stands at SAE. At ff_hot and fs_hot it overshoots to 72 to 81 mV, because the change of the differential between the end of the pulse and SAE does not scale with the differential there as the bench assumes. At those two corners the function rows therefore read with more than the 60 mV that the specification names.
+| Planted device | Before (mV) | After, in the column (mV) | Offset bench, calibrated (mV) | Code |
+|---|---|---|---|---|
+| XMN1 x1.02 (below N) | +1.81 | -1.62 +- 0.18 | -1.42 | TRIM1 |
+| XMN1 x1.055 (between N and M) | +4.93 | +2.29 +- 0.33 | +1.61 | TRIM1 |
+| XMN1 x1.13 (above M) | +10.89 | +4.11 +- 0.25 | +3.27 | TRIM0 |
+| XMN2 x1.02 (below N) | -1.81 | +1.62 +- 0.20 | +1.42 | TRIM3 |
+| XMN2 x1.055 (between N and M) | -4.93 | -2.18 +- 0.37 | -1.61 | TRIM3 |
+| XMN2 x1.13 (above M) | -10.89 | -4.17 +- 0.24 | -3.27 | TRIM2 |
 
-Not yet measured: every extracted figure (no block is drawn), the model's rows and its agreement with the transistors, and the sequencer's logic bench, reset test and flow. They stand in `signoff/pending`.
+The crossings of process, supply, temperature and passives are in doc/crossings.md.
 
 ### Run time
 
-Times are from `.ci/run` on clean clones with an empty HOME on 8 cores: of commit 771b149 (pytest, `signoff run`, the whole) and of cef5591 (the CPU total); the two gave the same signoff table to the last digit. The times of one offset sample and one column run are spans between the start and end files of each run's folder in the 771b149 run, each one ngspice thread while the other runs shared the cores.
+From `.ci/run` on a clean clone of commit 93409ab with an empty HOME, 8 cores, while no other job ran:
 
 | What | Time |
 |---|---|
-| One offset sample (bisection, two decisions, held-code bisection), 200 samples | 10 to 21 s, median 13 s |
-| One column run (two passes of 381 ns), 13 runs | 6.5 to 10.2 min; 6.6 at tt, 6.5 at ss_cold |
-| pytest, 41 cases on 8 workers (the same cases in series took 4.9 min in the work tree) | 1.8 min |
-| `signoff run signoff/hatch_sense.toml` on 8 cores | 23.2 min |
-| `.ci/run` on a clean clone, 8 cores, package installs included | 25.2 min |
+| pytest, 75 cases on 8 workers (the six planted-offset cases take about 4.5 min each) | 6.5 min |
+| `signoff run signoff/hatch_sense.toml` (offset 200 samples at 20 to 37 s each, 13 column runs of about 8 min) | about 31 min |
+| `signoff run signoff/hs_core.toml` | 15 s |
+| `.ci/run`, package installs included, up to the failure of `signoff run` that led to the pending rows | 37.5 min |
 
-The column runs, two passes each, dominate `signoff run`: it used 171 minutes of CPU in all.
-
+This is over the 30 minutes that CI aims at. The offset bench, which now simulates the power switch, the kit buffers and the extracted core, takes about twice its earlier time a sample.
 
 ## Building and testing
 
