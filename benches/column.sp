@@ -56,7 +56,7 @@ Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p {0.5e-6/fclk_mhz-50p} {1e-6/fclk_mhz})
 Rclk clks clk 200
 Cclk clk vss 5f
-Vpd pds 0 pwl(0.000000e+00 {vdd} 2.000000e-10 {vdd} 2.500000e-10 0)
+Vpd pds 0 pwl(0.000000e+00 0 2.000000e-10 0 2.500000e-10 {vdd} 5.200000e-09 {vdd} 5.250000e-09 0)
 Rpd pds pd 200
 Vcs css 0 pwl(0.000000e+00 0 3.900000e-08 0 3.905000e-08 {vdd} 3.990000e-07 {vdd} 3.990500e-07 0)
 Rcs css cs 200
@@ -108,7 +108,7 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 
 .control
 save v(dout) v(ready) v(vddp) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(target) v(vdd)
-tran 100p 398.7n
+tran 100p 399.0n
 let target = v(target)[0]
 let half = target / 2
 let onset = v(vdd)[0] * 0.1
@@ -526,7 +526,7 @@ let width = 1e-12
 end
 alterparam wr31 = $&width
 reset
-tran 100p 360.5n
+tran 100p 361.5n
 set wr_singlescale
 set wr_vecnames
 wrdata column.txt v(dout) v(ready) v(vddp) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb)

@@ -100,7 +100,7 @@ The landed first cut met every built row at every corner on the schematic. A rev
    * - R3-3
      - The wake bench's first read used a 300 ps word line (hundreds of mV), so it timed a read that the column never makes. No read at 60 mV can show a calibration in the wrong direction either.
      - medium
-     - The wake benches set the first read's word line from a ladder of pilot reads so that about 60 mV stands at SAE. The direction of the calibration is shown by the planted-offset test.
+     - The wake benches set the first read's word line from a ladder of pilot reads so that about 60 mV stands at SAE. The pilots come every other cycle with the column deselected between them, so that each starts from fully precharged bit lines, as the first read after a wake does. The direction of the calibration is shown by the planted-offset test.
      - ``wake``, ``wake_pd_cal2`` and ``wake_pd_read``; own rows wake_read_differential_min and wake_read_differential_max; ``tests/test_planted_offset.py``.
    * - R3-4
      - The column bench read with 72 to 81 mV at SAE at ff_hot and fs_hot, because the change of the differential after the word line falls does not scale with the differential.

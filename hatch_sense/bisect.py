@@ -9,6 +9,10 @@ class Undecided(SimulationError):
     pass
 
 
+class OutOfRange(SimulationError):
+    pass
+
+
 def decision(lines, vdd, out="out_end", outb="outb_end"):
     """+1 when OUT ends high (a read of 1), -1 when OUTB does; a log without both ends, or unresolved, raises."""
     found = values(lines)
@@ -25,7 +29,7 @@ def decision(lines, vdd, out="out_end", outb="outb_end"):
 def bisect(decide, low, high, resolution):
     """The input at which decide() changes from -1 (below) to +1 (above), to within resolution."""
     if decide(low) != -1 or decide(high) != 1:
-        raise SimulationError(f"the offset lies outside {low:g} to {high:g}")
+        raise OutOfRange(f"the offset lies outside {low:g} to {high:g}")
     steps = 0
     while high - low > resolution:
         middle = 0.5 * (low + high)

@@ -7,7 +7,7 @@ from .stimulus import PERIOD_NS, Wave, rising_edge
 from .waves import WaveError, level_at
 
 ROWS = decks.ROWS
-RELEASE_NS = 0.2
+RELEASE_NS = 5.2
 FIRST_ACCESS_CYCLE = 8
 WORD_LINE_DELAY_NS = decks.WORD_LINE_DELAY_NS
 SENSE_CHECK_NS = 1.2
@@ -41,7 +41,7 @@ def last_cycle():
 
 
 def stop_ns():
-    return rising_edge(last_cycle()) + PERIOD_NS
+    return rising_edge(last_cycle()) + PERIOD_NS + 1.0
 
 
 def pilot_cycles():
@@ -51,7 +51,7 @@ def pilot_cycles():
 
 def deck():
     """The column deck, typed out."""
-    power_down = Wave(start=True).set(RELEASE_NS, False)
+    power_down = decks.first_power_down(RELEASE_NS)
     select, write_enable, data_in = Wave(), Wave(), Wave()
     word_lines = [Wave(high="{vdda}") for _ in range(ROWS)]
     read_number = 0
@@ -91,7 +91,7 @@ def control():
     """
     search = [(f"wr{number}", cycle, rising_edge(cycle) + WORD_LINE_DELAY_NS, data) for number, cycle, _, data in reads()]
     saved = " ".join(f"v({node})" for node in SAVED)
-    lines = [".control", f"save {saved} v(target) v(vdd)", f"tran 100p {rising_edge(pilot_cycles()[-1]) + 3.2:.1f}n"]
+    lines = [".control", f"save {saved} v(target) v(vdd)", f"tran 100p {rising_edge(pilot_cycles()[-1]) + 3.5:.1f}n"]
     lines += decks.width_search([("column", pilot_cycles(), decks.LADDER, reads()[-1][3], search)])
     lines += ["reset", f"tran 100p {stop_ns():.1f}n", "set wr_singlescale", "set wr_vecnames", f"wrdata column.txt {saved}", ".endc"]
     return lines

@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from .stimulus import EDGE, PERIOD_NS, rising_edge
+from .stimulus import EDGE, PERIOD_NS, Wave, rising_edge
 
 ROWS = 16
 # SAE counts as risen at a tenth of VDD: by half swing the latch already kicks back into the bit lines.
@@ -27,6 +27,19 @@ def check_clock():
     asked = float(os.environ.get("SIGNOFF_FCLK_MHZ", 1e3 / PERIOD_NS))
     if abs(asked - 1e3 / PERIOD_NS) > 1e-6:
         raise ValueError(f"the deck is typed out for {1e3 / PERIOD_NS:g} MHz, not {asked:g} MHz")
+
+
+# The whole-column decks start powered and power down at POWER_DOWN_NS, as the column does between
+# bursts. An operating point taken in power-down leaves every sequencer node at 0 V, and CLK then
+# sits at the same 0 V after its falling edge: ngspice stopped there ('timestep too small' at CLK)
+# in one run of about twenty, whatever the seed or the tolerances. A sequencer that has powered
+# down through the clamp never stopped.
+POWER_DOWN_NS = 0.2
+
+
+def first_power_down(release_ns):
+    """PD low at the operating point, high from POWER_DOWN_NS, low again at release_ns."""
+    return Wave().set(POWER_DOWN_NS, True).set(release_ns, False)
 
 
 def supplies():

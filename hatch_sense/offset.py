@@ -5,13 +5,19 @@ import os
 import pathlib
 import sys
 
-from .bisect import Undecided, bisect, decision
+from .bisect import OutOfRange, Undecided, bisect, decision
 from .session import Session, SimulationError
 
 SAE_AT_NS = 1.0
 END_NS = 2.4
 SLOW_END_NS = 5.0
 CALIBRATION_END_NS = 3.4
+# The step is left to the truncation error below this; a 5 ps cap took twice as long and changed
+# no decision of the calibration and both bisections of seeds 1 to 3 at tt.
+MAX_STEP_PS = 20
+# The search starts within FIRST_RANGE_MV, over four of the worst corner's uncalibrated sigma
+# (5.4 mV), and widens to RANGE_MV only when an end decides the wrong way.
+FIRST_RANGE_MV = 25.0
 RANGE_MV = 100.0
 RESOLUTION_MV = 0.1
 CODES = ("clear", "F-M", "F-N", "S-M", "S-N")
@@ -128,7 +134,7 @@ class Bench:
         self.session.command(f"alter vdp dc = {half}")
         self.session.command(f"alter vdn dc = {half}")
         self.session.command(f"alter vpre dc = {pre}")
-        printed = self.session.command(f"tran 5p {end_ns}n")
+        printed = self.session.command(f"tran 5p {end_ns}n 0 {MAX_STEP_PS}p")
         printed += self.session.command(f"meas tran out_end find v(out) at={end_ns - 0.05}n")
         printed += self.session.command(f"meas tran outb_end find v(outb) at={end_ns - 0.05}n")
         return decision(printed, self.vdd)
@@ -142,7 +148,10 @@ class Bench:
 
     def offset(self):
         """Input-referred offset in mV: BL minus BLB must exceed it to read 1."""
-        return bisect(self._bisection_decision, -RANGE_MV, RANGE_MV, RESOLUTION_MV)
+        try:
+            return bisect(self._bisection_decision, -FIRST_RANGE_MV, FIRST_RANGE_MV, RESOLUTION_MV)
+        except OutOfRange:
+            return bisect(self._bisection_decision, -RANGE_MV, RANGE_MV, RESOLUTION_MV)
 
     def calibration_decision(self):
         """Sign with the inputs equalized by hs_pre, judged 2.4 ns after SAE as the sequencer's next edge would."""

@@ -17,7 +17,7 @@ SAVED = ("v(vdd)", "v(vdda)", "i(vdd)", "i(vdda)", "i(vseq)", "v(ready)", "v(dou
 
 
 def deck():
-    power_down = Wave(start=True).set(RELEASE_NS, False)
+    power_down = decks.first_power_down(RELEASE_NS)
     select, write_enable, data_in = Wave(), Wave(), Wave()
     rows = [Wave(high="{vdda}") for _ in range(decks.ROWS)]
     for cycle, row, data in WRITES:

@@ -8,7 +8,12 @@ from . import decks
 from .stimulus import PERIOD_NS, Wave, rising_edge
 from .waves import WaveError, crossing, level_at
 
-PILOT_CYCLE = 8
+PILOT_CYCLE = 9
+# A pilot every other cycle, deselected between, so that each starts from bit lines that a whole
+# idle cycle has precharged, as the first read after a wake does: back-to-back reads of one cell
+# start with the last read's residue, and a width set from them left the first read after a wake
+# with 55.5 mV at ss_cold.
+PILOT_SPACING = 2
 WRITE_WIDTH = "1.6e-9"
 WORD_LINE_DELAY_NS = decks.WORD_LINE_DELAY_NS
 SENSE_CHECK_NS = 1.2
@@ -19,15 +24,15 @@ WINDOW_NS = 70.0
 SAVED = ("pd", "ready", "dout", "vr1", "vr2", "xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb",
          "xcol.trim0", "xcol.trim1", "xcol.trim2", "xcol.trim3", "vdd")
 
-# From PILOT_CYCLE, the first phase's data is written into row 0 and read back by a ladder of
-# pilots, from which the first pass sets the read width; the phases follow. The bench has no
-# mismatch, so the width serves the complement as well (0.1 mV apart at tt), and each first read's
-# differential at SAE is printed.
+# After the first release, the column wakes; from PILOT_CYCLE, the first phase's data is written
+# into row 0 and read back by a ladder of pilots, one every PILOT_SPACING cycles, from which the
+# first pass sets the read width; the phases follow. The bench has no mismatch, so the width serves
+# the complement as well (0.1 mV apart at tt), and each first read's differential at SAE is printed.
 # Each phase prepares a cell with the first-read data and reads its complement,
 # then powers down and releases, and reads the prepared cell until its window ends.
 # A pulse is a second power-down, in ns after the release, and the figure is
 # timed from its end; down_in_read drops PD 2.7 ns into the complement's read.
-FIRST_POWER_DOWN = (0.0, 0.2)
+FIRST_RELEASE_NS = 5.2
 UNSHIFTED = {
     "wake": (
         {"data": 1, "prepare": 10, "down": 70.2, "release": 110.2, "reads": (22, 36)},
@@ -44,7 +49,7 @@ UNSHIFTED = {
 
 def shifted(phases):
     """The phases moved by whole cycles so that they start after the pilots."""
-    cycles = PILOT_CYCLE + 1 + len(LADDER) - phases[0]["prepare"]
+    cycles = PILOT_CYCLE + 1 + PILOT_SPACING * len(LADDER) - phases[0]["prepare"]
     moved = []
     for phase in phases:
         phase = dict(phase, prepare=phase["prepare"] + cycles, release=phase["release"] + cycles * PERIOD_NS,
@@ -65,7 +70,7 @@ def stop_ns(phases):
 
 def pilots(phases):
     """Data, write cycle and pilot cycles of the ladder."""
-    return phases[0]["data"], PILOT_CYCLE, [PILOT_CYCLE + 1 + step for step in range(len(LADDER))]
+    return phases[0]["data"], PILOT_CYCLE, [PILOT_CYCLE + 1 + PILOT_SPACING * step for step in range(len(LADDER))]
 
 
 def measured_release(phase):
@@ -74,7 +79,7 @@ def measured_release(phase):
 
 def deck(scenario="wake"):
     phases = SCENARIOS[scenario]
-    power_down = Wave(start=True).set(FIRST_POWER_DOWN[1], False)
+    power_down = decks.first_power_down(FIRST_RELEASE_NS)
     select, write_enable, data_in = Wave(), Wave(), Wave()
     rows = [Wave(high="{vdda}") for _ in range(decks.ROWS)]
 
@@ -87,7 +92,9 @@ def deck(scenario="wake"):
     rows[0].pulse(rising_edge(write) + WORD_LINE_DELAY_NS, WRITE_WIDTH)
     write_enable.set(rising_edge(cycles[0]) - 1.5, False)
     for step, cycle in enumerate(cycles):
+        select.set(rising_edge(cycle) - 1.5, True)
         rows[0].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wpilot{step}")
+        select.set(rising_edge(cycle + 1) - 1.5, False)
 
     # phases
     for phase in phases:
@@ -115,6 +122,9 @@ def deck(scenario="wake"):
     name = "wake" if scenario == "wake" else f"wake_{scenario}"
     lines = decks.heading(f"hatch-sense wake bench, scenario {scenario}",
                           f"python3 -m hatch_sense.wake --scenario {scenario} --write benches/{name}.sp")
+    # With the column powered at the operating point, Newton's first try at ss_cold left a state from
+    # which neither gmin nor source stepping converged; stepping gmin from the start converges.
+    lines += [".option noopiter", ""]
     lines += ["* pilot and read word-line widths; the first pass sets the reads, and the second makes every pilot long"]
     lines += [f".param wpilot{step}={width:g}" for step, width in enumerate(LADDER)]
     lines += [f".param wread={LADDER[0]:g}"]
