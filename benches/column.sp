@@ -94,9 +94,9 @@ Vwl12 wls12 0 pwl(0.000000e+00 0 1.008000e-07 0 1.008500e-07 {vdda} {1.008500e-0
 Rwl12 wls12 wl12 100
 Vwl13 wls13 0 pwl(0.000000e+00 0 1.058000e-07 0 1.058500e-07 {vdda} {1.058500e-07+1.6e-9} {vdda} {1.059000e-07+1.6e-9} 0 1.858000e-07 0 1.858500e-07 {vdda} {1.858500e-07+wr13} {vdda} {1.859000e-07+wr13} 0 2.658000e-07 0 2.658500e-07 {vdda} {2.658500e-07+1.6e-9} {vdda} {2.659000e-07+1.6e-9} 0 3.458000e-07 0 3.458500e-07 {vdda} {3.458500e-07+wr29} {vdda} {3.459000e-07+wr29} 0)
 Rwl13 wls13 wl13 100
-Vwl14 wls14 0 pwl(0.000000e+00 0 1.108000e-07 0 1.108500e-07 {vdda} {1.108500e-07+1.6e-9} {vdda} {1.109000e-07+1.6e-9} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+wr14} {vdda} {1.909000e-07+wr14} 0 2.708000e-07 0 2.708500e-07 {vdda} {2.708500e-07+1.6e-9} {vdda} {2.709000e-07+1.6e-9} 0 3.508000e-07 0 3.508500e-07 {vdda} {3.508500e-07+wr30} {vdda} {3.509000e-07+wr30} 0)
+Vwl14 wls14 0 pwl(0.000000e+00 0 1.108000e-07 0 1.108500e-07 {vdda} {1.108500e-07+1.6e-9} {vdda} {1.109000e-07+1.6e-9} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+wr14} {vdda} {1.909000e-07+wr14} 0 2.708000e-07 0 2.708500e-07 {vdda} {2.708500e-07+1.6e-9} {vdda} {2.709000e-07+1.6e-9} 0 3.508000e-07 0 3.508500e-07 {vdda} {3.508500e-07+wr30} {vdda} {3.509000e-07+wr30} 0 3.658000e-07 0 3.658500e-07 {vdda} {3.658500e-07+2.8e-10} {vdda} {3.659000e-07+2.8e-10} 0 3.758000e-07 0 3.758500e-07 {vdda} {3.758500e-07+1.4e-10} {vdda} {3.759000e-07+1.4e-10} 0 3.858000e-07 0 3.858500e-07 {vdda} {3.858500e-07+4.5e-11} {vdda} {3.859000e-07+4.5e-11} 0 3.958000e-07 0 3.958500e-07 {vdda} {3.958500e-07+1e-12} {vdda} {3.959000e-07+1e-12} 0)
 Rwl14 wls14 wl14 100
-Vwl15 wls15 0 pwl(0.000000e+00 0 1.158000e-07 0 1.158500e-07 {vdda} {1.158500e-07+1.6e-9} {vdda} {1.159000e-07+1.6e-9} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+wr15} {vdda} {1.959000e-07+wr15} 0 2.758000e-07 0 2.758500e-07 {vdda} {2.758500e-07+1.6e-9} {vdda} {2.759000e-07+1.6e-9} 0 3.558000e-07 0 3.558500e-07 {vdda} {3.558500e-07+wr31} {vdda} {3.559000e-07+wr31} 0 3.608000e-07 0 3.608500e-07 {vdda} {3.608500e-07+4e-10} {vdda} {3.609000e-07+4e-10} 0 3.658000e-07 0 3.658500e-07 {vdda} {3.658500e-07+2.8e-10} {vdda} {3.659000e-07+2.8e-10} 0 3.708000e-07 0 3.708500e-07 {vdda} {3.708500e-07+2e-10} {vdda} {3.709000e-07+2e-10} 0 3.758000e-07 0 3.758500e-07 {vdda} {3.758500e-07+1.4e-10} {vdda} {3.759000e-07+1.4e-10} 0 3.808000e-07 0 3.808500e-07 {vdda} {3.808500e-07+9e-11} {vdda} {3.809000e-07+9e-11} 0 3.858000e-07 0 3.858500e-07 {vdda} {3.858500e-07+4.5e-11} {vdda} {3.859000e-07+4.5e-11} 0 3.908000e-07 0 3.908500e-07 {vdda} {3.908500e-07+1.5e-11} {vdda} {3.909000e-07+1.5e-11} 0 3.958000e-07 0 3.958500e-07 {vdda} {3.958500e-07+1e-12} {vdda} {3.959000e-07+1e-12} 0)
+Vwl15 wls15 0 pwl(0.000000e+00 0 1.158000e-07 0 1.158500e-07 {vdda} {1.158500e-07+1.6e-9} {vdda} {1.159000e-07+1.6e-9} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+wr15} {vdda} {1.959000e-07+wr15} 0 2.758000e-07 0 2.758500e-07 {vdda} {2.758500e-07+1.6e-9} {vdda} {2.759000e-07+1.6e-9} 0 3.558000e-07 0 3.558500e-07 {vdda} {3.558500e-07+wr31} {vdda} {3.559000e-07+wr31} 0 3.608000e-07 0 3.608500e-07 {vdda} {3.608500e-07+4e-10} {vdda} {3.609000e-07+4e-10} 0 3.708000e-07 0 3.708500e-07 {vdda} {3.708500e-07+2e-10} {vdda} {3.709000e-07+2e-10} 0 3.808000e-07 0 3.808500e-07 {vdda} {3.808500e-07+9e-11} {vdda} {3.809000e-07+9e-11} 0 3.908000e-07 0 3.908500e-07 {vdda} {3.908500e-07+1.5e-11} {vdda} {3.909000e-07+1.5e-11} 0)
 Rwl15 wls15 wl15 100
 
 * column
@@ -131,8 +131,8 @@ let width_columnp1 = 2.8e-10
 if sense_columnp1 gt 0
 meas tran cut_columnp1 find differential at=366.1300n
 meas tran settled_columnp1 find differential at=$&sense_columnp1
-let size_columnp1 = -settled_columnp1
-let drift_columnp1 = -(settled_columnp1 - cut_columnp1)
+let size_columnp1 = settled_columnp1
+let drift_columnp1 = (settled_columnp1 - cut_columnp1)
 end
 let sense_columnp2 = -1
 meas tran sense_columnp2 when v(xcol.sae)=$&onset rise=1 from=370.5000n to=375.5000n
@@ -151,8 +151,8 @@ let width_columnp3 = 1.4e-10
 if sense_columnp3 gt 0
 meas tran cut_columnp3 find differential at=375.9900n
 meas tran settled_columnp3 find differential at=$&sense_columnp3
-let size_columnp3 = -settled_columnp3
-let drift_columnp3 = -(settled_columnp3 - cut_columnp3)
+let size_columnp3 = settled_columnp3
+let drift_columnp3 = (settled_columnp3 - cut_columnp3)
 end
 let sense_columnp4 = -1
 meas tran sense_columnp4 when v(xcol.sae)=$&onset rise=1 from=380.5000n to=385.5000n
@@ -171,8 +171,8 @@ let width_columnp5 = 4.5e-11
 if sense_columnp5 gt 0
 meas tran cut_columnp5 find differential at=385.8950n
 meas tran settled_columnp5 find differential at=$&sense_columnp5
-let size_columnp5 = -settled_columnp5
-let drift_columnp5 = -(settled_columnp5 - cut_columnp5)
+let size_columnp5 = settled_columnp5
+let drift_columnp5 = (settled_columnp5 - cut_columnp5)
 end
 let sense_columnp6 = -1
 meas tran sense_columnp6 when v(xcol.sae)=$&onset rise=1 from=390.5000n to=395.5000n
@@ -191,8 +191,8 @@ let width_columnp7 = 1e-12
 if sense_columnp7 gt 0
 meas tran cut_columnp7 find differential at=395.8510n
 meas tran settled_columnp7 find differential at=$&sense_columnp7
-let size_columnp7 = -settled_columnp7
-let drift_columnp7 = -(settled_columnp7 - cut_columnp7)
+let size_columnp7 = settled_columnp7
+let drift_columnp7 = (settled_columnp7 - cut_columnp7)
 end
 let found_column = 0
 if found_column eq 0 and sense_columnp0 gt 0 and sense_columnp1 gt 0 and size_columnp0 ge target and size_columnp1 lt target

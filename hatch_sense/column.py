@@ -45,8 +45,19 @@ def stop_ns():
 
 
 def pilot_cycles():
-    """Cycles of the pilot reads that follow the last read, on its cell, in the first pass only."""
+    """Cycles of the pilot reads that follow the last read, in the first pass only."""
     return [last_cycle() + 1 + step for step in range(len(decks.LADDER))]
+
+
+def pilot_cells():
+    """(row, data) of each pilot, on the last two reads' cells in turn.
+
+    From the second pilot on, each follows a read of the other data, as every read of the
+    checkerboard does. Pilots on one cell alone follow a read of their own data, and at ss_cold
+    the reads set from them stood 2.5 mV short of the target.
+    """
+    last, before = reads()[-1], reads()[-2]
+    return [(last[2], last[3]) if step % 2 == 0 else (before[2], before[3]) for step in range(len(decks.LADDER))]
 
 
 def deck():
@@ -67,8 +78,7 @@ def deck():
         else:
             word_lines[row].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"wr{read_number}")
             read_number += 1
-    _, _, row, _ = reads()[-1]
-    for cycle, width in zip(pilot_cycles(), decks.LADDER):
+    for (row, _), cycle, width in zip(pilot_cells(), pilot_cycles(), decks.LADDER):
         word_lines[row].pulse(rising_edge(cycle) + WORD_LINE_DELAY_NS, f"{width:g}")
     select.set(rising_edge(pilot_cycles()[-1] + 1) - 1.5, False)
 
@@ -92,7 +102,7 @@ def control():
     search = [(f"wr{number}", cycle, rising_edge(cycle) + WORD_LINE_DELAY_NS, data) for number, cycle, _, data in reads()]
     saved = " ".join(f"v({node})" for node in SAVED)
     lines = [".control", f"save {saved} v(target) v(vdd)", f"tran 100p {rising_edge(pilot_cycles()[-1]) + 3.5:.1f}n"]
-    lines += decks.width_search([("column", pilot_cycles(), decks.LADDER, reads()[-1][3], search)])
+    lines += decks.width_search([("column", pilot_cycles(), decks.LADDER, [data for _, data in pilot_cells()], search)])
     lines += ["reset", f"tran 100p {stop_ns():.1f}n", "set wr_singlescale", "set wr_vecnames", f"wrdata column.txt {saved}", ".endc"]
     return lines
 

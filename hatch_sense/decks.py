@@ -110,10 +110,11 @@ def width_search(ladders):
     lines = ["let target = v(target)[0]", "let half = target / 2", f"let onset = v(vdd)[0] * {SAE_START}",
              "let differential = v(xcol.xanalog.out) - v(xcol.xanalog.outb)"]
     for name, cycles, widths, data, reads in ladders:
-        sign = "" if data else "-"
+        datas = list(data) if isinstance(data, (list, tuple)) else [data] * len(widths)
         quantity = "width" if isinstance(reads, str) else "drift"
         lines += [f"* pilots {name}"]
         for step, (cycle, width) in enumerate(zip(cycles, widths)):
+            sign = "" if datas[step] else "-"
             edge = rising_edge(cycle)
             pilot = f"{name}p{step}"
             fall = edge + WORD_LINE_DELAY_NS + (EDGE + width) * 1e9
@@ -146,6 +147,7 @@ def width_search(ladders):
             continue
 
         # slopes from half the target to the target, wide enough to ride over the release's wiggles at ss_cold
+        sign = "" if datas[0] else "-"
         first = rising_edge(cycles[0]) + WORD_LINE_DELAY_NS
         window = f"from={first:.4f}n to={first + (EDGE + widths[0]) * 1e9:.4f}n"
         lines += [f"meas tran below_{name} when differential={sign}$&half cross=1 {window}",
