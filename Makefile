@@ -76,12 +76,17 @@ rtl: build/rtl/hs_seq.sp
 column: build
 	signoff sim $(CONFIG) column --corner tt
 
+# The column's sign-off runs beside pytest, whose six planted-offset cases leave cores idle; both
+# print as they go, and the target fails when either does.
 test: build
-	rm -rf build/tests
-	$(PYTHON) -m pytest -q -n auto tests
+	rm -rf build/tests build/test-logs
+	mkdir -p build/test-logs
+	(signoff run $(CONFIG); echo $$? > build/test-logs/signoff.status) & \
+	$(PYTHON) -m pytest -q -n auto tests; echo $$? > build/test-logs/pytest.status; wait
 	cat build/tests/planted_offset/*.txt
-	signoff run $(CONFIG)
 	signoff run signoff/hs_core.toml
+	@echo "pytest exit $$(cat build/test-logs/pytest.status), signoff run $(CONFIG) exit $$(cat build/test-logs/signoff.status)"
+	test "$$(cat build/test-logs/pytest.status)" = 0 && test "$$(cat build/test-logs/signoff.status)" = 0
 
 # Run each block's shortest bench at the crossing corners, outside CI; the results go to doc/crossings.md
 crossings: build

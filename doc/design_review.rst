@@ -105,7 +105,7 @@ The landed first cut met every built row at every corner on the schematic. A rev
    * - R3-4
      - The column bench read with 72 to 81 mV at SAE at ff_hot and fs_hot, because the change of the differential after the word line falls does not scale with the differential.
      - medium
-     - Pilot reads in the first pass measure that change at the 60 mV target, and each read's word line falls where its own first-pass trajectory reaches the target less that change.
+     - Pilot reads in the first pass measure that change at the 60 mV target, on the last two cells in turn so that each follows a read of the other data as the reads do, and each read's word line falls where its own first-pass trajectory reaches the target less that change.
      - Own rows read_differential_min and read_differential_max (``column``, 57 to 63 mV at every corner).
    * - R3-5
      - The column decks put 60 fF bench capacitors on VR1 and VR2, which stiffen the ladder against the kick of R3-1.

@@ -597,77 +597,71 @@ Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one 
 
 ## wake
 
-- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): row wake, met on the schematic: 38.2913 ns (at most 40) at ss_low_hot_wcs fclk_mhz=200
-- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): row wake_read_differential_min, missed on the schematic: 50.5919 mV (at least 57) at ss_low_hot_wcs fclk_mhz=200
-- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): row wake_read_differential_max, met on the schematic: 50.6466 mV (at most 63) at ss_low_hot_wcs fclk_mhz=200
-- ss_low_hot_wcs (bcf565e, 2026-12-24 18:19 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 50.5919 mV (at least 57) at ss_low_hot_wcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 50.6466 mV (at most 63) at ss_low_hot_wcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_low_hot_wcs/spec
-- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): row wake, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log
-- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log
-- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log
-- ss_high_cold_wcs (bcf565e, 2026-12-24 18:16 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_high_cold_wcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48732e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_high_cold_wcs/spec/wake/ss_high_cold_wcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_high_cold_wcs/spec
-- ss_high_hot_wcs (bcf565e, 2026-12-24 18:20 UTC): row wake, met on the schematic: 33.114 ns (at most 40) at ss_high_hot_wcs fclk_mhz=200
-- ss_high_hot_wcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_min, met on the schematic: 57.8247 mV (at least 57) at ss_high_hot_wcs fclk_mhz=200
-- ss_high_hot_wcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_max, met on the schematic: 57.9448 mV (at most 63) at ss_high_hot_wcs fclk_mhz=200
-- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): row wake, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log
-- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log
-- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log
-- ss_low_cold_bcs (bcf565e, 2026-12-24 18:16 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ss_low_cold_bcs fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47948e-09, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-ss_low_cold_bcs/spec/wake/ss_low_cold_bcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_low_cold_bcs/spec
-- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): row wake, met on the schematic: 38.2914 ns (at most 40) at ss_low_hot_bcs fclk_mhz=200
-- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_min, missed on the schematic: 50.6756 mV (at least 57) at ss_low_hot_bcs fclk_mhz=200
-- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): row wake_read_differential_max, met on the schematic: 50.7384 mV (at most 63) at ss_low_hot_bcs fclk_mhz=200
-- ss_low_hot_bcs (bcf565e, 2026-12-24 18:20 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 50.6756 mV (at least 57) at ss_low_hot_bcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 50.7384 mV (at most 63) at ss_low_hot_bcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_low_hot_bcs/spec
-- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake, met on the schematic: 33.0864 ns (at most 40) at ss_high_cold_bcs fclk_mhz=200
-- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_min, missed on the schematic: 56.902 mV (at least 57) at ss_high_cold_bcs fclk_mhz=200
-- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_max, met on the schematic: 56.9026 mV (at most 63) at ss_high_cold_bcs fclk_mhz=200
-- ss_high_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.902 mV (at least 57) at ss_high_cold_bcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.9026 mV (at most 63) at ss_high_cold_bcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ss_high_cold_bcs/spec
-- ss_high_hot_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake, met on the schematic: 33.1139 ns (at most 40) at ss_high_hot_bcs fclk_mhz=200
-- ss_high_hot_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_min, met on the schematic: 58.1399 mV (at least 57) at ss_high_hot_bcs fclk_mhz=200
-- ss_high_hot_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_max, met on the schematic: 58.2483 mV (at most 63) at ss_high_hot_bcs fclk_mhz=200
-- ff_low_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake, met on the schematic: 33.0957 ns (at most 40) at ff_low_cold_bcs fclk_mhz=200
-- ff_low_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_min, met on the schematic: 57.9881 mV (at least 57) at ff_low_cold_bcs fclk_mhz=200
-- ff_low_cold_bcs (bcf565e, 2026-12-24 18:21 UTC): row wake_read_differential_max, met on the schematic: 58.0587 mV (at most 63) at ff_low_cold_bcs fclk_mhz=200
-- ff_low_hot_bcs (bcf565e, 2026-12-24 18:23 UTC): row wake, met on the schematic: 33.1002 ns (at most 40) at ff_low_hot_bcs fclk_mhz=200
-- ff_low_hot_bcs (bcf565e, 2026-12-24 18:23 UTC): row wake_read_differential_min, met on the schematic: 57.183 mV (at least 57) at ff_low_hot_bcs fclk_mhz=200
-- ff_low_hot_bcs (bcf565e, 2026-12-24 18:23 UTC): row wake_read_differential_max, met on the schematic: 57.4602 mV (at most 63) at ff_low_hot_bcs fclk_mhz=200
-- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): row wake, met on the schematic: 27.9959 ns (at most 40) at ff_high_cold_bcs fclk_mhz=200
-- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_min, missed on the schematic: 56.3708 mV (at least 57) at ff_high_cold_bcs fclk_mhz=200
-- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_max, met on the schematic: 56.4661 mV (at most 63) at ff_high_cold_bcs fclk_mhz=200
-- ff_high_cold_bcs (bcf565e, 2026-12-24 18:24 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.3708 mV (at least 57) at ff_high_cold_bcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.4661 mV (at most 63) at ff_high_cold_bcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_high_cold_bcs/spec
-- ff_low_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake, met on the schematic: 33.0956 ns (at most 40) at ff_low_cold_wcs fclk_mhz=200
-- ff_low_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, met on the schematic: 57.9682 mV (at least 57) at ff_low_cold_wcs fclk_mhz=200
-- ff_low_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, met on the schematic: 58.035 mV (at most 63) at ff_low_cold_wcs fclk_mhz=200
-- ff_low_hot_wcs (bcf565e, 2026-12-24 18:24 UTC): row wake, met on the schematic: 33.1002 ns (at most 40) at ff_low_hot_wcs fclk_mhz=200
-- ff_low_hot_wcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_min, met on the schematic: 57.2727 mV (at least 57) at ff_low_hot_wcs fclk_mhz=200
-- ff_low_hot_wcs (bcf565e, 2026-12-24 18:24 UTC): row wake_read_differential_max, met on the schematic: 57.7696 mV (at most 63) at ff_low_hot_wcs fclk_mhz=200
-- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake, met on the schematic: 32.9957 ns (at most 40) at ff_high_cold_wcs fclk_mhz=200
-- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, missed on the schematic: 56.4333 mV (at least 57) at ff_high_cold_wcs fclk_mhz=200
-- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, met on the schematic: 56.5249 mV (at most 63) at ff_high_cold_wcs fclk_mhz=200
-- ff_high_cold_wcs (bcf565e, 2026-12-24 18:25 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.4333 mV (at least 57) at ff_high_cold_wcs fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.5249 mV (at most 63) at ff_high_cold_wcs fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_high_cold_wcs/spec
-- ff_high_hot_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake, met on the schematic: 33.012 ns (at most 40) at ff_high_hot_wcs fclk_mhz=200
-- ff_high_hot_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, met on the schematic: 57.809 mV (at least 57) at ff_high_hot_wcs fclk_mhz=200
-- ff_high_hot_wcs (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, met on the schematic: 58.3858 mV (at most 63) at ff_high_hot_wcs fclk_mhz=200
-- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): row wake, met on the schematic: 33.1739 ns (at most 40) at sf_low_hot fclk_mhz=200
-- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): row wake_read_differential_min, missed on the schematic: 56.9587 mV (at least 57) at sf_low_hot fclk_mhz=200
-- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): row wake_read_differential_max, met on the schematic: 57.005 mV (at most 63) at sf_low_hot fclk_mhz=200
-- sf_low_hot (bcf565e, 2026-12-24 18:26 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.9587 mV (at least 57) at sf_low_hot fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 57.005 mV (at most 63) at sf_low_hot fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-sf_low_hot/spec
-- sf_high_cold (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 33.0351 ns (at most 40) at sf_high_cold fclk_mhz=200
-- sf_high_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, met on the schematic: 58.3367 mV (at least 57) at sf_high_cold fclk_mhz=200
-- sf_high_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 58.4168 mV (at most 63) at sf_high_cold fclk_mhz=200
-- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 33.0549 ns (at most 40) at sf_high_hot fclk_mhz=200
-- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, missed on the schematic: 56.2181 mV (at least 57) at sf_high_hot fclk_mhz=200
-- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 56.2881 mV (at most 63) at sf_high_hot fclk_mhz=200
-- sf_high_hot (bcf565e, 2026-12-24 18:28 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 56.2181 mV (at least 57) at sf_high_hot fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 56.2881 mV (at most 63) at sf_high_hot fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-sf_high_hot/spec
-- fs_low_cold (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 33.1873 ns (at most 40) at fs_low_cold fclk_mhz=200
-- fs_low_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, met on the schematic: 58.1917 mV (at least 57) at fs_low_cold fclk_mhz=200
-- fs_low_cold (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 58.2674 mV (at most 63) at fs_low_cold fclk_mhz=200
-- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): row wake, met on the schematic: 38.1921 ns (at most 40) at fs_low_hot fclk_mhz=200
-- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_min, missed on the schematic: 55.4279 mV (at least 57) at fs_low_hot fclk_mhz=200
-- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): row wake_read_differential_max, met on the schematic: 55.6396 mV (at most 63) at fs_low_hot fclk_mhz=200
-- fs_low_hot (bcf565e, 2026-12-24 18:28 UTC): did not run to its rows (exit 1): row wake_read_differential_min, missed on the schematic: 55.4279 mV (at least 57) at fs_low_hot fclk_mhz=200 / row wake_read_differential_max, met on the schematic: 55.6396 mV (at most 63) at fs_low_hot fclk_mhz=200 / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-fs_low_hot/spec
-- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): row wake, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log
-- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log
-- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log
-- fs_high_cold (bcf565e, 2026-12-24 18:25 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at fs_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.44665e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-fs_high_cold/spec/wake/fs_high_cold_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-fs_high_cold/spec
+- ss_low_hot_wcs (8fb9189, 2026-12-24 22:54 UTC): row wake, met on the schematic: 38.2872 ns (at most 40) at ss_low_hot_wcs fclk_mhz=200
+- ss_low_hot_wcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_min, met on the schematic: 59.1373 mV (at least 57) at ss_low_hot_wcs fclk_mhz=200
+- ss_low_hot_wcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_max, met on the schematic: 59.4294 mV (at most 63) at ss_low_hot_wcs fclk_mhz=200
+- ss_high_cold_wcs (8fb9189, 2026-12-24 22:55 UTC): row wake, met on the schematic: 33.0854 ns (at most 40) at ss_high_cold_wcs fclk_mhz=200
+- ss_high_cold_wcs (8fb9189, 2026-12-24 22:55 UTC): row wake_read_differential_min, met on the schematic: 61.1968 mV (at least 57) at ss_high_cold_wcs fclk_mhz=200
+- ss_high_cold_wcs (8fb9189, 2026-12-24 22:55 UTC): row wake_read_differential_max, met on the schematic: 61.2857 mV (at most 63) at ss_high_cold_wcs fclk_mhz=200
+- ss_high_hot_wcs (8fb9189, 2026-12-24 22:54 UTC): row wake, met on the schematic: 33.1134 ns (at most 40) at ss_high_hot_wcs fclk_mhz=200
+- ss_high_hot_wcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_min, met on the schematic: 60.8423 mV (at least 57) at ss_high_hot_wcs fclk_mhz=200
+- ss_high_hot_wcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_max, met on the schematic: 60.8983 mV (at most 63) at ss_high_hot_wcs fclk_mhz=200
+- ss_low_cold_bcs (8fb9189, 2026-12-24 22:54 UTC): row wake, met on the schematic: 33.2765 ns (at most 40) at ss_low_cold_bcs fclk_mhz=200
+- ss_low_cold_bcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_min, met on the schematic: 60.0396 mV (at least 57) at ss_low_cold_bcs fclk_mhz=200
+- ss_low_cold_bcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_max, met on the schematic: 60.1178 mV (at most 63) at ss_low_cold_bcs fclk_mhz=200
+- ss_low_hot_bcs (8fb9189, 2026-12-24 22:54 UTC): row wake, met on the schematic: 38.2868 ns (at most 40) at ss_low_hot_bcs fclk_mhz=200
+- ss_low_hot_bcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_min, met on the schematic: 59.5585 mV (at least 57) at ss_low_hot_bcs fclk_mhz=200
+- ss_low_hot_bcs (8fb9189, 2026-12-24 22:54 UTC): row wake_read_differential_max, met on the schematic: 59.8367 mV (at most 63) at ss_low_hot_bcs fclk_mhz=200
+- ss_high_cold_bcs (8fb9189, 2026-12-24 22:59 UTC): row wake, met on the schematic: 33.0856 ns (at most 40) at ss_high_cold_bcs fclk_mhz=200
+- ss_high_cold_bcs (8fb9189, 2026-12-24 22:59 UTC): row wake_read_differential_min, met on the schematic: 61.2918 mV (at least 57) at ss_high_cold_bcs fclk_mhz=200
+- ss_high_cold_bcs (8fb9189, 2026-12-24 22:59 UTC): row wake_read_differential_max, met on the schematic: 61.3892 mV (at most 63) at ss_high_cold_bcs fclk_mhz=200
+- ss_high_hot_bcs (8fb9189, 2026-12-24 22:59 UTC): row wake, met on the schematic: 33.1133 ns (at most 40) at ss_high_hot_bcs fclk_mhz=200
+- ss_high_hot_bcs (8fb9189, 2026-12-24 22:59 UTC): row wake_read_differential_min, met on the schematic: 60.8285 mV (at least 57) at ss_high_hot_bcs fclk_mhz=200
+- ss_high_hot_bcs (8fb9189, 2026-12-24 22:59 UTC): row wake_read_differential_max, met on the schematic: 60.8827 mV (at most 63) at ss_high_hot_bcs fclk_mhz=200
+- ff_low_cold_bcs (8fb9189, 2026-12-24 23:00 UTC): row wake, met on the schematic: 33.0951 ns (at most 40) at ff_low_cold_bcs fclk_mhz=200
+- ff_low_cold_bcs (8fb9189, 2026-12-24 23:00 UTC): row wake_read_differential_min, met on the schematic: 60.6619 mV (at least 57) at ff_low_cold_bcs fclk_mhz=200
+- ff_low_cold_bcs (8fb9189, 2026-12-24 23:00 UTC): row wake_read_differential_max, met on the schematic: 60.7357 mV (at most 63) at ff_low_cold_bcs fclk_mhz=200
+- ff_low_hot_bcs (8fb9189, 2026-12-24 22:56 UTC): row wake, not measured: 1 of 1 runs gave no value: at ff_low_hot_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_bcs/spec/wake/ff_low_hot_bcs_fclk_mhz_200/run.log
+- ff_low_hot_bcs (8fb9189, 2026-12-24 22:56 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_low_hot_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_bcs/spec/wake/ff_low_hot_bcs_fclk_mhz_200/run.log
+- ff_low_hot_bcs (8fb9189, 2026-12-24 22:56 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_low_hot_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_bcs/spec/wake/ff_low_hot_bcs_fclk_mhz_200/run.log
+- ff_low_hot_bcs (8fb9189, 2026-12-24 22:56 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_low_hot_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_bcs/spec/wake/ff_low_hot_bcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_low_hot_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_bcs/spec/wake/ff_low_hot_bcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_low_hot_bcs/spec
+- ff_high_cold_bcs (8fb9189, 2026-12-24 22:56 UTC): row wake, not measured: 1 of 1 runs gave no value: at ff_high_cold_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_bcs/spec/wake/ff_high_cold_bcs_fclk_mhz_200/run.log
+- ff_high_cold_bcs (8fb9189, 2026-12-24 22:56 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_high_cold_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_bcs/spec/wake/ff_high_cold_bcs_fclk_mhz_200/run.log
+- ff_high_cold_bcs (8fb9189, 2026-12-24 22:56 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_high_cold_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_bcs/spec/wake/ff_high_cold_bcs_fclk_mhz_200/run.log
+- ff_high_cold_bcs (8fb9189, 2026-12-24 22:56 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_high_cold_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_bcs/spec/wake/ff_high_cold_bcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_high_cold_bcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_bcs/spec/wake/ff_high_cold_bcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_high_cold_bcs/spec
+- ff_low_cold_wcs (8fb9189, 2026-12-24 23:01 UTC): row wake, met on the schematic: 33.095 ns (at most 40) at ff_low_cold_wcs fclk_mhz=200
+- ff_low_cold_wcs (8fb9189, 2026-12-24 23:01 UTC): row wake_read_differential_min, met on the schematic: 60.5542 mV (at least 57) at ff_low_cold_wcs fclk_mhz=200
+- ff_low_cold_wcs (8fb9189, 2026-12-24 23:01 UTC): row wake_read_differential_max, met on the schematic: 60.6235 mV (at most 63) at ff_low_cold_wcs fclk_mhz=200
+- ff_low_hot_wcs (8fb9189, 2026-12-24 22:57 UTC): row wake, not measured: 1 of 1 runs gave no value: at ff_low_hot_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_wcs/spec/wake/ff_low_hot_wcs_fclk_mhz_200/run.log
+- ff_low_hot_wcs (8fb9189, 2026-12-24 22:57 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_low_hot_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_wcs/spec/wake/ff_low_hot_wcs_fclk_mhz_200/run.log
+- ff_low_hot_wcs (8fb9189, 2026-12-24 22:57 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_low_hot_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_wcs/spec/wake/ff_low_hot_wcs_fclk_mhz_200/run.log
+- ff_low_hot_wcs (8fb9189, 2026-12-24 22:57 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_low_hot_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_wcs/spec/wake/ff_low_hot_wcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_low_hot_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_low_hot_wcs/spec/wake/ff_low_hot_wcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_low_hot_wcs/spec
+- ff_high_cold_wcs (8fb9189, 2026-12-24 22:58 UTC): row wake, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_wcs/spec/wake/ff_high_cold_wcs_fclk_mhz_200/run.log
+- ff_high_cold_wcs (8fb9189, 2026-12-24 22:58 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_wcs/spec/wake/ff_high_cold_wcs_fclk_mhz_200/run.log
+- ff_high_cold_wcs (8fb9189, 2026-12-24 22:58 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_wcs/spec/wake/ff_high_cold_wcs_fclk_mhz_200/run.log
+- ff_high_cold_wcs (8fb9189, 2026-12-24 22:58 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_wcs/spec/wake/ff_high_cold_wcs_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/runs/wake-ff_high_cold_wcs/spec/wake/ff_high_cold_wcs_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-ff_high_cold_wcs/spec
+- ff_high_hot_wcs (8fb9189, 2026-12-24 23:02 UTC): row wake, met on the schematic: 33.012 ns (at most 40) at ff_high_hot_wcs fclk_mhz=200
+- ff_high_hot_wcs (8fb9189, 2026-12-24 23:02 UTC): row wake_read_differential_min, met on the schematic: 58.3926 mV (at least 57) at ff_high_hot_wcs fclk_mhz=200
+- ff_high_hot_wcs (8fb9189, 2026-12-24 23:02 UTC): row wake_read_differential_max, met on the schematic: 58.6985 mV (at most 63) at ff_high_hot_wcs fclk_mhz=200
+- sf_low_hot (8fb9189, 2026-12-24 23:03 UTC): row wake, met on the schematic: 33.1724 ns (at most 40) at sf_low_hot fclk_mhz=200
+- sf_low_hot (8fb9189, 2026-12-24 23:03 UTC): row wake_read_differential_min, met on the schematic: 60.8891 mV (at least 57) at sf_low_hot fclk_mhz=200
+- sf_low_hot (8fb9189, 2026-12-24 23:03 UTC): row wake_read_differential_max, met on the schematic: 60.9674 mV (at most 63) at sf_low_hot fclk_mhz=200
+- sf_high_cold (8fb9189, 2026-12-24 23:00 UTC): row wake, not measured: 1 of 1 runs gave no value: at sf_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.5169e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-sf_high_cold/spec/wake/sf_high_cold_fclk_mhz_200/run.log
+- sf_high_cold (8fb9189, 2026-12-24 23:00 UTC): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at sf_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.5169e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-sf_high_cold/spec/wake/sf_high_cold_fclk_mhz_200/run.log
+- sf_high_cold (8fb9189, 2026-12-24 23:00 UTC): row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at sf_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.5169e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-sf_high_cold/spec/wake/sf_high_cold_fclk_mhz_200/run.log
+- sf_high_cold (8fb9189, 2026-12-24 23:00 UTC): did not run to its rows (exit 1): row wake_read_differential_min, not measured: 1 of 1 runs gave no value: at sf_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.5169e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-sf_high_cold/spec/wake/sf_high_cold_fclk_mhz_200/run.log / row wake_read_differential_max, not measured: 1 of 1 runs gave no value: at sf_high_cold fclk_mhz=200, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.5169e-10, timestep = 1.25e-22: trouble with node "clk", tran simulation(s) aborted and 4 more; see build/crossings/runs/wake-sf_high_cold/spec/wake/sf_high_cold_fclk_mhz_200/run.log / Not a sign-off. Schematic of sg13g2_and2_1, hs_pswitch, hs_ladder, hs_trim, hs_wdrv and 19 more; runs in build/crossings/runs/wake-sf_high_cold/spec
+- sf_high_hot (8fb9189, 2026-12-24 23:05 UTC): row wake, met on the schematic: 33.0543 ns (at most 40) at sf_high_hot fclk_mhz=200
+- sf_high_hot (8fb9189, 2026-12-24 23:05 UTC): row wake_read_differential_min, met on the schematic: 59.3088 mV (at least 57) at sf_high_hot fclk_mhz=200
+- sf_high_hot (8fb9189, 2026-12-24 23:05 UTC): row wake_read_differential_max, met on the schematic: 59.3958 mV (at most 63) at sf_high_hot fclk_mhz=200
+- fs_low_cold (8fb9189, 2026-12-24 23:05 UTC): row wake, met on the schematic: 33.1867 ns (at most 40) at fs_low_cold fclk_mhz=200
+- fs_low_cold (8fb9189, 2026-12-24 23:05 UTC): row wake_read_differential_min, met on the schematic: 60.6189 mV (at least 57) at fs_low_cold fclk_mhz=200
+- fs_low_cold (8fb9189, 2026-12-24 23:05 UTC): row wake_read_differential_max, met on the schematic: 60.6872 mV (at most 63) at fs_low_cold fclk_mhz=200
+- fs_low_hot (8fb9189, 2026-12-24 23:08 UTC): row wake, met on the schematic: 38.191 ns (at most 40) at fs_low_hot fclk_mhz=200
+- fs_low_hot (8fb9189, 2026-12-24 23:08 UTC): row wake_read_differential_min, met on the schematic: 59.5503 mV (at least 57) at fs_low_hot fclk_mhz=200
+- fs_low_hot (8fb9189, 2026-12-24 23:08 UTC): row wake_read_differential_max, met on the schematic: 59.6402 mV (at most 63) at fs_low_hot fclk_mhz=200
+- fs_high_cold (8fb9189, 2026-12-24 23:09 UTC): row wake, met on the schematic: 33.0425 ns (at most 40) at fs_high_cold fclk_mhz=200
+- fs_high_cold (8fb9189, 2026-12-24 23:09 UTC): row wake_read_differential_min, met on the schematic: 60.3751 mV (at least 57) at fs_high_cold fclk_mhz=200
+- fs_high_cold (8fb9189, 2026-12-24 23:09 UTC): row wake_read_differential_max, met on the schematic: 60.6389 mV (at most 63) at fs_high_cold fclk_mhz=200
 
 ## column
 

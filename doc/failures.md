@@ -74,6 +74,8 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **'Timestep too small' at the clock node came back in CI.** With the power-down release moved from 5.2 ns to 0.2 ns, to shorten the column and wake runs, CI's run of 93409ab stopped in the column at sf_cold (1.31 ns), in two of the eight mismatch samples of the column at tt (0.75 ns) and in the wake at ss_cold (4.58 ns), each at CLK while VDDP ramped. Restoring the release at 5.2 ns did not end it: sample 7 at tt then stopped at 3.16 ns, just after CLK's first falling edge, with PD still high. Every stop of the whole-column decks fell within the first 6 ns, and none in the wake bench's later power-downs of 40 ns with the clock running, so the operating point taken in power-down, with every sequencer node at 0 V, is where the trouble starts. Runs of the column's first 16 ns over the five corners, the eight mismatch samples at tt, three relative tolerances and two gmin (78 runs each) stopped 4 times as they were; 2 times with gmin = 1e-11; 3 times with maxord = 1; 7 and 5 times with rshunt = 1e11 and 1e10; 2 times with vntol = 1e-5 alone; and exactly as before with itl4 = 30 or 100 or trtol = 7, so Newton failed at every step size rather than converging slowly. A VDD-domain clock gate in front of the sequencer (an AND gate with PD and the kit's latch clock gate on PGOOD, so that no edge reached the sequencer while VDDP was off or ramping) still stopped once in 78 runs at CLK, now at the AND gate's input, and was taken out again: the clock reaching a powered-down sequencer is harmless to the circuit, and the gate only moved the stop. The whole-column decks now start powered and power down at 0.2 ns, as the column does between bursts, and Newton's voltage tolerance is 10 uV (vntol = 1e-5, the relative 1e-3 still ruling above 10 mV): 1 stop in 78 with the powered start alone, and none in 78 with both.
 
+**The powered operating point did not converge everywhere.** With the column powered at the operating point, ngspice's dynamic gmin, true gmin and source stepping all failed for the wake deck at ss_cold in the first full run of b7c6720, and at fs_hot the column and wake decks reached it only by source stepping. Newton's first try there leaves a state that the stepping cannot leave, and the wake decks now start with gmin stepping (noopiter), which converged at the five corners. The crossings still found no operating point for the wake deck at ff 1.32 V -40 C and ff 1.08 V 85 C with either passives and at sf 1.32 V -40 C (`make crossings`, 8fb9189). Finer gmin steps (gminsteps = 100) converged at one of them by another path, but that path also changes the operating point at the five corners, and with it the runs that CI makes. The operating point taken in power-down converges everywhere, and it is what brings back the stops of the entry above, so neither start serves every corner, and those crossings stand in signoff/pending.
+
 **The bit-line differential was read after the latch had kicked back.** Timing each word line from SAE's half-swing crossing left 78 mV at tt instead of 60 mV: by half swing the latch is already resolving and drives the bit lines through the closing pass gates (BL rose to 1.33 V). SAE now counts as risen at a tenth of VDD, in the first pass and in the measure.
 
 **Bisection points near the offset were still resolving at ss_cold.** Four of 40 seeds at ss_cold stopped with an undecided decision 1.35 ns after SAE (OUT 0.57 V, OUTB 0.39 V). A decision that is undecided at the end of its run is now repeated with a 4 ns window; the calibration decisions are judged 2.4 ns after SAE, as the sequencer's next edge would judge them.
@@ -87,6 +89,8 @@ Each entry is a failure met while designing the column, with its cause and the f
 **A short pilot ladder left reads at 63.6 to 63.9 mV at ss_cold.** There the bit lines are released about 0.25 ns into the word-line pulse, and the change after the fall peaks near the target, so seven pilots were too coarse. The ladder is denser, and the read slopes are taken from half the target to the target, because a slope over 5 mV caught the release's ripple.
 
 **Edges alone overshoot at ff_hot.** A 1 ps word-line pulse already builds 52 mV there, so the pilot ladder goes down to 1 ps and extrapolates past its ends.
+
+**The column's reads stood 2.5 mV short at ss_cold.** With the extracted core, the column at ss_cold read with 56.5 to 58.1 mV at SAE (`signoff run signoff/hatch_sense.toml` of b7c6720), under its own 57 mV row, while tt stood at 59.2 to 61.2 mV. The pilots that measure the change after the word line falls were read back to back on one cell, each after a read of its own data, while every read of the checkerboard follows a read of the other data. The pilots now alternate between the last two reads' cells, and ss_cold reads with 58.8 to 60.3 mV and tt with 59.3 to 61.4 mV (`signoff sim signoff/hatch_sense.toml column --corner ss_cold --samples 0`, and at tt).
 
 **The first read after a wake builds less than the pilots.** The wake bench set its first read from pilots read back to back, one every cycle, and the first read after READY got 2 to 9 mV less. With the extracted core it fell below the 57 mV row: 55.5 mV at fs_hot in CI's run of 93409ab, 55.5 mV at ss_cold against 61.5 mV for the reads after it (`signoff sim signoff/hatch_sense.toml wake --corner ss_cold --samples 0`, extracted core), and 50.6 to 56.9 mV at six crossings (doc/crossings.md). The cause is the bit lines' residue: a read that follows a read of the same cell starts with the last read's differential not quite equalized, while the first read after a wake follows idle calibration cycles in which the bit lines were fully precharged. The pilots now come every other cycle with the column deselected between them, so that each starts from bit lines that an idle cycle has precharged; the first read after a wake then builds 59.9 mV at ss_cold and 60.4 mV at tt (`signoff sim signoff/hatch_sense.toml wake --corner ss_cold --samples 0`, and at tt).
 
