@@ -53,7 +53,10 @@ def deck(header, cells, stdcells):
     lines += ["", "* read widths and rows, set by the search"]
     lines += [f".param w{read}=300p s{read}=1" for read in range(READS)]
     select = Wave().set(edge(0) - 1.5, True).set(edge(READS) - 1.5, False)
-    lines += [""] + decks.supplies() + decks.controls(decks.first_power_down(RELEASE_NS), select, Wave(), Wave())
+
+    # Take the operating point in power-down: started powered, as the column decks are, ngspice
+    # found none for XMN2 widened by 2 percent.
+    lines += [""] + decks.supplies() + decks.controls(Wave(start=True).set(RELEASE_NS, False), select, Wave(), Wave())
     lines += ["* word lines through the row drivers, enabled by READY"] + word_line(0, True) + word_line(1, False)
     lines += [f"Vwl{row} wl{row} 0 0" for row in range(2, decks.ROWS)] + [""]
     lines += decks.column()

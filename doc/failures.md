@@ -74,7 +74,7 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **'Timestep too small' at the clock node came back in CI.** With the power-down release moved from 5.2 ns to 0.2 ns, to shorten the column and wake runs, CI's run of 93409ab stopped in the column at sf_cold (1.31 ns), in two of the eight mismatch samples of the column at tt (0.75 ns) and in the wake at ss_cold (4.58 ns), each at CLK while VDDP ramped. Restoring the release at 5.2 ns did not end it: sample 7 at tt then stopped at 3.16 ns, just after CLK's first falling edge, with PD still high. Every stop of the whole-column decks fell within the first 6 ns, and none in the wake bench's later power-downs of 40 ns with the clock running, so the operating point taken in power-down, with every sequencer node at 0 V, is where the trouble starts. Runs of the column's first 16 ns over the five corners, the eight mismatch samples at tt, three relative tolerances and two gmin (78 runs each) stopped 4 times as they were; 2 times with gmin = 1e-11; 3 times with maxord = 1; 7 and 5 times with rshunt = 1e11 and 1e10; 2 times with vntol = 1e-5 alone; and exactly as before with itl4 = 30 or 100 or trtol = 7, so Newton failed at every step size rather than converging slowly. A VDD-domain clock gate in front of the sequencer (an AND gate with PD and the kit's latch clock gate on PGOOD, so that no edge reached the sequencer while VDDP was off or ramping) still stopped once in 78 runs at CLK, now at the AND gate's input, and was taken out again: the clock reaching a powered-down sequencer is harmless to the circuit, and the gate only moved the stop. The whole-column decks now start powered and power down at 0.2 ns, as the column does between bursts, and Newton's voltage tolerance is 10 uV (vntol = 1e-5, the relative 1e-3 still ruling above 10 mV): 1 stop in 78 with the powered start alone, and none in 78 with both.
 
-**The powered operating point did not converge everywhere.** With the column powered at the operating point, ngspice's dynamic gmin, true gmin and source stepping all failed for the wake deck at ss_cold in the first full run of b7c6720, and at fs_hot the column and wake decks reached it only by source stepping. Newton's first try there leaves a state that the stepping cannot leave, and the wake decks now start with gmin stepping (noopiter), which converged at the five corners. The crossings still found no operating point for the wake deck at ff 1.32 V -40 C and ff 1.08 V 85 C with either passives and at sf 1.32 V -40 C (`make crossings`, 8fb9189). Finer gmin steps (gminsteps = 100) converged at one of them by another path, but that path also changes the operating point at the five corners, and with it the runs that CI makes. The operating point taken in power-down converges everywhere, and it is what brings back the stops of the entry above, so neither start serves every corner, and those crossings stand in signoff/pending.
+**The powered operating point did not converge everywhere.** With the column powered at the operating point, ngspice's dynamic gmin, true gmin and source stepping all failed for the wake deck at ss_cold in the first full run of b7c6720, and at fs_hot the column and wake decks reached it only by source stepping. Newton's first try there leaves a state that the stepping cannot leave, and the wake decks now start with gmin stepping (noopiter), which converged at the five corners. The crossings still found no operating point for the wake deck at ff 1.32 V -40 C and ff 1.08 V 85 C with either passives and at sf 1.32 V -40 C (`make crossings`, 8fb9189). Finer gmin steps (gminsteps = 100) converged at one of them by another path, but that path also changes the operating point at the five corners, and with it the runs that CI makes. The operating point taken in power-down converges everywhere, and it is what brings back the stops of the entry above, so neither start serves every corner, and those crossings stand in signoff/pending. The planted-offset test's deck, started powered as well, found no operating point with XMN2 widened by 2 percent in CI's run of bfb130f, so that test keeps its operating point in power-down, where all six cases ran.
 
 **The bit-line differential was read after the latch had kicked back.** Timing each word line from SAE's half-swing crossing left 78 mV at tt instead of 60 mV: by half swing the latch is already resolving and drives the bit lines through the closing pass gates (BL rose to 1.33 V). SAE now counts as risen at a tenth of VDD, in the first pass and in the measure.
 
