@@ -45,16 +45,17 @@ def offset_histogram(run, corner, output):
 
 
 def column_waves(run, output):
-    folder = next((run / "spec/column").glob("tt_*"), None)
+    folder = next((path for path in (run / "spec/column").glob("tt_*") if "sample" not in path.name), None)
     if folder is None:
         raise SystemExit(f"no column run at tt under {run}")
-    names = ("v(dout)", "v(xcol.sae)", "v(xcol.xanalog.bl)", "v(xcol.xanalog.blb)")
+    names = ("v(dout)", "v(xcol.sae)", "v(xcol.xanalog.out)", "v(xcol.xanalog.outb)")
     table = read_table(folder / "column.txt", ("time",) + names)
     window = (table["time"] > 138e-9) & (table["time"] < 163e-9)
     time = table["time"][window] * 1e9
     figure, (upper, lower) = plot.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    upper.plot(time, table["v(xcol.xanalog.bl)"][window], label="BL")
-    upper.plot(time, table["v(xcol.xanalog.blb)"][window], label="BLB")
+    # plot the latch nodes, which follow the bit lines through the pass gates until SAE
+    upper.plot(time, table["v(xcol.xanalog.out)"][window], label="OUT")
+    upper.plot(time, table["v(xcol.xanalog.outb)"][window], label="OUTB")
     upper.set_ylabel("V")
     upper.legend(loc="lower left")
     lower.plot(time, table["v(xcol.sae)"][window], label="SAE")
@@ -62,7 +63,7 @@ def column_waves(run, output):
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("V")
     lower.legend(loc="upper left")
-    upper.set_title("Column reads of alternating data at tt, 200 MHz (schematic)")
+    upper.set_title("Column reads of alternating data at tt, 200 MHz (extracted core)")
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")

@@ -52,32 +52,35 @@ PD high clamps VDDP to VSS, forces PGOOD low, clears the trim code and turns off
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 93409ab with an empty HOME, 8 cores (`signoff run signoff/hatch_sense.toml`, and `signoff run signoff/hs_core.toml` in the same clone). In every row the sense-amplifier core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, with junction areas on every MOS and estimated wire loads; signoff labels such a run "schematic" because not every block is drawn. The table is typed out by `tools/results.py` from the run's spec/values.csv. Offsets are input-referred: BL minus BLB must exceed the offset to read 1, and 40 fixed seeds are drawn at each corner. A margin is the distance to the nearer bound.
+The figures below come from `.ci/run` on a clean clone of commit cdc0bc7 with an empty HOME, 8 cores (`signoff run signoff/hatch_sense.toml`, and `signoff run signoff/hs_core.toml` in the same clone). In every row the sense-amplifier core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, with junction areas on every MOS and estimated wire loads; signoff labels such a run "schematic" because not every block is drawn. The table is typed out by `tools/results.py` from the run's spec/values.csv. Offsets are input-referred: BL minus BLB must exceed the offset to read 1, and 40 fixed seeds are drawn at each corner. A margin is the distance to the nearer bound. function_tt is the largest bit-error count of the eight mismatch seeds of the whole column at tt.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| offset_cal_sigma | mV | at most 8 | 2.43 | 2.39 | 2.5 | 2.36 | 2.62 | 5.38 | schematic |
-| offset_cal_sigma_tt | mV | at most 6 | 2.43 |  |  |  |  |  | schematic |
-| offset_uncal_sigma_tt | mV | stretch | 5.28 |  |  |  |  |  | schematic |
-| offset_cal_mean_tt | mV | stretch | -0.503 |  |  |  |  |  | schematic |
-| offset_uncal_mean_tt | mV | stretch | 0.044 |  |  |  |  |  | schematic |
+| offset_cal_sigma | mV | at most 8 | 2.42 | 2.39 | 2.51 | 2.35 | 2.6 | 5.4 | schematic |
+| offset_cal_sigma_tt | mV | at most 6 | 2.42 |  |  |  |  |  | schematic |
+| offset_uncal_sigma_tt | mV | stretch | 5.27 |  |  |  |  |  | schematic |
+| offset_cal_mean_tt | mV | stretch | -0.505 |  |  |  |  |  | schematic |
+| offset_uncal_mean_tt | mV | stretch | 0.0367 |  |  |  |  |  | schematic |
 | offset_cal_sigma_ss_cold | mV | stretch |  | 2.39 |  |  |  |  | schematic |
-| offset_uncal_sigma_ss_cold | mV | stretch |  | 5.13 |  |  |  |  | schematic |
-| offset_cal_sigma_ff_hot | mV | stretch |  |  | 2.5 |  |  |  | schematic |
-| offset_uncal_sigma_ff_hot | mV | stretch |  |  | 5.31 |  |  |  | schematic |
-| offset_cal_sigma_sf_cold | mV | stretch |  |  |  | 2.36 |  |  | schematic |
+| offset_uncal_sigma_ss_cold | mV | stretch |  | 5.11 |  |  |  |  | schematic |
+| offset_cal_sigma_ff_hot | mV | stretch |  |  | 2.51 |  |  |  | schematic |
+| offset_uncal_sigma_ff_hot | mV | stretch |  |  | 5.32 |  |  |  | schematic |
+| offset_cal_sigma_sf_cold | mV | stretch |  |  |  | 2.35 |  |  | schematic |
 | offset_uncal_sigma_sf_cold | mV | stretch |  |  |  | 5.17 |  |  | schematic |
-| offset_cal_sigma_fs_hot | mV | stretch |  |  |  |  | 2.62 |  | schematic |
-| offset_uncal_sigma_fs_hot | mV | stretch |  |  |  |  | 5.37 |  | schematic |
+| offset_cal_sigma_fs_hot | mV | stretch |  |  |  |  | 2.6 |  | schematic |
+| offset_uncal_sigma_fs_hot | mV | stretch |  |  |  |  | 5.36 |  | schematic |
 | sae_delay | ns | at most 1.2 | 0.441 | 0.642 | 0.354 | 0.537 | 0.398 | 0.558 | schematic |
+| wake | ns | at most 40 | 33.1 | 38.3 | 33 | 33.2 | 33.1 | 1.72 | schematic |
 | pd_leakage | nA | at most 25 | 0.838 | 0.141 | 20.8 | 0.289 | 5.84 | 4.23 | schematic |
 | active_power | uW | at most 120 | 106 |  |  |  |  | 14.3 | schematic |
+| function_tt |  | at most 0 | 0 to 0 |  |  |  |  | 0 | schematic |
+| function |  | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | cal1_agrees_tt |  | at least 0.9 | 0.975 |  |  |  |  | 0.075 | schematic |
 | pd_vddp_clamped | mV | at most 20 | -0.119 | -0.14 | -0.121 | -0.129 | -0.132 | 20.1 | schematic |
 | step_m | mV | 5.91 to 7.7 | 7.03 | 6.05 | 7.42 | 6.25 | 7.13 | 0.278 | schematic |
-| step_n | mV | 2.42 to 3.33 | 3.03 | 2.64 | 3.22 | 2.73 | 3.03 | 0.107 | schematic |
-| step_m_vs | mV | 5.91 to 7.7 | 6.93 | 6.05 | 7.32 | 6.35 | 7.03 | 0.376 | schematic |
-| step_n_vs | mV | 2.42 to 3.33 | 2.93 | 2.73 | 3.12 | 2.73 | 3.03 | 0.205 | schematic |
+| step_n | mV | 2.42 to 3.33 | 3.03 | 2.64 | 3.22 | 2.73 | 3.12 | 0.107 | schematic |
+| step_m_vs | mV | 5.91 to 7.7 | 6.93 | 6.05 | 7.42 | 6.25 | 7.13 | 0.278 | schematic |
+| step_n_vs | mV | 2.42 to 3.33 | 2.93 | 2.64 | 3.12 | 2.73 | 3.03 | 0.205 | schematic |
 | step_m_tt | mV | stretch | 7.03 |  |  |  |  |  | schematic |
 | step_m_ss_cold | mV | stretch |  | 6.05 |  |  |  |  | schematic |
 | step_m_ff_hot | mV | stretch |  |  | 7.42 |  |  |  | schematic |
@@ -87,20 +90,25 @@ The figures below come from `.ci/run` on a clean clone of commit 93409ab with an
 | step_n_ss_cold | mV | stretch |  | 2.64 |  |  |  |  | schematic |
 | step_n_ff_hot | mV | stretch |  |  | 3.22 |  |  |  | schematic |
 | step_n_sf_cold | mV | stretch |  |  |  | 2.73 |  |  | schematic |
-| step_n_fs_hot | mV | stretch |  |  |  |  | 3.03 |  | schematic |
+| step_n_fs_hot | mV | stretch |  |  |  |  | 3.12 |  | schematic |
 | step_m_vs_tt | mV | stretch | 6.93 |  |  |  |  |  | schematic |
 | step_m_vs_ss_cold | mV | stretch |  | 6.05 |  |  |  |  | schematic |
-| step_m_vs_ff_hot | mV | stretch |  |  | 7.32 |  |  |  | schematic |
-| step_m_vs_sf_cold | mV | stretch |  |  |  | 6.35 |  |  | schematic |
-| step_m_vs_fs_hot | mV | stretch |  |  |  |  | 7.03 |  | schematic |
+| step_m_vs_ff_hot | mV | stretch |  |  | 7.42 |  |  |  | schematic |
+| step_m_vs_sf_cold | mV | stretch |  |  |  | 6.25 |  |  | schematic |
+| step_m_vs_fs_hot | mV | stretch |  |  |  |  | 7.13 |  | schematic |
 | step_n_vs_tt | mV | stretch | 2.93 |  |  |  |  |  | schematic |
-| step_n_vs_ss_cold | mV | stretch |  | 2.73 |  |  |  |  | schematic |
+| step_n_vs_ss_cold | mV | stretch |  | 2.64 |  |  |  |  | schematic |
 | step_n_vs_ff_hot | mV | stretch |  |  | 3.12 |  |  |  | schematic |
 | step_n_vs_sf_cold | mV | stretch |  |  |  | 2.73 |  |  | schematic |
 | step_n_vs_fs_hot | mV | stretch |  |  |  |  | 3.03 |  | schematic |
 | trim_slope | mV/V | stretch | 175 | 167 | 169 | 173 | 161 |  | schematic |
 | wake_pd_in_cal2 | ns | at most 40 | 32.1 |  |  |  |  | 7.9 | schematic |
 | wake_pd_in_read | ns | at most 40 | 33.1 |  |  |  |  | 6.9 | schematic |
+| vddp_droop | mV | at most 50 | 35.3 | 27.9 | 44.3 | 28.9 | 41.7 | 5.74 | schematic |
+| read_differential_min | mV | at least 57 | 59.3 | 58.8 | 59.4 | 59 | 59.2 | 1.81 | schematic |
+| read_differential_max | mV | at most 63 | 61.4 | 60.3 | 61 | 60.2 | 60.9 | 1.57 | schematic |
+| wake_read_differential_min | mV | at least 57 | 60.4 | 60 | 58.6 | 61.3 | 58.7 | 1.65 | schematic |
+| wake_read_differential_max | mV | at most 63 | 60.5 | 60.1 | 58.9 | 61.4 | 58.9 | 1.61 | schematic |
 
 The drawn core alone (`signoff/hs_core.toml`: DRC clean, LVS match, area 306.74 um2, 15.2 by 20.15 um):
 
@@ -108,19 +116,9 @@ The drawn core alone (`signoff/hs_core.toml`: DRC clean, LVS match, area 306.74 
 |---|---|---|---|---|---|---|---|---|---|
 | core_sae_delay | ns | at most 1.2 | 0.441 | 0.643 | 0.354 | 0.538 | 0.399 | 0.557 | extracted core |
 
-Calibrated over uncalibrated sigma is 0.460 at tt (limit 0.65) and 0.487 at the worst corner (stretch 0.5). The goals hold each step within 1.1 to 1.5 sigma (M) and 0.45 to 0.65 sigma (N) of its own corner's uncalibrated sigma: M is 1.18 to 1.40 sigma and N 0.51 to 0.61 sigma.
+Calibrated over uncalibrated sigma is 0.460 at tt (limit 0.65) and 0.484 at the worst corner (stretch 0.5). The goals hold each step within 1.1 to 1.5 sigma (M) and 0.45 to 0.65 sigma (N) of its own corner's uncalibrated sigma: M is 1.18 to 1.40 sigma and N 0.52 to 0.61 sigma. vddp_droop, read_differential_min and read_differential_max (column bench) and wake_read_differential_min and wake_read_differential_max (wake bench, the first read after each of two wakes) are the project's own rows. Every row that the column has built is met at every corner, and `signoff run` ends in SIGNOFF OPEN only on the model, logic and flow rows that signoff/pending lists.
 
-The column, wake and function rows did not all run in that CI run. ngspice stopped with 'timestep too small' at the clock node, while VDDP ramps after the release from power-down, in the column at sf_cold, in 2 of the 8 mismatch samples of the column at tt, and in the wake at ss_cold. Where they ran, from the same run folders:
-
-| Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| Column bit errors, checkerboard and inverse | 0 | 0 (and 0 in 6 of 8 samples) | 0 | 0 | not run | 0 |
-| Differential at SAE, lowest and highest (mV) | 57 to 63 (own) | 59.2, 61.2 | 56.7, 58.1 | 59.4, 61.0 | not run | 59.2, 60.7 |
-| VDDP droop while active (mV) | at most 50 (own) | 35.3 | 27.9 | 44.3 | not run | 41.7 |
-| PD release to READY and a correct first read (ns) | at most 40 | 33.1 | not run | 33.0 | 33.2 | 33.1 |
-| First read after the wake at SAE (mV) | 57 to 63 (own) | 57.7 | not run | 57.5 | 58.2 | 55.5 |
-
-These misses stand in `signoff/pending`. The planted-offset test (`tests/test_planted_offset.py`, same CI run) wakes the whole column with the synthesised sequencer and searches the residual offset with the code it left:
+The planted-offset test (`tests/test_planted_offset.py`, same CI run) wakes the whole column with the synthesised sequencer and searches the residual offset with the code it left:
 
 | Planted device | Before (mV) | After, in the column (mV) | Offset bench, calibrated (mV) | Code |
 |---|---|---|---|---|
@@ -128,23 +126,23 @@ These misses stand in `signoff/pending`. The planted-offset test (`tests/test_pl
 | XMN1 x1.055 (between N and M) | +4.93 | +2.29 +- 0.33 | +1.61 | TRIM1 |
 | XMN1 x1.13 (above M) | +10.89 | +4.11 +- 0.25 | +3.27 | TRIM0 |
 | XMN2 x1.02 (below N) | -1.81 | +1.62 +- 0.20 | +1.42 | TRIM3 |
-| XMN2 x1.055 (between N and M) | -4.93 | -2.18 +- 0.37 | -1.61 | TRIM3 |
+| XMN2 x1.055 (between N and M) | -4.93 | -2.18 +- 0.37 | -1.71 | TRIM3 |
 | XMN2 x1.13 (above M) | -10.89 | -4.17 +- 0.24 | -3.27 | TRIM2 |
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md.
+The crossings of process, supply, temperature and passives are in doc/crossings.md. At five of the twenty crossings ngspice finds no operating point for the wake deck, which starts with the column powered, and the column's crossings have not run since its pilots changed (signoff/pending).
 
 ### Run time
 
-From `.ci/run` on a clean clone of commit 93409ab with an empty HOME, 8 cores, while no other job ran:
+From `.ci/run` on a clean clone of commit cdc0bc7 with an empty HOME, 8 cores, while no other job ran:
 
 | What | Time |
 |---|---|
-| pytest, 75 cases on 8 workers (the six planted-offset cases take about 4.5 min each) | 6.5 min |
-| `signoff run signoff/hatch_sense.toml` (offset 200 samples at 20 to 37 s each, 13 column runs of about 8 min) | about 31 min |
+| pytest, 75 cases on 8 workers, beside `signoff run` (six of them are the planted-offset cases) | 10.7 min |
+| `signoff run signoff/hatch_sense.toml`, beside pytest (200 offset samples of 12 to 49 s, 13 column runs of 10 to 12 min) | 39.3 min |
 | `signoff run signoff/hs_core.toml` | 15 s |
-| `.ci/run`, package installs included, up to the failure of `signoff run` that led to the pending rows | 37.5 min |
+| `.ci/run`, package installs included | 40.4 min |
 
-This is over the 30 minutes that CI aims at. The offset bench, which now simulates the power switch, the kit buffers and the extracted core, takes about twice its earlier time a sample.
+This is over the 30 minutes that CI aims at. In this run the thirteen whole-column runs took 8,500 core-seconds, the 200 offset samples 5,300 and the five wake runs 2,000, so eight cores need about 33 minutes for these alone even when fully packed.
 
 ## Building and testing
 
