@@ -129,7 +129,7 @@ The planted-offset test (`tests/test_planted_offset.py`, same CI run) wakes the 
 | XMN2 x1.055 (between N and M) | -4.93 | -2.18 +- 0.37 | -1.71 | TRIM3 |
 | XMN2 x1.13 (above M) | -10.89 | -4.17 +- 0.24 | -3.27 | TRIM2 |
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md. At five of the twenty crossings ngspice finds no operating point for the wake deck, which starts with the column powered, and the column's crossings have not run since its pilots changed (signoff/pending).
+The crossings of process, supply, temperature and passives are in doc/crossings.md. At five of the twenty crossings ngspice finds no operating point for the wake deck, and at one for the column deck, both of which start with the column powered (signoff/pending); every other crossing meets the column's and the wake's rows.
 
 ### Run time
 

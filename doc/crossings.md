@@ -665,42 +665,84 @@ Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one 
 
 ## column
 
-- ss_low_hot_wcs: not run
-- ss_high_cold_wcs: not run
-- ss_high_hot_wcs: not run
-- ss_low_cold_bcs: not run
-- ss_low_hot_bcs: not run
-- ss_high_cold_bcs: not run
-- ss_high_hot_bcs: not run
-- ff_low_cold_bcs: not run
-- ff_low_hot_bcs: not run
-- ff_high_cold_bcs: not run
-- ff_low_cold_wcs: not run
-- ff_low_hot_wcs: not run
-- ff_high_cold_wcs: not run
-- ff_high_hot_wcs: not run
-- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at sf_low_hot dbl_mv=60 fclk_mhz=200
-- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 33.853 mV (at most 50) at sf_low_hot dbl_mv=60 fclk_mhz=200
-- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 57.7231 mV (at least 57) at sf_low_hot dbl_mv=60 fclk_mhz=200
-- sf_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 59.7251 mV (at most 63) at sf_low_hot dbl_mv=60 fclk_mhz=200
-- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at sf_high_cold dbl_mv=60 fclk_mhz=200
-- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 34.6135 mV (at most 50) at sf_high_cold dbl_mv=60 fclk_mhz=200
-- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 59.3938 mV (at least 57) at sf_high_cold dbl_mv=60 fclk_mhz=200
-- sf_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 60.8783 mV (at most 63) at sf_high_cold dbl_mv=60 fclk_mhz=200
-- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at sf_high_hot dbl_mv=60 fclk_mhz=200
-- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 40.132 mV (at most 50) at sf_high_hot dbl_mv=60 fclk_mhz=200
-- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 59.0418 mV (at least 57) at sf_high_hot dbl_mv=60 fclk_mhz=200
-- sf_high_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 60.8165 mV (at most 63) at sf_high_hot dbl_mv=60 fclk_mhz=200
-- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at fs_low_cold dbl_mv=60 fclk_mhz=200
-- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 30.3577 mV (at most 50) at fs_low_cold dbl_mv=60 fclk_mhz=200
-- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 58.4607 mV (at least 57) at fs_low_cold dbl_mv=60 fclk_mhz=200
-- fs_low_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 61.4815 mV (at most 63) at fs_low_cold dbl_mv=60 fclk_mhz=200
-- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at fs_low_hot dbl_mv=60 fclk_mhz=200
-- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 35.6849 mV (at most 50) at fs_low_hot dbl_mv=60 fclk_mhz=200
-- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, missed on the schematic: 55.3709 mV (at least 57) at fs_low_hot dbl_mv=60 fclk_mhz=200
-- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 58.0361 mV (at most 63) at fs_low_hot dbl_mv=60 fclk_mhz=200
-- fs_low_hot (bcf565e+, 2026-12-24 18:35 UTC): did not run to its rows (exit 1): row read_differential_min, missed on the schematic: 55.3709 mV (at least 57) at fs_low_hot dbl_mv=60 fclk_mhz=200 / row read_differential_max, met on the schematic: 58.0361 mV (at most 63) at fs_low_hot dbl_mv=60 fclk_mhz=200 / Not a sign-off. Schematic of hs_pswitch, hs_ladder, hs_trim, hs_wdrv, hs_olatch and 19 more; runs in build/crossings/runs/column-fs_low_hot/spec
-- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row function, met on the schematic: 0 (at most 0) at fs_high_cold dbl_mv=60 fclk_mhz=200
-- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row vddp_droop, met on the schematic: 35.2124 mV (at most 50) at fs_high_cold dbl_mv=60 fclk_mhz=200
-- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_min, met on the schematic: 59.8973 mV (at least 57) at fs_high_cold dbl_mv=60 fclk_mhz=200
-- fs_high_cold (bcf565e+, 2026-12-24 18:35 UTC): row read_differential_max, met on the schematic: 61.5 mV (at most 63) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- ss_low_hot_wcs (568bb2f, 2026-12-25 00:48 UTC): row function, met on the schematic: 0 (at most 0) at ss_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_wcs (568bb2f, 2026-12-25 00:48 UTC): row vddp_droop, met on the schematic: 33.4488 mV (at most 50) at ss_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_wcs (568bb2f, 2026-12-25 00:48 UTC): row read_differential_min, met on the schematic: 58.1255 mV (at least 57) at ss_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_wcs (568bb2f, 2026-12-25 00:48 UTC): row read_differential_max, met on the schematic: 60.6031 mV (at most 63) at ss_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_wcs (568bb2f, 2026-12-25 00:47 UTC): row function, met on the schematic: 0 (at most 0) at ss_high_cold_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_wcs (568bb2f, 2026-12-25 00:47 UTC): row vddp_droop, met on the schematic: 32.6269 mV (at most 50) at ss_high_cold_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_wcs (568bb2f, 2026-12-25 00:47 UTC): row read_differential_min, met on the schematic: 59.6596 mV (at least 57) at ss_high_cold_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_wcs (568bb2f, 2026-12-25 00:47 UTC): row read_differential_max, met on the schematic: 60.6551 mV (at most 63) at ss_high_cold_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_wcs (568bb2f, 2026-12-25 00:47 UTC): row function, met on the schematic: 0 (at most 0) at ss_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_wcs (568bb2f, 2026-12-25 00:47 UTC): row vddp_droop, met on the schematic: 38.5027 mV (at most 50) at ss_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_wcs (568bb2f, 2026-12-25 00:47 UTC): row read_differential_min, met on the schematic: 59.553 mV (at least 57) at ss_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_wcs (568bb2f, 2026-12-25 00:47 UTC): row read_differential_max, met on the schematic: 61.0502 mV (at most 63) at ss_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ss_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row function, met on the schematic: 0 (at most 0) at ss_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row vddp_droop, met on the schematic: 29.5499 mV (at most 50) at ss_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_min, met on the schematic: 58.8817 mV (at least 57) at ss_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_max, met on the schematic: 60.1083 mV (at most 63) at ss_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row function, met on the schematic: 0 (at most 0) at ss_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row vddp_droop, met on the schematic: 35.0157 mV (at most 50) at ss_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_min, met on the schematic: 58.6562 mV (at least 57) at ss_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_low_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_max, met on the schematic: 59.9606 mV (at most 63) at ss_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_bcs (568bb2f, 2026-12-25 00:47 UTC): row function, met on the schematic: 0 (at most 0) at ss_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_bcs (568bb2f, 2026-12-25 00:47 UTC): row vddp_droop, met on the schematic: 35.3832 mV (at most 50) at ss_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_bcs (568bb2f, 2026-12-25 00:47 UTC): row read_differential_min, met on the schematic: 59.8366 mV (at least 57) at ss_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_cold_bcs (568bb2f, 2026-12-25 00:47 UTC): row read_differential_max, met on the schematic: 61.3137 mV (at most 63) at ss_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row function, met on the schematic: 0 (at most 0) at ss_high_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row vddp_droop, met on the schematic: 41.2884 mV (at most 50) at ss_high_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_min, met on the schematic: 59.5285 mV (at least 57) at ss_high_hot_bcs dbl_mv=60 fclk_mhz=200
+- ss_high_hot_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_max, met on the schematic: 61.0159 mV (at most 63) at ss_high_hot_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row function, met on the schematic: 0 (at most 0) at ff_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row vddp_droop, met on the schematic: 31.3123 mV (at most 50) at ff_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_min, met on the schematic: 59.2978 mV (at least 57) at ff_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_bcs (568bb2f, 2026-12-25 00:46 UTC): row read_differential_max, met on the schematic: 60.8814 mV (at most 63) at ff_low_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_bcs (568bb2f, 2026-12-25 00:53 UTC): row function, met on the schematic: 0 (at most 0) at ff_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_bcs (568bb2f, 2026-12-25 00:53 UTC): row vddp_droop, met on the schematic: 36.8138 mV (at most 50) at ff_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_bcs (568bb2f, 2026-12-25 00:53 UTC): row read_differential_min, met on the schematic: 58.866 mV (at least 57) at ff_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_bcs (568bb2f, 2026-12-25 00:53 UTC): row read_differential_max, met on the schematic: 60.798 mV (at most 63) at ff_low_hot_bcs dbl_mv=60 fclk_mhz=200
+- ff_high_cold_bcs (568bb2f, 2026-12-25 00:55 UTC): row function, met on the schematic: 0 (at most 0) at ff_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_high_cold_bcs (568bb2f, 2026-12-25 00:55 UTC): row vddp_droop, met on the schematic: 38.2913 mV (at most 50) at ff_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_high_cold_bcs (568bb2f, 2026-12-25 00:55 UTC): row read_differential_min, met on the schematic: 59.8135 mV (at least 57) at ff_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_high_cold_bcs (568bb2f, 2026-12-25 00:55 UTC): row read_differential_max, met on the schematic: 60.8886 mV (at most 63) at ff_high_cold_bcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_wcs (568bb2f, 2026-12-25 00:54 UTC): row function, met on the schematic: 0 (at most 0) at ff_low_cold_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_wcs (568bb2f, 2026-12-25 00:54 UTC): row vddp_droop, met on the schematic: 29.0173 mV (at most 50) at ff_low_cold_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_wcs (568bb2f, 2026-12-25 00:54 UTC): row read_differential_min, met on the schematic: 59.3696 mV (at least 57) at ff_low_cold_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_cold_wcs (568bb2f, 2026-12-25 00:54 UTC): row read_differential_max, met on the schematic: 60.9095 mV (at most 63) at ff_low_cold_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_wcs (568bb2f, 2026-12-25 00:59 UTC): row function, met on the schematic: 0 (at most 0) at ff_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_wcs (568bb2f, 2026-12-25 00:59 UTC): row vddp_droop, met on the schematic: 34.3851 mV (at most 50) at ff_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_wcs (568bb2f, 2026-12-25 00:59 UTC): row read_differential_min, met on the schematic: 58.9528 mV (at least 57) at ff_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_low_hot_wcs (568bb2f, 2026-12-25 00:59 UTC): row read_differential_max, met on the schematic: 61.1276 mV (at most 63) at ff_low_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_high_cold_wcs (568bb2f, 2026-12-25 00:48 UTC): row function, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs dbl_mv=60 fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 40 more; see build/crossings/runs/column-ff_high_cold_wcs/spec/column/ff_high_cold_wcs_dbl_mv_60_fclk_mhz_200/run.log
+- ff_high_cold_wcs (568bb2f, 2026-12-25 00:48 UTC): row vddp_droop, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs dbl_mv=60 fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 40 more; see build/crossings/runs/column-ff_high_cold_wcs/spec/column/ff_high_cold_wcs_dbl_mv_60_fclk_mhz_200/run.log
+- ff_high_cold_wcs (568bb2f, 2026-12-25 00:48 UTC): row read_differential_min, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs dbl_mv=60 fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 40 more; see build/crossings/runs/column-ff_high_cold_wcs/spec/column/ff_high_cold_wcs_dbl_mv_60_fclk_mhz_200/run.log
+- ff_high_cold_wcs (568bb2f, 2026-12-25 00:48 UTC): row read_differential_max, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs dbl_mv=60 fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 40 more; see build/crossings/runs/column-ff_high_cold_wcs/spec/column/ff_high_cold_wcs_dbl_mv_60_fclk_mhz_200/run.log
+- ff_high_cold_wcs (568bb2f, 2026-12-25 00:48 UTC): did not run to its rows (exit 1): row read_differential_min, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs dbl_mv=60 fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 40 more; see build/crossings/runs/column-ff_high_cold_wcs/spec/column/ff_high_cold_wcs_dbl_mv_60_fclk_mhz_200/run.log / row read_differential_max, not measured: 1 of 1 runs gave no value: at ff_high_cold_wcs dbl_mv=60 fclk_mhz=200, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 40 more; see build/crossings/runs/column-ff_high_cold_wcs/spec/column/ff_high_cold_wcs_dbl_mv_60_fclk_mhz_200/run.log / Not a sign-off. Schematic of hs_pswitch, hs_ladder, hs_trim, hs_wdrv, hs_olatch and 19 more; runs in build/crossings/runs/column-ff_high_cold_wcs/spec
+- ff_high_hot_wcs (568bb2f, 2026-12-25 00:55 UTC): row function, met on the schematic: 0 (at most 0) at ff_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_high_hot_wcs (568bb2f, 2026-12-25 00:55 UTC): row vddp_droop, met on the schematic: 40.7038 mV (at most 50) at ff_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_high_hot_wcs (568bb2f, 2026-12-25 00:55 UTC): row read_differential_min, met on the schematic: 59.6068 mV (at least 57) at ff_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- ff_high_hot_wcs (568bb2f, 2026-12-25 00:55 UTC): row read_differential_max, met on the schematic: 61.098 mV (at most 63) at ff_high_hot_wcs dbl_mv=60 fclk_mhz=200
+- sf_low_hot (568bb2f, 2026-12-25 00:55 UTC): row function, met on the schematic: 0 (at most 0) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_low_hot (568bb2f, 2026-12-25 00:55 UTC): row vddp_droop, met on the schematic: 33.8533 mV (at most 50) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_low_hot (568bb2f, 2026-12-25 00:55 UTC): row read_differential_min, met on the schematic: 58.808 mV (at least 57) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_low_hot (568bb2f, 2026-12-25 00:55 UTC): row read_differential_max, met on the schematic: 60.5205 mV (at most 63) at sf_low_hot dbl_mv=60 fclk_mhz=200
+- sf_high_cold (568bb2f, 2026-12-25 00:58 UTC): row function, met on the schematic: 0 (at most 0) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_cold (568bb2f, 2026-12-25 00:58 UTC): row vddp_droop, met on the schematic: 34.6136 mV (at most 50) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_cold (568bb2f, 2026-12-25 00:58 UTC): row read_differential_min, met on the schematic: 59.3963 mV (at least 57) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_cold (568bb2f, 2026-12-25 00:58 UTC): row read_differential_max, met on the schematic: 60.9308 mV (at most 63) at sf_high_cold dbl_mv=60 fclk_mhz=200
+- sf_high_hot (568bb2f, 2026-12-25 00:56 UTC): row function, met on the schematic: 0 (at most 0) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- sf_high_hot (568bb2f, 2026-12-25 00:56 UTC): row vddp_droop, met on the schematic: 40.131 mV (at most 50) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- sf_high_hot (568bb2f, 2026-12-25 00:56 UTC): row read_differential_min, met on the schematic: 59.1413 mV (at least 57) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- sf_high_hot (568bb2f, 2026-12-25 00:56 UTC): row read_differential_max, met on the schematic: 60.8714 mV (at most 63) at sf_high_hot dbl_mv=60 fclk_mhz=200
+- fs_low_cold (568bb2f, 2026-12-25 01:01 UTC): row function, met on the schematic: 0 (at most 0) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_cold (568bb2f, 2026-12-25 01:01 UTC): row vddp_droop, met on the schematic: 30.3581 mV (at most 50) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_cold (568bb2f, 2026-12-25 01:01 UTC): row read_differential_min, met on the schematic: 59.3058 mV (at least 57) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_cold (568bb2f, 2026-12-25 01:01 UTC): row read_differential_max, met on the schematic: 61.2392 mV (at most 63) at fs_low_cold dbl_mv=60 fclk_mhz=200
+- fs_low_hot (568bb2f, 2026-12-25 01:04 UTC): row function, met on the schematic: 0 (at most 0) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (568bb2f, 2026-12-25 01:04 UTC): row vddp_droop, met on the schematic: 35.7324 mV (at most 50) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (568bb2f, 2026-12-25 01:04 UTC): row read_differential_min, met on the schematic: 58.1051 mV (at least 57) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_low_hot (568bb2f, 2026-12-25 01:04 UTC): row read_differential_max, met on the schematic: 60.9282 mV (at most 63) at fs_low_hot dbl_mv=60 fclk_mhz=200
+- fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row function, met on the schematic: 0 (at most 0) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row vddp_droop, met on the schematic: 35.2813 mV (at most 50) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row read_differential_min, met on the schematic: 59.8188 mV (at least 57) at fs_high_cold dbl_mv=60 fclk_mhz=200
+- fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row read_differential_max, met on the schematic: 61.294 mV (at most 63) at fs_high_cold dbl_mv=60 fclk_mhz=200
