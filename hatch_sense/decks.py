@@ -32,8 +32,9 @@ def check_clock():
 # The whole-column decks start powered and power down at POWER_DOWN_NS, as the column does between
 # bursts. An operating point taken in power-down leaves every sequencer node at 0 V, and CLK then
 # sits at the same 0 V after its falling edge: ngspice stopped there ('timestep too small' at CLK)
-# in one run of about twenty, whatever the seed or the tolerances. A sequencer that has powered
-# down through the clamp never stopped.
+# in one run of about twenty, whatever the seed or the tolerances. Started powered, and with the
+# 10 uV voltage tolerance of signoff/hatch_sense.toml, none of 78 short runs stopped; the start
+# lowers the rate of these stops rather than ending their cause.
 POWER_DOWN_NS = 0.2
 
 
