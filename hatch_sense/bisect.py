@@ -30,8 +30,37 @@ def bisect(decide, low, high, resolution):
     """The input at which decide() changes from -1 (below) to +1 (above), to within resolution."""
     if decide(low) != -1 or decide(high) != 1:
         raise OutOfRange(f"the offset lies outside {low:g} to {high:g}")
+    return narrow(decide, low, high, resolution)
+
+
+def search(decide, ranges, resolution):
+    """As bisect, starting within +-ranges[0] and widening through the larger ranges on the side where the offset lies.
+
+    Decisions are monotonic in the input, so an end that decides the wrong way shows on which side the offset
+    lies, and that end becomes the new bracket's inner end without a further decision.
+    """
+    inner = ranges[0]
+    low, high = -inner, inner
+    if decide(high) == -1:
+        for outer in ranges[1:]:
+            low, high = high, outer
+            if decide(high) == 1:
+                return narrow(decide, low, high, resolution)
+        raise OutOfRange(f"the offset lies above {ranges[-1]:g}")
+    if decide(low) == 1:
+        for outer in ranges[1:]:
+            low, high = -outer, low
+            if decide(low) == -1:
+                return narrow(decide, low, high, resolution)
+        raise OutOfRange(f"the offset lies below {-ranges[-1]:g}")
+    return narrow(decide, low, high, resolution)
+
+
+def narrow(decide, low, high, resolution):
+    """Bisect a bracket whose ends have already decided -1 (low) and +1 (high)."""
     steps = 0
-    while high - low > resolution:
+    # the ranges are powers of two times the resolution, which rounding must not cost a decision
+    while high - low > resolution * (1 + 1e-9):
         middle = 0.5 * (low + high)
         if decide(middle) == 1:
             high = middle

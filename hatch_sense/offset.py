@@ -5,21 +5,27 @@ import os
 import pathlib
 import sys
 
-from .bisect import OutOfRange, Undecided, bisect, decision
+from .bisect import Undecided, decision, search
 from .session import Session, SimulationError
 
-SAE_AT_NS = 1.0
-END_NS = 2.4
-SLOW_END_NS = 5.0
-CALIBRATION_END_NS = 3.4
-# The step is left to the truncation error below this; a 5 ps cap took twice as long and changed
-# no decision of the calibration and both bisections of seeds 1 to 3 at tt.
-MAX_STEP_PS = 20
-# The search starts within FIRST_RANGE_MV, over four of the worst corner's uncalibrated sigma
-# (5.4 mV), and widens to RANGE_MV only when an end decides the wrong way.
-FIRST_RANGE_MV = 25.0
-RANGE_MV = 100.0
-RESOLUTION_MV = 0.1
+# Every source is DC until SAE, so the operating point is already the state at SAE, and SAE can
+# rise soon after the start; a decision is read 1.4 ns after SAE, or 4 ns when it is still resolving.
+SAE_AT_NS = 0.2
+END_NS = SAE_AT_NS + 1.4
+SLOW_END_NS = SAE_AT_NS + 4.0
+CALIBRATION_END_NS = SAE_AT_NS + 2.4
+# The step is left to the truncation error below this cap. Against a 20 ps cap, 50 ps changed one
+# decision of 36 bisections (seeds 1 to 6 at tt, ss_cold and fs_hot) by one 0.1 mV bracket and took
+# 20 percent less time; a 5 ps cap took twice as long as 20 ps and changed no decision.
+MAX_STEP_PS = 50
+# The search starts within the first range and widens to the next on the side where an end
+# decided the wrong way: 6.4 mV holds about three quarters of the uncalibrated offsets (sigma 5.1
+# to 5.4 mV) and nearly all calibrated ones (2.4 to 2.6 mV); 25.6 mV is over four sigma.
+RANGES_MV = (6.4, 25.6, 100.0)
+# A 0.2 mV bracket adds 0.06 mV rms to a sigma of 2 to 6 mV; the steps are differences of two
+# offsets within a window a few tenths of a mV wide, so they are bisected to 0.1 mV.
+RESOLUTION_MV = 0.2
+STEP_RESOLUTION_MV = 0.1
 CODES = ("clear", "F-M", "F-N", "S-M", "S-N")
 
 STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -146,12 +152,9 @@ class Bench:
         except Undecided:
             return self._decide(differential_mv, end_ns=SLOW_END_NS)
 
-    def offset(self):
+    def offset(self, resolution=RESOLUTION_MV):
         """Input-referred offset in mV: BL minus BLB must exceed it to read 1."""
-        try:
-            return bisect(self._bisection_decision, -FIRST_RANGE_MV, FIRST_RANGE_MV, RESOLUTION_MV)
-        except OutOfRange:
-            return bisect(self._bisection_decision, -RANGE_MV, RANGE_MV, RESOLUTION_MV)
+        return search(self._bisection_decision, RANGES_MV, resolution)
 
     def calibration_decision(self):
         """Sign with the inputs equalized by hs_pre, judged 2.4 ns after SAE as the sequencer's next edge would."""
@@ -182,11 +185,11 @@ def steps(session, vdd):
     """Steps M and N in mV on both sides, bisected with VF and then VS at VR1 and at VR2, and the trim slope at VR1."""
     bench = Bench(session, vdd)
     bench.set_code(0)
-    plain = bench.offset()
+    plain = bench.offset(STEP_RESOLUTION_MV)
     found = {}
     for code, name in ((1, "m_mv"), (2, "n_mv"), (3, "m_vs_mv"), (4, "n_vs_mv")):
         bench.set_code(code)
-        shifted = bench.offset()
+        shifted = bench.offset(STEP_RESOLUTION_MV)
         found[name] = plain - shifted if code <= 2 else shifted - plain
         print(f"offset: code {CODES[code]}, offset {shifted:.2f} mV, step {found[name]:.2f} mV", flush=True)
         if code == 1:

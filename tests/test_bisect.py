@@ -2,7 +2,7 @@
 
 import pytest
 
-from hatch_sense.bisect import Undecided, bisect, decision
+from hatch_sense.bisect import OutOfRange, Undecided, bisect, decision, search
 from hatch_sense.session import SimulationError
 
 
@@ -15,6 +15,39 @@ def test_known_offset_both_signs(offset):
     found = bisect(comparator(offset), -100.0, 100.0, 0.1)
     print(f"planted {offset} mV, found {found:.3f} mV")
     assert abs(found - offset) <= 0.1
+
+
+class Counted:
+    """A comparator that counts its decisions."""
+
+    def __init__(self, offset_mv):
+        self.decide, self.count = comparator(offset_mv), 0
+
+    def __call__(self, differential):
+        self.count += 1
+        return self.decide(differential)
+
+
+# Two ends and six halvings within +-6.4 mV. Beyond it, every end tried (the upper end comes first,
+# so an offset below costs one more), then seven halvings within 25.6 mV or nine within 100 mV.
+@pytest.mark.parametrize("offset,decisions", [(-4.21, 8), (0.05, 8), (6.39, 8), (7.34, 9), (-6.41, 10), (25.7, 12), (-63.0, 13)])
+def test_widening_search_both_signs(offset, decisions):
+    decide = Counted(offset)
+    found = search(decide, (6.4, 25.6, 100.0), 0.2)
+    print(f"planted {offset} mV, found {found:.3f} mV in {decide.count} decisions")
+    assert abs(found - offset) <= 0.1
+    assert decide.count == decisions
+
+
+@pytest.mark.parametrize("offset", [150.0, -150.0])
+def test_widening_search_outside_every_range_fails(offset):
+    with pytest.raises(OutOfRange):
+        search(comparator(offset), (6.4, 25.6, 100.0), 0.2)
+
+
+def test_widening_search_swapped_decision_fails():
+    with pytest.raises(SimulationError):
+        search(lambda differential: -comparator(3.0)(differential), (6.4, 25.6, 100.0), 0.2)
 
 
 def test_offset_outside_range_fails():

@@ -95,3 +95,10 @@ Each entry is a failure met while designing the column, with its cause and the f
 **The first read after a wake builds less than the pilots.** The wake bench set its first read from pilots read back to back, one every cycle, and the first read after READY got 2 to 9 mV less. With the extracted core it fell below the 57 mV row: 55.5 mV at fs_hot in CI's run of 93409ab, 55.5 mV at ss_cold against 61.5 mV for the reads after it (`signoff sim signoff/hatch_sense.toml wake --corner ss_cold --samples 0`, extracted core), and 50.6 to 56.9 mV at six crossings (doc/crossings.md). The cause is the bit lines' residue: a read that follows a read of the same cell starts with the last read's differential not quite equalized, while the first read after a wake follows idle calibration cycles in which the bit lines were fully precharged. The pilots now come every other cycle with the column deselected between them, so that each starts from bit lines that an idle cycle has precharged; the first read after a wake then builds 59.9 mV at ss_cold and 60.4 mV at tt (`signoff sim signoff/hatch_sense.toml wake --corner ss_cold --samples 0`, and at tt).
 
 **The planted-offset test widened a bit-cell device.** The test searched the combined netlist for the first XMN1, which is the bit cell's pull-down, so the amplifier carried no planted offset. It now edits the device inside hs_sa's subcircuit only.
+
+**CI ran over its 30 minutes.** The landed CI of e1037b7 took 2,177 s, and a clean clone of cdc0bc7 40.4 minutes, on 8 cores. Timed one at a time at tt, the whole-column decks took 7 to 8 minutes (column), 7 (wake), 5 (each wake_pd scenario) and 2 (power), and an offset sample 15 to 20 s, so the sign-off alone held about 216 core-minutes and pytest 23 more. Three ways were tried:
+- The truncation tolerance at ngspice's default, trtol = 7 in place of 3, made the decks about 45 percent faster, but the wake at sf_cold stopped at 1.26 ns ('timestep too small' at CLK) and the first read after a wake at ff_hot fell to 57.5 mV (`signoff sim signoff/hatch_sense.toml column wake` at the five corners, schematic periphery). Taken out.
+- A 1 ns maximum step in place of 100 ps, with trtol = 3, saved 7 to 12 percent on the column's first 120 ns, but 7 of the 78 short runs of the column's first 16 ns (five corners, eight seeds, three reltol, two gmin) stopped, against none with 100 ps. Taken out.
+- KLU in place of Sparse 1.3 stopped none of those 78 runs, left the column, wake and power figures at tt as they were (function 0, droop 35.3 mV, 59.4 to 61.4 mV at SAE, wake 33.1 ns, 105.7 uW), and took the column from 504 s to 400 s and the wake from 403 s to 248 s when run side by side. The whole-column decks and the planted-offset test's deck now use it.
+
+The offset bench bisected from +-25 mV to 0.1 mV, 24 decisions a sample. It now starts within +-6.4 mV and widens only on the side where an end decided the wrong way, bisects the offsets to 0.2 mV (the steps still to 0.1 mV), raises SAE at 0.2 ns instead of 1 ns, since every source is DC until then, and caps the step at 50 ps instead of 20 ps: about 18 decisions instead of 24, and with eight samples run at once a sample took 8 to 10 s instead of 16 s. On seeds 1 to 6 at tt, ss_cold and fs_hot every offset and trim code stayed within one bracket of the old bench's, and the 200 samples gave the same sigma to 0.02 mV (cal 2.42 / 2.40 / 2.51 / 2.35 / 2.62 mV, uncal 5.28 / 5.11 / 5.31 / 5.18 / 5.35 mV) in 4.7 minutes on 8 cores together with the steps.
