@@ -76,13 +76,14 @@ rtl: build/rtl/hs_seq.sp
 column: build
 	signoff sim $(CONFIG) column --corner tt
 
-# The column's sign-off runs beside pytest, whose six planted-offset cases leave cores idle; both
-# print as they go, and the target fails when either does.
+# The column's sign-off runs beside pytest. pytest runs at the lowest priority, so that it takes the
+# cores that the sign-off leaves idle, above all while its last whole-column runs finish, and does not
+# slow the offset samples ahead of them. Both print as they go, and the target fails when either does.
 test: build
 	rm -rf build/tests build/test-logs
 	mkdir -p build/test-logs
 	(signoff run $(CONFIG); echo $$? > build/test-logs/signoff.status) & \
-	$(PYTHON) -m pytest -q -n auto tests; echo $$? > build/test-logs/pytest.status; wait
+	nice -n 19 $(PYTHON) -m pytest -q -n auto tests; echo $$? > build/test-logs/pytest.status; wait
 	cat build/tests/planted_offset/*.txt
 	signoff run signoff/hs_core.toml
 	@echo "pytest exit $$(cat build/test-logs/pytest.status), signoff run $(CONFIG) exit $$(cat build/test-logs/signoff.status)"

@@ -6,8 +6,6 @@
 .include ../spice/hs_array.sp
 .include ../build/rtl/hs_seq.sp
 
-.option klu
-
 * the schedule below is typed out for this clock
 .param fclk_mhz=200
 

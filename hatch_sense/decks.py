@@ -19,10 +19,6 @@ INCLUDES = ("../spice/hs_col.sp", "../spice/hs_analog.sp", "../spice/hs_core.sp"
 def heading(title, command):
     lines = [f"* {title}", f"* Typed out by '{command}'; edit the generator, not this file."]
     lines += [f".include {path}" for path in INCLUDES]
-    # KLU factors the column's matrix in a third of Sparse's time, and the column and wake ran a fifth
-    # and a third faster; of 78 runs of the column's first 16 ns (five corners, eight seeds, three
-    # reltol and two gmin), none stopped with it, as none without it.
-    lines += ["", ".option klu"]
     return lines + ["", "* the schedule below is typed out for this clock", f".param fclk_mhz={1e3 / PERIOD_NS:g}", ""]
 
 

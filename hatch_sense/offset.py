@@ -37,6 +37,10 @@ DECK = """\
 .include {netlist}
 .include {stdcells}
 
+* Each decision starts from the last one's resolved latch, from which Newton alone never reached the
+* operating point before gmin stepping took over; going to gmin stepping at once takes a third less time.
+.option noopiter
+
 * supplies
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0

@@ -45,6 +45,6 @@ def run_python(folder, code, vdd=1.2):
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(pathlib.Path(folder) / "header.spice"),
                                 "SIGNOFF_NETLIST": str(pathlib.Path(folder) / "cells.spice"), "SIGNOFF_VDD": str(vdd),
                                 "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "PYTHONPATH": str(ROOT)}
-    done = subprocess.run([sys.executable, "-c", code], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    done = subprocess.run([sys.executable, "-c", code], cwd=folder, env=environment, capture_output=True, text=True)
     print(done.stdout[-3000:], done.stderr[-3000:])
     return done

@@ -49,8 +49,6 @@ def deck(header, cells, stdcells):
     """The whole column with the sequencer, woken once, then eight reads whose widths are parameters."""
     lines = [f"* planted offset in the woken column", f".include {header}", f".include {cells}", f".include {stdcells}"]
     lines += [f".include {ROOT / path.removeprefix('../')}" for path in decks.INCLUDES if "hs_core" not in path]
-    # KLU, as the column decks use (hatch_sense/decks.py)
-    lines += [".option klu"]
     lines += [".param fclk_mhz=200"]
     lines += ["", "* read widths and rows, set by the search"]
     lines += [f".param w{read}=300p s{read}=1" for read in range(READS)]

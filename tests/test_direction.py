@@ -81,7 +81,7 @@ def test_trim_code_reduces_planted_offset(tmp_path, device, scale):
     # trim code of the synthesised sequencer after READY
     deck = wake_deck(tmp_path)
     environment = {"SPICE_USERINIT_DIR": str(tmp_path), "PDK": "ihp-sg13g2"}
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600,
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                          env=dict(__import__("os").environ) | environment)
     values = figures(run.stdout)
     assert run.returncode == 0 and "ready_end" in values, run.stdout[-2000:]

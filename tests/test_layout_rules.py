@@ -26,7 +26,7 @@ CASES = {
 
 
 def measure(path):
-    result = subprocess.run([PYTHON, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([PYTHON, str(SCRIPT), str(path)], capture_output=True, text=True)
     print(result.stdout, result.stderr)
     return result
 
@@ -34,7 +34,7 @@ def measure(path):
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout_cases")
-    subprocess.run([PYTHON, str(ROOT / "tests/cases/layout_cases.py"), str(folder)], check=True, timeout=120)
+    subprocess.run([PYTHON, str(ROOT / "tests/cases/layout_cases.py"), str(folder)], check=True)
     return folder
 
 
@@ -70,7 +70,7 @@ def test_missing_layer_cannot_run(cases, tmp_path):
         "import sys, klayout.db as db\n"
         "layout = db.Layout(); layout.read(sys.argv[1])\n"
         "layout.clear_layer(layout.find_layer(8, 0)); layout.write(sys.argv[2])\n"),
-        str(cases / "lu_near.gds"), str(path)], check=True, timeout=60)
+        str(cases / "lu_near.gds"), str(path)], check=True)
     result = measure(path)
     assert result.returncode == 2
     assert "no shapes on metal1_drw" in result.stdout

@@ -39,7 +39,7 @@ def offset_bench(folder, *options):
                                 "SIGNOFF_NETLIST": str(folder / "column_cells.spice"), "SIGNOFF_VDD": "1.2",
                                 "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(folder), "PYTHONPATH": str(ROOT)}
     done = subprocess.run([sys.executable, "-m", "hatch_sense.offset", *options], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=900)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return figures(done.stdout)
 
@@ -63,7 +63,7 @@ def test_planted_offset_in_column(tmp_path, device, case):
     # wake the column, then search the residual offset with the code held
     done = subprocess.run([sys.executable, str(ROOT / "tests/planted_column.py"), str(tmp_path), str(STDCELLS)],
                           cwd=tmp_path, env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)},
-                          capture_output=True, text=True, timeout=1800)
+                          capture_output=True, text=True)
     print(done.stdout[-3000:], done.stderr[-2000:])
     assert done.returncode == 0, "the column search did not finish"
     found = json.loads(done.stdout.strip().splitlines()[-1])

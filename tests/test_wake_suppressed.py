@@ -32,7 +32,7 @@ def test_wake_without_first_read_fails(tmp_path):
     deck.write_text(text)
 
     environment = os.environ | {"SPICE_USERINIT_DIR": str(tmp_path), "PDK": "ihp-sg13g2"}
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=900)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert run.returncode == 0 and (tmp_path / "wake.txt").exists(), run.stdout[-2000:]
 
     # judge only the first phase, which the shortened run covers

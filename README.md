@@ -151,7 +151,7 @@ The build needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, ngspice wit
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves with xschem, draws the core with Magic and measures its latch-up and wide-metal spacing, synthesises the sequencer, and runs the column bench at tt |
-| `make test` | runs pytest and, beside it, `signoff run` on signoff/hatch_sense.toml, then `signoff run` on signoff/hs_core.toml, each whole; it fails when any of them does |
+| `make test` | runs `signoff run` on signoff/hatch_sense.toml and, beside it at the lowest priority, pytest, then `signoff run` on signoff/hs_core.toml, each whole; it fails when any of them does |
 | `make picture` | draws doc/hs_core_layout.png from the built GDS |
 | `make crossings` | runs sa_delay, steps, leak, wake and the column at the crossing corners, outside CI, into doc/crossings.md |
 | `make schematics` | types the xschem views out again after a change to a cells/*.cir source |

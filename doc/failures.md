@@ -99,6 +99,8 @@ Each entry is a failure met while designing the column, with its cause and the f
 **CI ran over its 30 minutes.** The landed CI of e1037b7 took 2,177 s, and a clean clone of cdc0bc7 40.4 minutes, on 8 cores. Timed one at a time at tt, the whole-column decks took 7 to 8 minutes (column), 7 (wake), 5 (each wake_pd scenario) and 2 (power), and an offset sample 15 to 20 s, so the sign-off alone held about 216 core-minutes and pytest 23 more. Three ways were tried:
 - The truncation tolerance at ngspice's default, trtol = 7 in place of 3, made the decks about 45 percent faster, but the wake at sf_cold stopped at 1.26 ns ('timestep too small' at CLK) and the first read after a wake at ff_hot fell to 57.5 mV (`signoff sim signoff/hatch_sense.toml column wake` at the five corners, schematic periphery). Taken out.
 - A 1 ns maximum step in place of 100 ps, with trtol = 3, saved 7 to 12 percent on the column's first 120 ns, but 7 of the 78 short runs of the column's first 16 ns (five corners, eight seeds, three reltol, two gmin) stopped, against none with 100 ps. Taken out.
-- KLU in place of Sparse 1.3 stopped none of those 78 runs, left the column, wake and power figures at tt as they were (function 0, droop 35.3 mV, 59.4 to 61.4 mV at SAE, wake 33.1 ns, 105.7 uW), and took the column from 504 s to 400 s and the wake from 403 s to 248 s when run side by side. The whole-column decks and the planted-offset test's deck now use it.
+- KLU in place of Sparse 1.3 stopped none of those 78 runs, left the column, wake and power figures at tt as they were (function 0, droop 35.3 mV, 59.4 to 61.4 mV at SAE, wake 33.1 ns, 105.7 uW), and took the column from 504 s to 400 s and the wake from 403 s to 248 s when run side by side. But in CI's run of 2e5921c the column at sf_cold stopped in its first pass at 269.7 ns ('timestep too small' at CLK), at the end of a write while DONE fell and released the access flops' reset, and it stopped there again when run alone; the same deck with Sparse ran to its end. That run took 29.2 minutes. KLU was taken out again, since Sparse has run every whole-column deck of CI to its end since the powered start.
 
-The offset bench bisected from +-25 mV to 0.1 mV, 24 decisions a sample. It now starts within +-6.4 mV and widens only on the side where an end decided the wrong way, bisects the offsets to 0.2 mV (the steps still to 0.1 mV), raises SAE at 0.2 ns instead of 1 ns, since every source is DC until then, and caps the step at 50 ps instead of 20 ps: about 18 decisions instead of 24, and with eight samples run at once a sample took 8 to 10 s instead of 16 s. On seeds 1 to 6 at tt, ss_cold and fs_hot every offset and trim code stayed within one bracket of the old bench's, and the 200 samples gave the same sigma to 0.02 mV (cal 2.42 / 2.40 / 2.51 / 2.35 / 2.62 mV, uncal 5.28 / 5.11 / 5.31 / 5.18 / 5.35 mV) in 4.7 minutes on 8 cores together with the steps.
+The offset bench bisected from +-25 mV to 0.1 mV, 24 decisions a sample. It now starts within +-6.4 mV and widens only on the side where an end decided the wrong way, bisects the offsets to 0.2 mV (the steps still to 0.1 mV), raises SAE at 0.2 ns instead of 1 ns, since every source is DC until then, caps the step at 50 ps instead of 20 ps, and goes to gmin stepping at once for each decision's operating point, which Newton alone never reached from the last decision's resolved latch: about 18 decisions instead of 24, and with eight samples run at once a sample took 8 to 10 s instead of 16 s. On seeds 1 to 6 at tt, ss_cold and fs_hot every offset and trim code stayed within one bracket of the old bench's, and the 200 samples gave the same sigma to 0.02 mV (cal 2.42 / 2.40 / 2.51 / 2.35 / 2.62 mV, uncal 5.28 / 5.11 / 5.31 / 5.18 / 5.35 mV) in 4.7 minutes on 8 cores together with the steps (before gmin stepping at once, which changed no offset of the 18 seeds and took 12 percent off a sample).
+
+pytest ran beside the sign-off at the same priority, and took cores from the offset samples, which every whole-column run waits behind. It now runs at the lowest priority and takes the cores that the sign-off leaves idle; its tests have no time limits, which a test that waits for cores would overrun.
