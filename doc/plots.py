@@ -37,7 +37,7 @@ def offset_histogram(run, corner, output):
         axis.hist(data[:, column], bins=bins, alpha=0.6, label=f"{label}, sigma {sigma:.2f} mV")
     axis.set_xlabel("input-referred offset (mV)")
     axis.set_ylabel("seeds")
-    axis.set_title(f"Offset over {len(data)} seeds at {corner} (schematic)")
+    axis.set_title(f"Offset over {len(data)} seeds at {corner} (extracted core, schematic periphery)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(output)

@@ -52,23 +52,23 @@ PD high clamps VDDP to VSS, forces PGOOD low, clears the trim code and turns off
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit cdc0bc7 with an empty HOME, 8 cores (`signoff run signoff/hatch_sense.toml`, and `signoff run signoff/hs_core.toml` in the same clone). In every row the sense-amplifier core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, with junction areas on every MOS and estimated wire loads; signoff labels such a run "schematic" because not every block is drawn. The table is typed out by `tools/results.py` from the run's spec/values.csv. Offsets are input-referred: BL minus BLB must exceed the offset to read 1, and 40 fixed seeds are drawn at each corner. A margin is the distance to the nearer bound. function_tt is the largest bit-error count of the eight mismatch seeds of the whole column at tt.
+The figures below come from `.ci/run` on a clean clone of commit 446b6fb with an empty HOME, 8 cores (`signoff run signoff/hatch_sense.toml`, and `signoff run signoff/hs_core.toml` in the same clone). In every row the sense-amplifier core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, with junction areas on every MOS and estimated wire loads; signoff labels such a run "schematic" because not every block is drawn. The table is typed out by `tools/results.py` from the run's spec/values.csv. Offsets are input-referred: BL minus BLB must exceed the offset to read 1, and 40 fixed seeds are drawn at each corner. A margin is the distance to the nearer bound. function_tt is the largest bit-error count of the eight mismatch seeds of the whole column at tt.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| offset_cal_sigma | mV | at most 8 | 2.42 | 2.39 | 2.51 | 2.35 | 2.6 | 5.4 | schematic |
+| offset_cal_sigma | mV | at most 8 | 2.42 | 2.4 | 2.51 | 2.35 | 2.62 | 5.38 | schematic |
 | offset_cal_sigma_tt | mV | at most 6 | 2.42 |  |  |  |  |  | schematic |
-| offset_uncal_sigma_tt | mV | stretch | 5.27 |  |  |  |  |  | schematic |
-| offset_cal_mean_tt | mV | stretch | -0.505 |  |  |  |  |  | schematic |
-| offset_uncal_mean_tt | mV | stretch | 0.0367 |  |  |  |  |  | schematic |
-| offset_cal_sigma_ss_cold | mV | stretch |  | 2.39 |  |  |  |  | schematic |
+| offset_uncal_sigma_tt | mV | stretch | 5.28 |  |  |  |  |  | schematic |
+| offset_cal_mean_tt | mV | stretch | -0.499 |  |  |  |  |  | schematic |
+| offset_uncal_mean_tt | mV | stretch | 0.0178 |  |  |  |  |  | schematic |
+| offset_cal_sigma_ss_cold | mV | stretch |  | 2.4 |  |  |  |  | schematic |
 | offset_uncal_sigma_ss_cold | mV | stretch |  | 5.11 |  |  |  |  | schematic |
 | offset_cal_sigma_ff_hot | mV | stretch |  |  | 2.51 |  |  |  | schematic |
-| offset_uncal_sigma_ff_hot | mV | stretch |  |  | 5.32 |  |  |  | schematic |
+| offset_uncal_sigma_ff_hot | mV | stretch |  |  | 5.31 |  |  |  | schematic |
 | offset_cal_sigma_sf_cold | mV | stretch |  |  |  | 2.35 |  |  | schematic |
-| offset_uncal_sigma_sf_cold | mV | stretch |  |  |  | 5.17 |  |  | schematic |
-| offset_cal_sigma_fs_hot | mV | stretch |  |  |  |  | 2.6 |  | schematic |
-| offset_uncal_sigma_fs_hot | mV | stretch |  |  |  |  | 5.36 |  | schematic |
+| offset_uncal_sigma_sf_cold | mV | stretch |  |  |  | 5.18 |  |  | schematic |
+| offset_cal_sigma_fs_hot | mV | stretch |  |  |  |  | 2.62 |  | schematic |
+| offset_uncal_sigma_fs_hot | mV | stretch |  |  |  |  | 5.35 |  | schematic |
 | sae_delay | ns | at most 1.2 | 0.441 | 0.642 | 0.354 | 0.537 | 0.398 | 0.558 | schematic |
 | wake | ns | at most 40 | 33.1 | 38.3 | 33 | 33.2 | 33.1 | 1.72 | schematic |
 | pd_leakage | nA | at most 25 | 0.838 | 0.141 | 20.8 | 0.289 | 5.84 | 4.23 | schematic |
@@ -77,31 +77,31 @@ The figures below come from `.ci/run` on a clean clone of commit cdc0bc7 with an
 | function |  | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | cal1_agrees_tt |  | at least 0.9 | 0.975 |  |  |  |  | 0.075 | schematic |
 | pd_vddp_clamped | mV | at most 20 | -0.119 | -0.14 | -0.121 | -0.129 | -0.132 | 20.1 | schematic |
-| step_m | mV | 5.91 to 7.7 | 7.03 | 6.05 | 7.42 | 6.25 | 7.13 | 0.278 | schematic |
-| step_n | mV | 2.42 to 3.33 | 3.03 | 2.64 | 3.22 | 2.73 | 3.12 | 0.107 | schematic |
-| step_m_vs | mV | 5.91 to 7.7 | 6.93 | 6.05 | 7.42 | 6.25 | 7.13 | 0.278 | schematic |
-| step_n_vs | mV | 2.42 to 3.33 | 2.93 | 2.64 | 3.12 | 2.73 | 3.03 | 0.205 | schematic |
-| step_m_tt | mV | stretch | 7.03 |  |  |  |  |  | schematic |
-| step_m_ss_cold | mV | stretch |  | 6.05 |  |  |  |  | schematic |
-| step_m_ff_hot | mV | stretch |  |  | 7.42 |  |  |  | schematic |
-| step_m_sf_cold | mV | stretch |  |  |  | 6.25 |  |  | schematic |
-| step_m_fs_hot | mV | stretch |  |  |  |  | 7.13 |  | schematic |
-| step_n_tt | mV | stretch | 3.03 |  |  |  |  |  | schematic |
-| step_n_ss_cold | mV | stretch |  | 2.64 |  |  |  |  | schematic |
-| step_n_ff_hot | mV | stretch |  |  | 3.22 |  |  |  | schematic |
-| step_n_sf_cold | mV | stretch |  |  |  | 2.73 |  |  | schematic |
-| step_n_fs_hot | mV | stretch |  |  |  |  | 3.12 |  | schematic |
-| step_m_vs_tt | mV | stretch | 6.93 |  |  |  |  |  | schematic |
-| step_m_vs_ss_cold | mV | stretch |  | 6.05 |  |  |  |  | schematic |
-| step_m_vs_ff_hot | mV | stretch |  |  | 7.42 |  |  |  | schematic |
-| step_m_vs_sf_cold | mV | stretch |  |  |  | 6.25 |  |  | schematic |
-| step_m_vs_fs_hot | mV | stretch |  |  |  |  | 7.13 |  | schematic |
-| step_n_vs_tt | mV | stretch | 2.93 |  |  |  |  |  | schematic |
-| step_n_vs_ss_cold | mV | stretch |  | 2.64 |  |  |  |  | schematic |
-| step_n_vs_ff_hot | mV | stretch |  |  | 3.12 |  |  |  | schematic |
-| step_n_vs_sf_cold | mV | stretch |  |  |  | 2.73 |  |  | schematic |
-| step_n_vs_fs_hot | mV | stretch |  |  |  |  | 3.03 |  | schematic |
-| trim_slope | mV/V | stretch | 175 | 167 | 169 | 173 | 161 |  | schematic |
+| step_m | mV | 5.91 to 7.7 | 7.04 | 6 | 7.41 | 6.2 | 7.11 | 0.287 | schematic |
+| step_n | mV | 2.42 to 3.33 | 3.1 | 2.6 | 3.2 | 2.7 | 3.1 | 0.13 | schematic |
+| step_m_vs | mV | 5.91 to 7.7 | 6.89 | 6.1 | 7.41 | 6.3 | 7.11 | 0.288 | schematic |
+| step_n_vs | mV | 2.42 to 3.33 | 3 | 2.7 | 3.2 | 2.8 | 3.1 | 0.13 | schematic |
+| step_m_tt | mV | stretch | 7.04 |  |  |  |  |  | schematic |
+| step_m_ss_cold | mV | stretch |  | 6 |  |  |  |  | schematic |
+| step_m_ff_hot | mV | stretch |  |  | 7.41 |  |  |  | schematic |
+| step_m_sf_cold | mV | stretch |  |  |  | 6.2 |  |  | schematic |
+| step_m_fs_hot | mV | stretch |  |  |  |  | 7.11 |  | schematic |
+| step_n_tt | mV | stretch | 3.1 |  |  |  |  |  | schematic |
+| step_n_ss_cold | mV | stretch |  | 2.6 |  |  |  |  | schematic |
+| step_n_ff_hot | mV | stretch |  |  | 3.2 |  |  |  | schematic |
+| step_n_sf_cold | mV | stretch |  |  |  | 2.7 |  |  | schematic |
+| step_n_fs_hot | mV | stretch |  |  |  |  | 3.1 |  | schematic |
+| step_m_vs_tt | mV | stretch | 6.89 |  |  |  |  |  | schematic |
+| step_m_vs_ss_cold | mV | stretch |  | 6.1 |  |  |  |  | schematic |
+| step_m_vs_ff_hot | mV | stretch |  |  | 7.41 |  |  |  | schematic |
+| step_m_vs_sf_cold | mV | stretch |  |  |  | 6.3 |  |  | schematic |
+| step_m_vs_fs_hot | mV | stretch |  |  |  |  | 7.11 |  | schematic |
+| step_n_vs_tt | mV | stretch | 3 |  |  |  |  |  | schematic |
+| step_n_vs_ss_cold | mV | stretch |  | 2.7 |  |  |  |  | schematic |
+| step_n_vs_ff_hot | mV | stretch |  |  | 3.2 |  |  |  | schematic |
+| step_n_vs_sf_cold | mV | stretch |  |  |  | 2.8 |  |  | schematic |
+| step_n_vs_fs_hot | mV | stretch |  |  |  |  | 3.1 |  | schematic |
+| trim_slope | mV/V | stretch | 175 | 166 | 168 | 172 | 161 |  | schematic |
 | wake_pd_in_cal2 | ns | at most 40 | 32.1 |  |  |  |  | 7.9 | schematic |
 | wake_pd_in_read | ns | at most 40 | 33.1 |  |  |  |  | 6.9 | schematic |
 | vddp_droop | mV | at most 50 | 35.3 | 27.9 | 44.3 | 28.9 | 41.7 | 5.74 | schematic |
@@ -116,33 +116,33 @@ The drawn core alone (`signoff/hs_core.toml`: DRC clean, LVS match, area 306.74 
 |---|---|---|---|---|---|---|---|---|---|
 | core_sae_delay | ns | at most 1.2 | 0.441 | 0.643 | 0.354 | 0.538 | 0.399 | 0.557 | extracted core |
 
-Calibrated over uncalibrated sigma is 0.460 at tt (limit 0.65) and 0.484 at the worst corner (stretch 0.5). The goals hold each step within 1.1 to 1.5 sigma (M) and 0.45 to 0.65 sigma (N) of its own corner's uncalibrated sigma: M is 1.18 to 1.40 sigma and N 0.52 to 0.61 sigma. vddp_droop, read_differential_min and read_differential_max (column bench) and wake_read_differential_min and wake_read_differential_max (wake bench, the first read after each of two wakes) are the project's own rows. Every row that the column has built is met at every corner, and `signoff run` ends in SIGNOFF OPEN only on the model, logic and flow rows that signoff/pending lists.
+Calibrated over uncalibrated sigma is 0.458 at tt (limit 0.65) and 0.489 at the worst corner (stretch 0.5). The goals hold each step within 1.1 to 1.5 sigma (M) and 0.45 to 0.65 sigma (N) of its own corner's uncalibrated sigma: M is 1.175 to 1.395 sigma and N 0.509 to 0.602 sigma. The offset bench bisects the offsets to 0.2 mV and the steps to 0.1 mV. vddp_droop, read_differential_min and read_differential_max (column bench) and wake_read_differential_min and wake_read_differential_max (wake bench, the first read after each of two wakes) are the project's own rows. Every row that the column has built is met at every corner, and `signoff run` ends in SIGNOFF OPEN only on the model, logic and flow rows that signoff/pending lists.
 
 The planted-offset test (`tests/test_planted_offset.py`, same CI run) wakes the whole column with the synthesised sequencer and searches the residual offset with the code it left:
 
 | Planted device | Before (mV) | After, in the column (mV) | Offset bench, calibrated (mV) | Code |
 |---|---|---|---|---|
-| XMN1 x1.02 (below N) | +1.81 | -1.62 +- 0.18 | -1.42 | TRIM1 |
-| XMN1 x1.055 (between N and M) | +4.93 | +2.29 +- 0.33 | +1.61 | TRIM1 |
-| XMN1 x1.13 (above M) | +10.89 | +4.11 +- 0.25 | +3.27 | TRIM0 |
-| XMN2 x1.02 (below N) | -1.81 | +1.62 +- 0.20 | +1.42 | TRIM3 |
-| XMN2 x1.055 (between N and M) | -4.93 | -2.18 +- 0.37 | -1.71 | TRIM3 |
-| XMN2 x1.13 (above M) | -10.89 | -4.17 +- 0.24 | -3.27 | TRIM2 |
+| XMN1 x1.02 (below N) | +1.90 | -1.62 +- 0.18 | -1.30 | TRIM1 |
+| XMN1 x1.055 (between N and M) | +4.90 | +2.29 +- 0.33 | +1.70 | TRIM1 |
+| XMN1 x1.13 (above M) | +10.82 | +4.11 +- 0.25 | +3.30 | TRIM0 |
+| XMN2 x1.02 (below N) | -1.90 | +1.62 +- 0.20 | +1.30 | TRIM3 |
+| XMN2 x1.055 (between N and M) | -4.90 | -2.18 +- 0.37 | -1.70 | TRIM3 |
+| XMN2 x1.13 (above M) | -10.82 | -4.17 +- 0.24 | -3.30 | TRIM2 |
 
 The crossings of process, supply, temperature and passives are in doc/crossings.md. At five of the twenty crossings ngspice finds no operating point for the wake deck, and at one for the column deck, both of which start with the column powered (signoff/pending); every other crossing meets the column's and the wake's rows.
 
 ### Run time
 
-From `.ci/run` on a clean clone of commit cdc0bc7 with an empty HOME, 8 cores, while no other job ran:
+From `.ci/run` on a clean clone of commit 446b6fb with an empty HOME, 8 cores, while no other job ran:
 
 | What | Time |
 |---|---|
-| pytest, 75 cases on 8 workers, beside `signoff run` (six of them are the planted-offset cases) | 10.7 min |
-| `signoff run signoff/hatch_sense.toml`, beside pytest (200 offset samples of 12 to 49 s, 13 column runs of 10 to 12 min) | 39.3 min |
-| `signoff run signoff/hs_core.toml` | 15 s |
-| `.ci/run`, package installs included | 40.4 min |
+| `signoff run signoff/hatch_sense.toml` (200 offset samples, 13 column runs of 7 to 10 minutes, 5 wake runs of 3 to 10 minutes) | 26.4 min |
+| pytest, 85 cases on 8 workers at the lowest priority beside it (six of them are the planted-offset cases), ending after it | 27.3 min |
+| `signoff run signoff/hs_core.toml` | 8 s |
+| `.ci/run`, package installs included | 27.6 min |
 
-This is over the 30 minutes that CI aims at. In this run the thirteen whole-column runs took 8,500 core-seconds, the 200 offset samples 5,300 and the five wake runs 2,000, so eight cores need about 33 minutes for these alone even when fully packed.
+CI aims at 30 minutes. The whole-column runs start about six minutes in, once the offset samples are done, and the last of them ends about 25 minutes in; pytest takes the cores that they leave idle. What was tried to get there is in doc/failures.md.
 
 ## Building and testing
 

@@ -27,14 +27,14 @@ A read or write takes one clock cycle. The rising edge releases the bit lines, a
 
 ## Characteristics
 
-Over the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.32 V, 85 C), from `signoff run signoff/hatch_sense.toml` in `.ci/run` on a clean clone of commit cdc0bc7, with the extracted core and the other blocks' schematics:
+Over the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.32 V, 85 C), from `signoff run signoff/hatch_sense.toml` in `.ci/run` on a clean clone of commit 446b6fb, with the extracted core and the other blocks' schematics:
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|---|
-| Calibrated offset sigma | 40 seeds per corner | 2.35 mV | 2.42 mV | 2.60 mV | at most 8 mV |
-| Uncalibrated offset sigma | same seeds | 5.11 mV | 5.27 mV | 5.36 mV | |
-| Calibrated over uncalibrated sigma | same seeds | 0.455 | 0.460 | 0.485 | at most 0.65 at tt |
-| Step M, step N | nominal core, VF side | 6.05, 2.64 mV | 7.03, 3.03 mV | 7.42, 3.22 mV | |
+| Calibrated offset sigma | 40 seeds per corner | 2.35 mV | 2.42 mV | 2.62 mV | at most 8 mV |
+| Uncalibrated offset sigma | same seeds | 5.11 mV | 5.28 mV | 5.35 mV | |
+| Calibrated over uncalibrated sigma | same seeds | 0.453 | 0.458 | 0.489 | at most 0.65 at tt |
+| Step M, step N | nominal core, VF side | 6.0, 2.6 mV | 7.04, 3.1 mV | 7.41, 3.2 mV | |
 | SAE to DOUT | 40 mV input, worse polarity | 0.354 ns | 0.441 ns | 0.642 ns | at most 1.2 ns |
 | PD release to READY and a correct first read | 200 MHz, both stored values, 60 mV at SAE | 33.0 ns | 33.1 ns | 38.3 ns | at most 40 ns |
 | Power-down current of VDD | VDDP clamped, bit cells excluded | 0.141 nA | 0.838 nA | 20.8 nA | at most 25 nA |
@@ -50,4 +50,4 @@ Over the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff,
 
 ![The drawn core, 15.2 by 20.15 um](hs_core_layout.png)
 
-The offset and read plots are made by `python3 doc/plots.py` (with the project's root on PYTHONPATH) from the run folder of `signoff run signoff/hatch_sense.toml` (build/signoff/hatch_sense; the plots in this folder come from the CI run of cdc0bc7), and the layout picture by `make picture` (tools/layout_picture.py) from the built GDS.
+The offset and read plots are made by `python3 doc/plots.py` (with the project's root on PYTHONPATH) from the run folder of `signoff run signoff/hatch_sense.toml` (build/signoff/hatch_sense; the plots in this folder come from the CI run of 446b6fb), and the layout picture by `make picture` (tools/layout_picture.py) from the built GDS.
