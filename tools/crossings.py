@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import datetime
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -19,6 +20,9 @@ OWN_PASSIVES = {"ss": "wcs", "ff": "bcs", "sf": None, "fs": None}
 OTHER_PASSIVES = {"ss": "bcs", "ff": "wcs"}
 # shortest first, so that a short session still covers every block
 BENCHES = ("sa_delay", "steps", "leak", "wake", "column")
+# run only when asked: the offset bench with its 40 mismatch seeds, on every core, where a step is to be
+# compared with that crossing's own uncalibrated sigma
+SAMPLED = ("offset",)
 
 
 def corners():
@@ -51,7 +55,8 @@ def config_text():
 def run(job):
     """One bench at one corner in a run folder of its own; signoff's own row lines are kept as printed."""
     bench, corner = job
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
+    samples = ["-j", str(os.cpu_count())] if bench in SAMPLED else ["--samples", "0", "-j", "1"]
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, *samples,
                "--out", f"build/crossings/runs/{bench}-{corner}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line.strip() for line in done.stdout.splitlines() if line.startswith("row ")]
@@ -64,7 +69,7 @@ def run(job):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
+    parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES + SAMPLED)
     parser.add_argument("--corners", nargs="+", help="only these crossing corners")
     arguments = parser.parse_args()
 
@@ -93,10 +98,11 @@ def main():
               "Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one bench at one corner each, "
               "with the sign-off configuration's netlists: the extracted core and the other blocks' schematics. "
               "Each line gives the revision that ran (+ for uncommitted changes), when the run ended, and signoff's own "
-              "row lines as printed. Rows with mismatch samples are left out (--samples 0).", "",
+              "row lines as printed. Rows with mismatch samples are left out (--samples 0), except in the offset section, "
+              "which runs the offset bench with its 40 seeds where it was asked for.", "",
               "| Corner | Process | VDD (V) | Temp (C) | Passives |", "|---|---|---|---|---|"]
     report += [f"| {name} | {process} | {vdd} | {temp} | {passive or 'typical'} |" for name, process, vdd, temp, passive in corners()]
-    for bench in BENCHES:
+    for bench in BENCHES + SAMPLED:
         report += ["", f"## {bench}", ""]
         for name in names:
             found = stored.get(f"{bench} {name}")
