@@ -129,7 +129,7 @@ The planted-offset test (`tests/test_planted_offset.py`, same CI run) wakes the 
 | XMN2 x1.055 (between N and M) | -4.90 | -2.18 +- 0.37 | -1.70 | TRIM3 |
 | XMN2 x1.13 (above M) | -10.82 | -4.17 +- 0.24 | -3.30 | TRIM2 |
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md. At five of the twenty crossings ngspice finds no operating point for the wake deck, and at one for the column deck, both of which start with the column powered (signoff/pending); every other crossing meets the column's and the wake's rows.
+The crossings of process, supply, temperature and passives are in doc/crossings.md. At five of the twenty crossings ngspice finds no operating point for the wake deck, and at one for the column deck, both of which start with the column powered (signoff/pending); every other crossing meets the column's and the wake's rows. At sf, 1.32 V, 85 C the steps lie above the steps rows' window, which is set from the five signed-off corners, while against that crossing's own 40-seed uncalibrated sigma (5.30 mV) they keep to the rule of 1.1 to 1.5 sigma for M (1.47) and 0.45 to 0.65 sigma for N (0.64); calibration there gives 0.504 of the uncalibrated sigma (signoff/pending).
 
 ### Run time
 

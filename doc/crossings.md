@@ -1,6 +1,6 @@
 # Crossings
 
-Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one bench at one corner each, with the sign-off configuration's netlists: the extracted core and the other blocks' schematics. Each line gives the revision that ran (+ for uncommitted changes), when the run ended, and signoff's own row lines as printed. Rows with mismatch samples are left out (--samples 0).
+Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one bench at one corner each, with the sign-off configuration's netlists: the extracted core and the other blocks' schematics. Each line gives the revision that ran (+ for uncommitted changes), when the run ended, and signoff's own row lines as printed. Rows with mismatch samples are left out (--samples 0), except in the offset section, which runs the offset bench with its 40 seeds where it was asked for.
 
 | Corner | Process | VDD (V) | Temp (C) | Passives |
 |---|---|---|---|---|
@@ -450,32 +450,32 @@ Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one 
 - sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
 - sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.223 mV (no limit) at sf_high_cold
 - sf_high_cold (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 172.3 mV/V (no limit) at sf_high_cold
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m, missed on the schematic: 7.812 mV (at least 5.91, at most 7.7) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n, missed on the schematic: 3.418 mV (at least 2.42, at most 3.33) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, missed on the schematic: 7.715 mV (at least 5.91, at most 7.7) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs, met on the schematic: 3.32 mV (at least 2.42, at most 3.33) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_tt, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_ss_cold, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_ff_hot, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_sf_cold, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_fs_hot, measured on the schematic: 7.812 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_tt, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_ss_cold, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_ff_hot, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_sf_cold, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_fs_hot, measured on the schematic: 3.418 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_tt, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.715 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_tt, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): row trim_slope, measured on the schematic: 177.8 mV/V (no limit) at sf_high_hot
-- sf_high_hot (bcf565e, 2026-12-24 18:12 UTC): did not run to its rows (exit 1): row step_n_vs_fs_hot, measured on the schematic: 3.32 mV (no limit) at sf_high_hot / row trim_slope, measured on the schematic: 177.8 mV/V (no limit) at sf_high_hot / Not a sign-off. Schematic of hs_trim, hs_ladder, hs_olatch, hs_pswitch; runs in build/crossings/runs/steps-sf_high_hot/spec
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m, missed on the schematic: 7.788 mV (at least 5.91, at most 7.7) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n, missed on the schematic: 3.4 mV (at least 2.42, at most 3.33) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_vs, missed on the schematic: 7.713 mV (at least 5.91, at most 7.7) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_vs, met on the schematic: 3.3 mV (at least 2.42, at most 3.33) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_tt, measured on the schematic: 7.788 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_ss_cold, measured on the schematic: 7.788 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_ff_hot, measured on the schematic: 7.788 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_sf_cold, measured on the schematic: 7.788 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_fs_hot, measured on the schematic: 7.788 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_tt, measured on the schematic: 3.4 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_ss_cold, measured on the schematic: 3.4 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_ff_hot, measured on the schematic: 3.4 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_sf_cold, measured on the schematic: 3.4 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_fs_hot, measured on the schematic: 3.4 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_vs_tt, measured on the schematic: 7.713 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_vs_ss_cold, measured on the schematic: 7.713 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_vs_ff_hot, measured on the schematic: 7.713 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_vs_sf_cold, measured on the schematic: 7.713 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_m_vs_fs_hot, measured on the schematic: 7.713 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_vs_tt, measured on the schematic: 3.3 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_vs_ss_cold, measured on the schematic: 3.3 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_vs_ff_hot, measured on the schematic: 3.3 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_vs_sf_cold, measured on the schematic: 3.3 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row step_n_vs_fs_hot, measured on the schematic: 3.3 mV (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row trim_slope, measured on the schematic: 177.2 mV/V (no limit) at sf_high_hot
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): did not run to its rows (exit 1): row step_n_vs_fs_hot, measured on the schematic: 3.3 mV (no limit) at sf_high_hot / row trim_slope, measured on the schematic: 177.2 mV/V (no limit) at sf_high_hot / Not a sign-off. Schematic of hs_trim, hs_ladder, hs_olatch, hs_pswitch; runs in build/crossings/runs/steps-sf_high_hot/spec
 - fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m, met on the schematic: 6.055 mV (at least 5.91, at most 7.7) at fs_low_cold
 - fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_n, met on the schematic: 2.637 mV (at least 2.42, at most 3.33) at fs_low_cold
 - fs_low_cold (bcf565e, 2026-12-24 18:12 UTC): row step_m_vs, met on the schematic: 6.152 mV (at least 5.91, at most 7.7) at fs_low_cold
@@ -746,3 +746,39 @@ Typed out by `make crossings` (tools/crossings.py) from `signoff sim` runs, one 
 - fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row vddp_droop, met on the schematic: 35.2813 mV (at most 50) at fs_high_cold dbl_mv=60 fclk_mhz=200
 - fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row read_differential_min, met on the schematic: 59.8188 mV (at least 57) at fs_high_cold dbl_mv=60 fclk_mhz=200
 - fs_high_cold (568bb2f, 2026-12-25 01:03 UTC): row read_differential_max, met on the schematic: 61.294 mV (at most 63) at fs_high_cold dbl_mv=60 fclk_mhz=200
+
+## offset
+
+- ss_low_hot_wcs: not run
+- ss_high_cold_wcs: not run
+- ss_high_hot_wcs: not run
+- ss_low_cold_bcs: not run
+- ss_low_hot_bcs: not run
+- ss_high_cold_bcs: not run
+- ss_high_hot_bcs: not run
+- ff_low_cold_bcs: not run
+- ff_low_hot_bcs: not run
+- ff_high_cold_bcs: not run
+- ff_low_cold_wcs: not run
+- ff_low_hot_wcs: not run
+- ff_high_cold_wcs: not run
+- ff_high_hot_wcs: not run
+- sf_low_hot: not run
+- sf_high_cold: not run
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_sigma, met on the schematic: 2.671825 mV (at most 8) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_sigma_tt, met on the schematic: 2.671825 mV (at most 6) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_uncal_sigma_tt, measured on the schematic: 5.297852 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_mean_tt, measured on the schematic: -0.345625 mV (no limit) at sf_high_hot, mean of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_uncal_mean_tt, measured on the schematic: -0.047375 mV (no limit) at sf_high_hot, mean of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_sigma_ss_cold, measured on the schematic: 2.671825 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_uncal_sigma_ss_cold, measured on the schematic: 5.297852 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_sigma_ff_hot, measured on the schematic: 2.671825 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_uncal_sigma_ff_hot, measured on the schematic: 5.297852 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_sigma_sf_cold, measured on the schematic: 2.671825 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_uncal_sigma_sf_cold, measured on the schematic: 5.297852 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_cal_sigma_fs_hot, measured on the schematic: 2.671825 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row offset_uncal_sigma_fs_hot, measured on the schematic: 5.297852 mV (no limit) at sf_high_hot, sigma of 40 samples
+- sf_high_hot (e7fb32f, 2026-12-25 05:16 UTC): row cal1_agrees_tt, met on the schematic: 1 (at least 0.9) at sf_high_hot, mean of 40 samples
+- fs_low_cold: not run
+- fs_low_hot: not run
+- fs_high_cold: not run
