@@ -103,4 +103,4 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 The offset bench bisected from +-25 mV to 0.1 mV, 24 decisions a sample. It now starts within +-6.4 mV and widens only on the side where an end decided the wrong way, bisects the offsets to 0.2 mV (the steps still to 0.1 mV), raises SAE at 0.2 ns instead of 1 ns, since every source is DC until then, caps the step at 50 ps instead of 20 ps, and goes to gmin stepping at once for each decision's operating point, which Newton alone never reached from the last decision's resolved latch: about 18 decisions instead of 24, and with eight samples run at once a sample took 8 to 10 s instead of 16 s. On seeds 1 to 6 at tt, ss_cold and fs_hot every offset and trim code stayed within one bracket of the old bench's, and the 200 samples gave the same sigma to 0.02 mV (cal 2.42 / 2.40 / 2.51 / 2.35 / 2.62 mV, uncal 5.28 / 5.11 / 5.31 / 5.18 / 5.35 mV) in 4.7 minutes on 8 cores together with the steps (before gmin stepping at once, which changed no offset of the 18 seeds and took 12 percent off a sample).
 
-pytest ran beside the sign-off at the same priority, and took cores from the offset samples, which every whole-column run waits behind. It now runs at the lowest priority and takes the cores that the sign-off leaves idle; its tests have no time limits, which a test that waits for cores would overrun. With Sparse again, these brought `.ci/run` on a clean clone of 446b6fb to 27.6 minutes: the whole-column runs started about six minutes in instead of eleven.
+pytest ran beside the sign-off at the same priority, and took cores from the offset samples, which every whole-column run waits behind. It now runs at the lowest priority and takes the cores that the sign-off leaves idle; its tests have no time limits, which a test that waits for cores would overrun. With Sparse again, these brought `.ci/run` on a clean clone of 446b6fb to 27.6 minutes: the whole-column runs started about six minutes in instead of eleven. The same simulations on a clean clone of 4538464 took 31.5 minutes, with every column run about a fifth slower, so CI still misses its 30 minutes on a slow day: the machine stays busy to the end, and what is left to take out is work, above all the thirteen two-pass column runs (100 to 130 core-minutes of about 240).
