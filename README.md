@@ -142,7 +142,7 @@ From `.ci/run` on a clean clone of commit 446b6fb with an empty HOME, 8 cores, w
 | `signoff run signoff/hs_core.toml` | 8 s |
 | `.ci/run`, package installs included | 27.6 min |
 
-CI aims at 30 minutes. The whole-column runs start about six minutes in, once the offset samples are done, and the last of them ends about 25 minutes in; pytest takes the cores that they leave idle, so the machine is busy to the end and CI takes about its total work over eight cores. The same simulations on a clean clone of 4538464 (only docs, signoff/pending's text and tools/crossings.py changed) took 31.5 minutes: there the thirteen column runs took 8.4 to 11.9 minutes instead of 7.1 to 9.5, and the sign-off 30.9 minutes. Whether CI ends within 30 minutes therefore rests on the machine's speed on the day. What was tried is in doc/failures.md.
+CI aims at 30 minutes. The whole-column runs start about six minutes in, once the offset samples are done, and the last of them ends about 25 minutes in; pytest takes the cores that they leave idle, so the machine is busy to the end and CI takes about its total work over eight cores. The same simulations on a clean clone of 4538464 (only docs, signoff/pending's text and tools/crossings.py changed) took 31.5 minutes: there the thirteen column runs took 8.4 to 11.9 minutes instead of 7.1 to 9.5, and the sign-off 31.1 minutes. Whether CI ends within 30 minutes therefore rests on the machine's speed on the day. What was tried is in doc/failures.md.
 
 ## Building and testing
 
