@@ -59,7 +59,7 @@ def search(decide, ranges, resolution):
 def narrow(decide, low, high, resolution):
     """Bisect a bracket whose ends have already decided -1 (low) and +1 (high)."""
     steps = 0
-    # the ranges are powers of two times the resolution, which rounding must not cost a decision
+    # a bracket of a power of two times the resolution must not cost one more decision to rounding
     while high - low > resolution * (1 + 1e-9):
         middle = 0.5 * (low + high)
         if decide(middle) == 1:

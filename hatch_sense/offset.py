@@ -38,7 +38,8 @@ DECK = """\
 .include {stdcells}
 
 * Each decision starts from the last one's resolved latch, from which Newton alone never reached the
-* operating point before gmin stepping took over; going to gmin stepping at once takes a third less time.
+* operating point before gmin stepping took over; going to gmin stepping at once took 12 percent off a
+* sample and changed no offset of seeds 1 to 6 at tt, ss_cold and fs_hot.
 .option noopiter
 
 * supplies

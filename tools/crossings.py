@@ -55,8 +55,8 @@ def config_text():
 def run(job):
     """One bench at one corner in a run folder of its own; signoff's own row lines are kept as printed."""
     bench, corner = job
-    samples = ["-j", str(os.cpu_count())] if bench in SAMPLED else ["--samples", "0", "-j", "1"]
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, *samples,
+    options = ["-j", str(os.cpu_count())] if bench in SAMPLED else ["--samples", "0", "-j", "1"]
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, *options,
                "--out", f"build/crossings/runs/{bench}-{corner}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line.strip() for line in done.stdout.splitlines() if line.startswith("row ")]
