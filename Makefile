@@ -7,26 +7,17 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 
 CELLS := hs_bitcell hs_pre hs_wdrv hs_sa hs_trim hs_ladder hs_olatch hs_pswitch
-# leaves still typed out from a SPICE source; the others are drawn in xschem
-TYPED := hs_bitcell hs_wdrv hs_ladder hs_olatch hs_pswitch
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/hs_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hatch_sense.toml
 
-.PHONY: all build cells schematics check-schematics decks check-decks rtl model layout layout-rules picture column test crossings clean
+.PHONY: all build cells decks example check-decks rtl model layout layout-rules picture column test crossings clean
 
-all: build column
+all: build example
 
-build: check-schematics check-decks cells rtl model layout
+build: check-decks cells rtl model layout
 
 cells: $(CELL_NETLISTS)
-
-# Regenerate the xschem views from the leaf sources
-schematics:
-	$(PYTHON) tools/typesch.py $(TYPED:%=cells/%.cir)
-
-check-schematics:
-	$(PYTHON) tools/typesch.py --check $(TYPED:%=cells/%.cir)
 
 # Type out the whole-column decks, or check the committed ones against their generators
 DECKS := column power wake wake_pd_cal2 wake_pd_read
@@ -84,13 +75,29 @@ build/model/hs_calibration_bench.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v 2> build/model/iverilog.log || { cat build/model/iverilog.log; exit 1; }
 
+# Run the example deck at tt with the kit's models typed out beside it, and check what it read
+KIT := $(PDK_ROOT)/ihp-sg13g2
+KIT_MODELS := $(KIT)/libs.tech/ngspice/models
+EXAMPLE := build/example
+
+example: cells rtl
+	@mkdir -p $(EXAMPLE)
+	printf '%s\n' '* kit models at tt, 1.2 V, 27 C, typed out by make example' \
+		'.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt' '.lib $(KIT_MODELS)/cornerMOShv.lib mos_tt' \
+		'.lib $(KIT_MODELS)/cornerRES.lib res_typ' '.lib $(KIT_MODELS)/cornerCAP.lib cap_typ' \
+		'.include $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' '.temp 27' > $(EXAMPLE)/kit.sp
+	printf 'osdi $(KIT)/libs.tech/ngspice/osdi/%s.osdi\n' psp103 psp103_nqs r3_cmc mosvar > $(EXAMPLE)/.spiceinit
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' >> $(EXAMPLE)/.spiceinit
+	cd $(EXAMPLE) && ngspice -b ../../examples/column_example.sp > column_example.log 2>&1 || { tail -20 column_example.log; exit 1; }
+	$(PYTHON) tools/example_check.py $(EXAMPLE)/column_example.log
+
 column: build
 	signoff sim $(CONFIG) column --corner tt
 
 # The column's sign-off runs beside pytest. pytest runs at the lowest priority, so that it takes the
 # cores that the sign-off leaves idle, above all while its last whole-column runs finish, and does not
 # slow the offset samples ahead of them. Both print as they go, and the target fails when either does.
-test: build
+test: build example
 	rm -rf build/tests build/test-logs
 	mkdir -p build/test-logs
 	(signoff run $(CONFIG); echo $$? > build/test-logs/signoff.status) & \

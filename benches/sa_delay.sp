@@ -23,11 +23,15 @@ Rpd pds pd 200
 Xswitch pd vddp pgood vdd vss hs_pswitch
 
 * precharge low between reads, SAE 1 ns after each release, from the sequencer's drivers on VDDP
+* through the routes that spice/hs_col.sp estimates
 Vpre pres 0 pwl(0 0 4.1n 0 4.15n {vdd} 6.5n {vdd} 6.55n 0 9.1n 0 9.15n {vdd} 11.5n {vdd} 11.55n 0 14.1n 0 14.15n {vdd} 16.5n {vdd} 16.55n 0)
 Vsae saes 0 pwl(0 0 5n 0 5.05n {vdd} 6.5n {vdd} 6.55n 0 10n 0 10.05n {vdd} 11.5n {vdd} 11.55n 0 15n 0 15.05n {vdd} 16.5n {vdd} 16.55n 0)
 Xpre_driver preb pres vddp vss sg13g2_buf_2
 Xeq_driver eqb pres vddp vss sg13g2_buf_2
 Xsae_driver sae saes vddp vss sg13g2_buf_2
+Csae sae vss 5.4f
+Cpreb preb vss 5.4f
+Ceqb eqb vss 5.4f
 
 * trim code cleared, from the sequencer's outputs on VDDP
 Vt t 0 0

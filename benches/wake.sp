@@ -105,7 +105,7 @@ Cdout dout vss 10f ; the bank's data-out register input and its wire
 Cready ready vss 5f ; the bank controller's READY input and its wire
 
 .control
-save v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(xcol.xseq.reset_n) v(xcol.xseq.cal_reset_n) v(xcol.xseq.wake_clock) v(pds) v(target)
+save v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(xcol.xseq.reset_n) v(xcol.xseq.cal_reset_n) v(xcol.xseq.wake_clock) v(vddp) v(xcol.pgood) v(clk) i(vdd) v(pds) v(target)
 tran 100p 65.2n
 * place the release due at 40.2 ns from the first release's delays
 let middle = v(vdd)[0] / 2
@@ -275,6 +275,6 @@ reset
 tran 100p 551.5n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(xcol.xseq.reset_n) v(xcol.xseq.cal_reset_n) v(xcol.xseq.wake_clock)
+wrdata wake.txt v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(xcol.xseq.reset_n) v(xcol.xseq.cal_reset_n) v(xcol.xseq.wake_clock) v(vddp) v(xcol.pgood) v(clk) i(vdd)
 .endc
 .end

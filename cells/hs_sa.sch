@@ -28,10 +28,10 @@ N 180 -60 240 -60 {lab=OUTB}
 N 180 10 180 70 {lab=OUTB}
 N 300 10 180 10 {lab=OUTB}
 N 180 70 420 70 {lab=OUTB}
-N -220 130 20 130 {lab=Q}
-N 20 130 20 190 {lab=Q}
-N 180 130 420 130 {lab=QB}
-N 180 130 180 190 {lab=QB}
+N -220 130 20 130 {lab=PULL}
+N 20 130 20 190 {lab=PULL}
+N 180 130 420 130 {lab=PULLB}
+N 180 130 180 190 {lab=PULLB}
 N 20 250 100 250 {lab=TAIL}
 N 100 250 180 250 {lab=TAIL}
 N 100 250 100 290 {lab=TAIL}
@@ -83,7 +83,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 2 0 {name=MP5 w=0.15u l=0.3u ng=1 m=1 as
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -180 100 0 1 {name=p20 lab=VSS}
 C {lab_pin.sym} -220 100 0 0 {name=p21 lab=VDDP}
-T {lifts Q to VDDP in precharge, and is weak
+T {lifts PULL to VDDP in precharge, and is weak
 so that the trim device sets the conductance} -420 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 2 1 {name=MP6 w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -106,6 +106,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 60 320 0 0 {name=p28 lab=SAE}
 C {lab_pin.sym} 100 320 0 1 {name=p29 lab=VSS}
 T {doubling it gains only 5% of the decision time} -160 420 0 0 0.2 0.2 {}
-C {lab_pin.sym} -220 130 0 0 {name=p35 lab=Q}
-C {lab_pin.sym} 420 130 0 1 {name=p36 lab=QB}
+C {lab_pin.sym} -220 130 0 0 {name=p35 lab=PULL}
+C {lab_pin.sym} 420 130 0 1 {name=p36 lab=PULLB}
 C {lab_pin.sym} 180 250 0 1 {name=p37 lab=TAIL}

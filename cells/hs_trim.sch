@@ -325,3 +325,136 @@ C {lab_pin.sym} 2220 1370 0 1 {name=l81 lab=VS_VDD}
 C {lab_pin.sym} 2220 1250 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 2400 1580 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2480 1490 0 1 {name=l84 lab=VS}
+T {estimated wire loads, at 0.27 fF/um} 0 1760 0 0 0.3 0.3 {}
+N 0 1870 0 1840 {lab=TRIM0}
+N 0 1930 0 1960 {lab=VSS}
+C {capa.sym} 0 1900 0 0 {name=CW1
+m=1
+value=5.4f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 0 1840 0 0 {name=l85 lab=TRIM0}
+C {lab_pin.sym} 0 1960 0 0 {name=l86 lab=VSS}
+T {estimate:
+20 um from the sequencer} 20 1890 0 0 0.2 0.2 {}
+N 220 1870 220 1840 {lab=TRIM1}
+N 220 1930 220 1960 {lab=VSS}
+C {capa.sym} 220 1900 0 0 {name=CW2
+m=1
+value=5.4f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 220 1840 0 0 {name=l87 lab=TRIM1}
+C {lab_pin.sym} 220 1960 0 0 {name=l88 lab=VSS}
+T {estimate:
+as TRIM0} 240 1890 0 0 0.2 0.2 {}
+N 440 1870 440 1840 {lab=TRIM2}
+N 440 1930 440 1960 {lab=VSS}
+C {capa.sym} 440 1900 0 0 {name=CW3
+m=1
+value=5.4f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 440 1840 0 0 {name=l89 lab=TRIM2}
+C {lab_pin.sym} 440 1960 0 0 {name=l90 lab=VSS}
+T {estimate:
+as TRIM0} 460 1890 0 0 0.2 0.2 {}
+N 660 1870 660 1840 {lab=TRIM3}
+N 660 1930 660 1960 {lab=VSS}
+C {capa.sym} 660 1900 0 0 {name=CW4
+m=1
+value=5.4f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 660 1840 0 0 {name=l91 lab=TRIM3}
+C {lab_pin.sym} 660 1960 0 0 {name=l92 lab=VSS}
+T {estimate:
+as TRIM0} 680 1890 0 0 0.2 0.2 {}
+N 880 1870 880 1840 {lab=TRIM0B}
+N 880 1930 880 1960 {lab=VSS}
+C {capa.sym} 880 1900 0 0 {name=CW5
+m=1
+value=1.1f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 880 1840 0 0 {name=l93 lab=TRIM0B}
+C {lab_pin.sym} 880 1960 0 0 {name=l94 lab=VSS}
+T {estimate:
+4 um to both switch gates} 900 1890 0 0 0.2 0.2 {}
+N 1100 1870 1100 1840 {lab=TRIM1B}
+N 1100 1930 1100 1960 {lab=VSS}
+C {capa.sym} 1100 1900 0 0 {name=CW6
+m=1
+value=1.1f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 1100 1840 0 0 {name=l95 lab=TRIM1B}
+C {lab_pin.sym} 1100 1960 0 0 {name=l96 lab=VSS}
+T {estimate:
+as TRIM0B} 1120 1890 0 0 0.2 0.2 {}
+N 1320 1870 1320 1840 {lab=TRIM2B}
+N 1320 1930 1320 1960 {lab=VSS}
+C {capa.sym} 1320 1900 0 0 {name=CW7
+m=1
+value=1.1f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 1320 1840 0 0 {name=l97 lab=TRIM2B}
+C {lab_pin.sym} 1320 1960 0 0 {name=l98 lab=VSS}
+T {estimate:
+as TRIM0B} 1340 1890 0 0 0.2 0.2 {}
+N 1540 1870 1540 1840 {lab=TRIM3B}
+N 1540 1930 1540 1960 {lab=VSS}
+C {capa.sym} 1540 1900 0 0 {name=CW8
+m=1
+value=1.1f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 1540 1840 0 0 {name=l99 lab=TRIM3B}
+C {lab_pin.sym} 1540 1960 0 0 {name=l100 lab=VSS}
+T {estimate:
+as TRIM0B} 1560 1890 0 0 0.2 0.2 {}
+N 1760 1870 1760 1840 {lab=GF}
+N 1760 1930 1760 1960 {lab=VSS}
+C {capa.sym} 1760 1900 0 0 {name=CW9
+m=1
+value=1.1f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 1760 1840 0 0 {name=l101 lab=GF}
+C {lab_pin.sym} 1760 1960 0 0 {name=l102 lab=VSS}
+T {estimate:
+4 um} 1780 1890 0 0 0.2 0.2 {}
+N 1980 1870 1980 1840 {lab=GS}
+N 1980 1930 1980 1960 {lab=VSS}
+C {capa.sym} 1980 1900 0 0 {name=CW10
+m=1
+value=1.1f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 1980 1840 0 0 {name=l103 lab=GS}
+C {lab_pin.sym} 1980 1960 0 0 {name=l104 lab=VSS}
+T {estimate:
+as GF} 2000 1890 0 0 0.2 0.2 {}
+N 2200 1870 2200 1840 {lab=VF}
+N 2200 1930 2200 1960 {lab=VSS}
+C {capa.sym} 2200 1900 0 0 {name=CW11
+m=1
+value=2.7f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 2200 1840 0 0 {name=l105 lab=VF}
+C {lab_pin.sym} 2200 1960 0 0 {name=l106 lab=VSS}
+T {estimate:
+10 um to the core} 2220 1890 0 0 0.2 0.2 {}
+N 2420 1870 2420 1840 {lab=VS}
+N 2420 1930 2420 1960 {lab=VSS}
+C {capa.sym} 2420 1900 0 0 {name=CW12
+m=1
+value=2.7f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 2420 1840 0 0 {name=l107 lab=VS}
+C {lab_pin.sym} 2420 1960 0 0 {name=l108 lab=VSS}
+T {estimate:
+as VF, kept equal} 2440 1890 0 0 0.2 0.2 {}

@@ -25,6 +25,9 @@ RESETS = ("xcol.xseq.reset_n", "xcol.xseq.cal_reset_n")
 WAKE_CLOCK = "xcol.xseq.wake_clock"
 SAVED = ("pd", "ready", "dout", "vr1", "vr2", "xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb",
          "xcol.trim0", "xcol.trim1", "xcol.trim2", "xcol.trim3", "vdd") + RESETS + (WAKE_CLOCK,)
+# also written for the datasheet's wake plot and wake charge
+SHOWN = ("vddp", "xcol.pgood", "clk")
+CURRENTS = ("vdd",)
 
 # RESET, WAIT, CAL1 and CAL2 each end at an edge of the gated clock, and READY follows the fourth.
 WAKE_EDGES = 4
@@ -158,7 +161,7 @@ def deck(scenario="wake"):
     lines += decks.word_lines(rows, gated=True) + decks.column()
 
     # probe the first release and move it to the worst phase
-    saved = " ".join(f"v({node})" for node in SAVED)
+    saved = " ".join([f"v({node})" for node in SAVED + SHOWN] + [f"i({source})" for source in CURRENTS])
     lines += [".control", f"save {saved} v(pds) v(target)"]
     if placed:
         lines += [f"tran 100p {FIRST_RELEASE_NS + PROBE_NS:.1f}n"]

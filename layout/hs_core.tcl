@@ -78,7 +78,7 @@ load hs_core -silent
 box values 0 0 0 0
 
 # Set the rows, as the bottom of each diffusion. The cell is mirror-symmetric
-# about x = 0 with the OUT, BL and Q side on the left, apart from the twists of
+# about x = 0 with the OUT, BL and PULL side on the left, apart from the twists of
 # the pair tracks at the centre; Metal2 runs across in the channels between the
 # rows and Metal3 runs up.
 set half 7.2
@@ -105,7 +105,7 @@ set y_vddp_rail 19.5
 
 # Set the trunks, left side
 set x_out 4.755
-set x_q 5.4
+set x_pull 5.4
 set x_sae 6.0
 set x_vss 6.6
 set x_vddp 4.0
@@ -134,7 +134,7 @@ foreach side {-1 1} {
 column 0 [expr {$row_tail - 0.07}] [expr {$y_tail + 0.13}]
 track m2 $y_sae -$x_sae $x_sae
 
-# Place the trim NMOS, XMN3 (OUT, Q) on the left and XMN4 (OUTB, QB) on the right
+# Place the trim NMOS, XMN3 (OUT, PULL) on the left and XMN4 (OUTB, PULLB) on the right
 place $trim_n trim_out -4.5 [expr {$row_tail - 3}] 3 1
 place $trim_n trim_outb 4.5 [expr {$row_tail - 3}] 3 1
 foreach side {-1 1} {
@@ -142,13 +142,13 @@ foreach side {-1 1} {
     column [expr {$side * 4.245}] [expr {$row_tail - 0.07}] [expr {$y_low + 0.15}]
     via1 [expr {$side * 4.245}] $y_low
     column [expr {$side * 4.5}] 0.6 [expr {$row_tail - 3 - 0.14}]
-    track m2 $y_low [expr {min($side * 4.245, $side * $x_q)}] [expr {max($side * 4.245, $side * $x_q)}]
+    track m2 $y_low [expr {min($side * 4.245, $side * $x_pull)}] [expr {max($side * 4.245, $side * $x_pull)}]
 }
 
 # Place the offset-setting NMOS pair in common centroid, one row of ten fingers
-# (dummy A A B B B B A A dummy), where A is XMN1 (Q, gate OUTB) and B is XMN2 (QB, gate OUT)
+# (dummy A A B B B B A A dummy), where A is XMN1 (PULL, gate OUTB) and B is XMN2 (PULLB, gate OUT)
 place $pair_n pair_n 0 $row_nmos 1 0
-set pair_nets {TAIL TAIL Q TAIL QB TAIL QB TAIL Q TAIL TAIL}
+set pair_nets {TAIL TAIL PULL TAIL PULLB TAIL PULLB TAIL PULL TAIL TAIL}
 set gate_nets {DUMMY OUTB OUTB OUT OUT OUT OUT OUTB OUTB DUMMY}
 for {set i 0} {$i <= 10} {incr i} {
     set x [sd_x 0 0.25 10 $i]
@@ -157,8 +157,8 @@ for {set i 0} {$i <= 10} {incr i} {
             column $x [expr {$y_tail - 0.13}] [expr {$row_nmos + 0.07}]
             continue
         }
-        Q {set y [expr {$x < 0 ? $y_low : $y_high}]}
-        QB {set y [expr {$x < 0 ? $y_high : $y_low}]}
+        PULL {set y [expr {$x < 0 ? $y_low : $y_high}]}
+        PULLB {set y [expr {$x < 0 ? $y_high : $y_low}]}
     }
     column $x [expr {$y - 0.15}] [expr {$row_nmos + 0.07}]
     via1 $x $y
@@ -167,14 +167,14 @@ for {set i 0} {$i <= 10} {incr i} {
 # Join the TAIL sources on Metal1 below both drain tracks
 rect m1 -3.28 [expr {$y_tail - 0.13}] 3.28 [expr {$y_tail + 0.13}]
 
-# Twist Q and QB at the centre so that each runs on both tracks: Q on the low
-# track at left and the high track at right, QB the other way. QB changes track
-# on Metal2 and Q crosses over it on Metal3. The Metal2 step crosses the TAIL
-# column and adds its coupling to whichever net owns it; with the step on QB
+# Twist PULL and PULLB at the centre so that each runs on both tracks: PULL on the low
+# track at left and the high track at right, PULLB the other way. PULLB changes track
+# on Metal2 and PULL crosses over it on Metal3. The Metal2 step crosses the TAIL
+# column and adds its coupling to whichever net owns it; with the step on PULLB
 # the mismatch-free core has the smaller offset.
-track m2 $y_low -$x_q -0.63
+track m2 $y_low -$x_pull -0.63
 track m2 $y_high 0.63 1.89
-track m2 $y_low 0 $x_q
+track m2 $y_low 0 $x_pull
 track m2 $y_high -1.89 0
 rect m2 -0.15 $y_low 0.15 $y_high
 via2 -0.63 $y_low
@@ -240,12 +240,12 @@ foreach side {-1 1} {
 # tail couples into OUTB alone.
 rect m1 -5.2 [expr {$pad_n - 0.08}] -3.2 8.45
 
-# Place the weak PMOS XMP5 (Q, OUT) and XMP6 (QB, OUTB) beside the latch pair, gates to VSS
+# Place the weak PMOS XMP5 (PULL, OUT) and XMP6 (PULLB, OUTB) beside the latch pair, gates to VSS
 foreach side {-1 1} {
     set xc [expr {$side * 5.03}]
     getcell $weak_p v child 0 0 parent ${xc}um 10.2um
     identify [expr {$side < 0 ? "weak_out" : "weak_outb"}]
-    set outer [expr {$side * $x_q}]
+    set outer [expr {$side * $x_pull}]
     set inner [expr {$side * 4.66}]
     column $outer 10.22 10.65
     stack $outer 10.4
@@ -296,13 +296,13 @@ foreach side {-1 1} {
 track m2 $y_top_gate -1.515 1.515
 column 0 [expr {$row_pass + 2 + 0.14}] [expr {$y_top_gate + 0.15}]
 
-# Run the OUT, Q, SAE and VDDP trunks, mirrored on the right
+# Run the OUT, PULL, SAE and VDDP trunks, mirrored on the right
 foreach side {-1 1} {
     set x [expr {$side * $x_out}]
     trunk $x 4.0 $y_out
     via2 $x $y_gate_low
     via2 $x [expr {$side < 0 ? $y_out : $y_outb}]
-    set x [expr {$side * $x_q}]
+    set x [expr {$side * $x_pull}]
     trunk $x $y_low 10.4
     via2 $x $y_low
     set x [expr {$side * $x_sae}]

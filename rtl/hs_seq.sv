@@ -30,7 +30,7 @@ module hs_seq (
     logic wake_clock;
 
     logic [1:0] phase;
-    logic ready;
+    logic wake_done;
     logic undecided;
     logic cal_fire;
     logic cal_dout;
@@ -58,7 +58,7 @@ module hs_seq (
 
     // Calibration flops see DONE only before READY. Later reads would toggle
     // their reset pins every cycle for nothing.
-    assign cal_reset_n = reset_n & ~(DONE & ~ready);
+    assign cal_reset_n = reset_n & ~(DONE & ~wake_done);
 
     // gate wake clock
     // The access flops run on CLK itself. An access clock gate was tried and
@@ -66,16 +66,16 @@ module hs_seq (
     sg13g2_lgcp_1 wake_gate (
         .GCLK(wake_clock),
         .CLK (CLK),
-        .GATE(~ready)
+        .GATE(~wake_done)
     );
 
     // wake steps
     always_ff @(posedge wake_clock or negedge reset_n) begin
         if (!reset_n) begin
             phase <= PHASE_RESET;
-            ready <= 1'b0;
+            wake_done <= 1'b0;
         end else if (phase == PHASE_CAL2) begin
-            ready <= 1'b1;
+            wake_done <= 1'b1;
         end else begin
             phase <= phase + 2'd1;
         end
@@ -100,7 +100,7 @@ module hs_seq (
     // Read data would otherwise toggle the calibration logic every cycle.
     sg13g2_nor2b_1 dout_gate (
         .Y  (cal_dout),
-        .A  (ready),
+        .A  (wake_done),
         .B_N(DOUT)
     );
 
@@ -135,8 +135,8 @@ module hs_seq (
             fire  <= 1'b0;
             write <= 1'b0;
         end else begin
-            fire  <= ready & CS;
-            write <= ready & CS & WE;
+            fire  <= wake_done & CS;
+            write <= wake_done & CS & WE;
         end
     end
 
@@ -156,6 +156,6 @@ module hs_seq (
     sg13g2_nor2b_2 eqb_driver  (.Y(EQB),  .A(DONE), .B_N(fire));
     sg13g2_nor2b_1 wen_driver  (.Y(WEN),  .A(DONE), .B_N(write));
     sg13g2_buf_2   sae_buffer  (.X(SAE),  .A(sense));
-    sg13g2_buf_2   ready_buffer (.X(READY), .A(ready));
+    sg13g2_buf_2   ready_buffer (.X(READY), .A(wake_done));
 
 endmodule

@@ -71,9 +71,15 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
 
 
-def table(config, values):
-    """A Markdown table: one line a row, its figure at each corner, its worst margin and the netlist."""
+def table(config, values, only=None):
+    """A Markdown table: one line a row, its figure at each corner, its worst margin and the netlist.
+
+    With only, the rows are those that the given file (and what it includes) defines.
+    """
     specification = ordered(rows(config))
+    if only:
+        kept = rows(only)
+        specification = {name: row for name, row in specification.items() if name in kept}
     figures, netlists = {}, {}
     with open(values, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -110,10 +116,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", type=pathlib.Path)
     parser.add_argument("values", type=pathlib.Path, help="spec/values.csv of the run")
+    parser.add_argument("--only", type=pathlib.Path, help="keep the rows that this file defines")
     arguments = parser.parse_args()
     if not arguments.values.exists():
         sys.exit(f"results: {arguments.values} is missing")
-    print(table(arguments.config, arguments.values))
+    print(table(arguments.config, arguments.values, arguments.only))
 
 
 if __name__ == "__main__":

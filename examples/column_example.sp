@@ -1,0 +1,73 @@
+* hatch-sense example: wake the column, write 1 and 0, read both back
+* make example runs this deck from build/example, where kit.sp and .spiceinit hold the kit's tt models
+
+.include kit.sp
+.include ../cells/hs_bitcell.spice
+.include ../cells/hs_wdrv.spice
+.include ../cells/hs_trim.spice
+.include ../cells/hs_ladder.spice
+.include ../cells/hs_olatch.spice
+.include ../cells/hs_pswitch.spice
+.include ../cells/hs_core.spice
+.include ../rtl/hs_seq.sp
+.include ../../spice/hs_col.sp
+.include ../../spice/hs_analog.sp
+.include ../../spice/hs_array.sp
+
+* supplies
+Vdd vdd 0 1.2
+Vdda vdda 0 1.2
+Vss vss 0 0
+
+* 200 MHz clock, rising at 0.5 ns and every 5 ns after
+Vclk clks 0 pulse(0 1.2 0.5n 50p 50p 2.45n 5n)
+Rclk clks clk 200
+Cclk clk vss 5f
+
+* power down from 0.2 ns, wake from 5 ns
+Vpd pds 0 pwl(0 0 0.2n 0 0.25n 1.2 5n 1.2 5.05n 0)
+Rpd pds pd 200
+
+* write row 3 at the edge of 50.5 ns and row 5 at 60.5 ns, read them at 55.5 and 65.5 ns
+Vcs css 0 pwl(0 0 49n 0 49.05n 1.2 69n 1.2 69.05n 0)
+Rcs css cs 200
+Vwe wes 0 pwl(0 0 49n 0 49.05n 1.2 54n 1.2 54.05n 0 59n 0 59.05n 1.2 64n 1.2 64.05n 0)
+Rwe wes we 200
+Vdin dins 0 pwl(0 0 49n 0 49.05n 1.2 59n 1.2 59.05n 0)
+Rdin dins din 200
+
+* word lines from the row decoder, 0.3 ns after the rising edge: 1.6 ns to write, 0.4 ns to read
+Vwl3 wls3 0 pwl(0 0 50.8n 0 50.85n 1.2 52.45n 1.2 52.5n 0 55.8n 0 55.85n 1.2 56.25n 1.2 56.3n 0)
+Rwl3 wls3 wl3 100
+Vwl5 wls5 0 pwl(0 0 60.8n 0 60.85n 1.2 62.45n 1.2 62.5n 0 65.8n 0 65.85n 1.2 66.25n 1.2 66.3n 0)
+Rwl5 wls5 wl5 100
+Rwl0 wl0 vss 100
+Rwl1 wl1 vss 100
+Rwl2 wl2 vss 100
+Rwl4 wl4 vss 100
+Rwl6 wl6 vss 100
+Rwl7 wl7 vss 100
+Rwl8 wl8 vss 100
+Rwl9 wl9 vss 100
+Rwl10 wl10 vss 100
+Rwl11 wl11 vss 100
+Rwl12 wl12 vss 100
+Rwl13 wl13 vss 100
+Rwl14 wl14 vss 100
+Rwl15 wl15 vss 100
+
+* the column; VR1, VR2, VF, VS and VDDP are brought out for probing and stay unconnected
+Xcol vdd vdda vss clk pd cs we din wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout ready vr1 vr2 vf vs vddp hs_col
+
+* next stages: the bank's data-out register and controller inputs
+Cdout dout vss 10f
+Cready ready vss 5f
+
+* the tolerances that the column is signed off with
+.option method=gear trtol=3 rshunt=1e13 vntol=1e-5
+
+.tran 100p 70n
+.meas tran ready_ns when v(ready)=0.6 rise=1
+.meas tran read_row3 find v(dout) at=60n
+.meas tran read_row5 find v(dout) at=70n
+.end
