@@ -66,6 +66,10 @@ Cready ready vss 5f
 * the tolerances that the column is signed off with
 .option method=gear trtol=3 rshunt=1e13 vntol=1e-5
 
+* Newton's first try at the operating point leaves a state from which neither gmin nor source
+* stepping converges; stepping gmin from the start does
+.option noopiter
+
 .tran 100p 70n
 .meas tran ready_ns when v(ready)=0.6 rise=1
 .meas tran read_row3 find v(dout) at=60n
