@@ -28,9 +28,9 @@ Vdin dins 0 pwl(0.000000e+00 0 5.400000e-08 0 5.405000e-08 {vdd})
 Rdin dins din 200
 
 * word lines
-Vwl0 wls0 0 pwl(0.000000e+00 0 5.080000e-08 0 5.085000e-08 {vdda} {5.085000e-08+1.6e-9} {vdda} {5.090000e-08+1.6e-9} 0 6.080000e-08 0 6.085000e-08 {vdda} {6.085000e-08+100e-12} {vdda} {6.090000e-08+100e-12} 0 7.080000e-08 0 7.085000e-08 {vdda} {7.085000e-08+100e-12} {vdda} {7.090000e-08+100e-12} 0 8.080000e-08 0 8.085000e-08 {vdda} {8.085000e-08+100e-12} {vdda} {8.090000e-08+100e-12} 0 9.080000e-08 0 9.085000e-08 {vdda} {9.085000e-08+100e-12} {vdda} {9.090000e-08+100e-12} 0 1.008000e-07 0 1.008500e-07 {vdda} {1.008500e-07+100e-12} {vdda} {1.009000e-07+100e-12} 0 1.108000e-07 0 1.108500e-07 {vdda} {1.108500e-07+100e-12} {vdda} {1.109000e-07+100e-12} 0 1.208000e-07 0 1.208500e-07 {vdda} {1.208500e-07+100e-12} {vdda} {1.209000e-07+100e-12} 0 1.308000e-07 0 1.308500e-07 {vdda} {1.308500e-07+100e-12} {vdda} {1.309000e-07+100e-12} 0 1.408000e-07 0 1.408500e-07 {vdda} {1.408500e-07+100e-12} {vdda} {1.409000e-07+100e-12} 0 1.508000e-07 0 1.508500e-07 {vdda} {1.508500e-07+100e-12} {vdda} {1.509000e-07+100e-12} 0 1.608000e-07 0 1.608500e-07 {vdda} {1.608500e-07+100e-12} {vdda} {1.609000e-07+100e-12} 0 1.708000e-07 0 1.708500e-07 {vdda} {1.708500e-07+100e-12} {vdda} {1.709000e-07+100e-12} 0 1.808000e-07 0 1.808500e-07 {vdda} {1.808500e-07+100e-12} {vdda} {1.809000e-07+100e-12} 0 1.908000e-07 0 1.908500e-07 {vdda} {1.908500e-07+100e-12} {vdda} {1.909000e-07+100e-12} 0 2.008000e-07 0 2.008500e-07 {vdda} {2.008500e-07+100e-12} {vdda} {2.009000e-07+100e-12} 0)
+Vwl0 wls0 0 pwl(0.000000e+00 0 5.130000e-08 0 5.135000e-08 {vdda} {5.135000e-08+1.6e-9} {vdda} {5.140000e-08+1.6e-9} 0 6.130000e-08 0 6.135000e-08 {vdda} {6.135000e-08+100e-12} {vdda} {6.140000e-08+100e-12} 0 7.130000e-08 0 7.135000e-08 {vdda} {7.135000e-08+100e-12} {vdda} {7.140000e-08+100e-12} 0 8.130000e-08 0 8.135000e-08 {vdda} {8.135000e-08+100e-12} {vdda} {8.140000e-08+100e-12} 0 9.130000e-08 0 9.135000e-08 {vdda} {9.135000e-08+100e-12} {vdda} {9.140000e-08+100e-12} 0 1.013000e-07 0 1.013500e-07 {vdda} {1.013500e-07+100e-12} {vdda} {1.014000e-07+100e-12} 0 1.113000e-07 0 1.113500e-07 {vdda} {1.113500e-07+100e-12} {vdda} {1.114000e-07+100e-12} 0 1.213000e-07 0 1.213500e-07 {vdda} {1.213500e-07+100e-12} {vdda} {1.214000e-07+100e-12} 0 1.313000e-07 0 1.313500e-07 {vdda} {1.313500e-07+100e-12} {vdda} {1.314000e-07+100e-12} 0 1.413000e-07 0 1.413500e-07 {vdda} {1.413500e-07+100e-12} {vdda} {1.414000e-07+100e-12} 0 1.513000e-07 0 1.513500e-07 {vdda} {1.513500e-07+100e-12} {vdda} {1.514000e-07+100e-12} 0 1.613000e-07 0 1.613500e-07 {vdda} {1.613500e-07+100e-12} {vdda} {1.614000e-07+100e-12} 0 1.713000e-07 0 1.713500e-07 {vdda} {1.713500e-07+100e-12} {vdda} {1.714000e-07+100e-12} 0 1.813000e-07 0 1.813500e-07 {vdda} {1.813500e-07+100e-12} {vdda} {1.814000e-07+100e-12} 0 1.913000e-07 0 1.913500e-07 {vdda} {1.913500e-07+100e-12} {vdda} {1.914000e-07+100e-12} 0 2.013000e-07 0 2.013500e-07 {vdda} {2.013500e-07+100e-12} {vdda} {2.014000e-07+100e-12} 0)
 Rwl0 wls0 wl0 100
-Vwl1 wls1 0 pwl(0.000000e+00 0 5.580000e-08 0 5.585000e-08 {vdda} {5.585000e-08+1.6e-9} {vdda} {5.590000e-08+1.6e-9} 0 6.580000e-08 0 6.585000e-08 {vdda} {6.585000e-08+100e-12} {vdda} {6.590000e-08+100e-12} 0 7.580000e-08 0 7.585000e-08 {vdda} {7.585000e-08+100e-12} {vdda} {7.590000e-08+100e-12} 0 8.580000e-08 0 8.585000e-08 {vdda} {8.585000e-08+100e-12} {vdda} {8.590000e-08+100e-12} 0 9.580000e-08 0 9.585000e-08 {vdda} {9.585000e-08+100e-12} {vdda} {9.590000e-08+100e-12} 0 1.058000e-07 0 1.058500e-07 {vdda} {1.058500e-07+100e-12} {vdda} {1.059000e-07+100e-12} 0 1.158000e-07 0 1.158500e-07 {vdda} {1.158500e-07+100e-12} {vdda} {1.159000e-07+100e-12} 0 1.258000e-07 0 1.258500e-07 {vdda} {1.258500e-07+100e-12} {vdda} {1.259000e-07+100e-12} 0 1.358000e-07 0 1.358500e-07 {vdda} {1.358500e-07+100e-12} {vdda} {1.359000e-07+100e-12} 0 1.458000e-07 0 1.458500e-07 {vdda} {1.458500e-07+100e-12} {vdda} {1.459000e-07+100e-12} 0 1.558000e-07 0 1.558500e-07 {vdda} {1.558500e-07+100e-12} {vdda} {1.559000e-07+100e-12} 0 1.658000e-07 0 1.658500e-07 {vdda} {1.658500e-07+100e-12} {vdda} {1.659000e-07+100e-12} 0 1.758000e-07 0 1.758500e-07 {vdda} {1.758500e-07+100e-12} {vdda} {1.759000e-07+100e-12} 0 1.858000e-07 0 1.858500e-07 {vdda} {1.858500e-07+100e-12} {vdda} {1.859000e-07+100e-12} 0 1.958000e-07 0 1.958500e-07 {vdda} {1.958500e-07+100e-12} {vdda} {1.959000e-07+100e-12} 0 2.058000e-07 0 2.058500e-07 {vdda} {2.058500e-07+100e-12} {vdda} {2.059000e-07+100e-12} 0)
+Vwl1 wls1 0 pwl(0.000000e+00 0 5.630000e-08 0 5.635000e-08 {vdda} {5.635000e-08+1.6e-9} {vdda} {5.640000e-08+1.6e-9} 0 6.630000e-08 0 6.635000e-08 {vdda} {6.635000e-08+100e-12} {vdda} {6.640000e-08+100e-12} 0 7.630000e-08 0 7.635000e-08 {vdda} {7.635000e-08+100e-12} {vdda} {7.640000e-08+100e-12} 0 8.630000e-08 0 8.635000e-08 {vdda} {8.635000e-08+100e-12} {vdda} {8.640000e-08+100e-12} 0 9.630000e-08 0 9.635000e-08 {vdda} {9.635000e-08+100e-12} {vdda} {9.640000e-08+100e-12} 0 1.063000e-07 0 1.063500e-07 {vdda} {1.063500e-07+100e-12} {vdda} {1.064000e-07+100e-12} 0 1.163000e-07 0 1.163500e-07 {vdda} {1.163500e-07+100e-12} {vdda} {1.164000e-07+100e-12} 0 1.263000e-07 0 1.263500e-07 {vdda} {1.263500e-07+100e-12} {vdda} {1.264000e-07+100e-12} 0 1.363000e-07 0 1.363500e-07 {vdda} {1.363500e-07+100e-12} {vdda} {1.364000e-07+100e-12} 0 1.463000e-07 0 1.463500e-07 {vdda} {1.463500e-07+100e-12} {vdda} {1.464000e-07+100e-12} 0 1.563000e-07 0 1.563500e-07 {vdda} {1.563500e-07+100e-12} {vdda} {1.564000e-07+100e-12} 0 1.663000e-07 0 1.663500e-07 {vdda} {1.663500e-07+100e-12} {vdda} {1.664000e-07+100e-12} 0 1.763000e-07 0 1.763500e-07 {vdda} {1.763500e-07+100e-12} {vdda} {1.764000e-07+100e-12} 0 1.863000e-07 0 1.863500e-07 {vdda} {1.863500e-07+100e-12} {vdda} {1.864000e-07+100e-12} 0 1.963000e-07 0 1.963500e-07 {vdda} {1.963500e-07+100e-12} {vdda} {1.964000e-07+100e-12} 0 2.063000e-07 0 2.063500e-07 {vdda} {2.063500e-07+100e-12} {vdda} {2.064000e-07+100e-12} 0)
 Rwl1 wls1 wl1 100
 Vwl2 wls2 0 pwl(0.000000e+00 0)
 Rwl2 wls2 wl2 100

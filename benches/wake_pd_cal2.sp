@@ -44,10 +44,10 @@ Vdin dins 0 pwl(0.000000e+00 0 7.900000e-08 0 7.905000e-08 {vdd} 1.590000e-07 {v
 Rdin dins din 200
 
 * word lines
-Vwl0 wlp0 0 pwl(0.000000e+00 0 8.080000e-08 0 8.085000e-08 {vdda} {8.085000e-08+1.6e-9} {vdda} {8.090000e-08+1.6e-9} 0 8.580000e-08 0 8.585000e-08 {vdda} {8.585000e-08+wpilot0} {vdda} {8.590000e-08+wpilot0} 0 9.580000e-08 0 9.585000e-08 {vdda} {9.585000e-08+wpilot1} {vdda} {9.590000e-08+wpilot1} 0 1.058000e-07 0 1.058500e-07 {vdda} {1.058500e-07+wpilot2} {vdda} {1.059000e-07+wpilot2} 0 1.158000e-07 0 1.158500e-07 {vdda} {1.158500e-07+wpilot3} {vdda} {1.159000e-07+wpilot3} 0 1.258000e-07 0 1.258500e-07 {vdda} {1.258500e-07+wpilot4} {vdda} {1.259000e-07+wpilot4} 0 1.358000e-07 0 1.358500e-07 {vdda} {1.358500e-07+wpilot5} {vdda} {1.359000e-07+wpilot5} 0 1.458000e-07 0 1.458500e-07 {vdda} {1.458500e-07+wpilot6} {vdda} {1.459000e-07+wpilot6} 0 1.558000e-07 0 1.558500e-07 {vdda} {1.558500e-07+1.6e-9} {vdda} {1.559000e-07+1.6e-9} 0 2.158000e-07 0 2.158500e-07 {vdda} {2.158500e-07+wread} {vdda} {2.159000e-07+wread} 0 2.208000e-07 0 2.208500e-07 {vdda} {2.208500e-07+wread} {vdda} {2.209000e-07+wread} 0 2.258000e-07 0 2.258500e-07 {vdda} {2.258500e-07+wread} {vdda} {2.259000e-07+wread} 0 2.308000e-07 0 2.308500e-07 {vdda} {2.308500e-07+wread} {vdda} {2.309000e-07+wread} 0 2.358000e-07 0 2.358500e-07 {vdda} {2.358500e-07+wread} {vdda} {2.359000e-07+wread} 0 2.408000e-07 0 2.408500e-07 {vdda} {2.408500e-07+wread} {vdda} {2.409000e-07+wread} 0 2.458000e-07 0 2.458500e-07 {vdda} {2.458500e-07+wread} {vdda} {2.459000e-07+wread} 0 2.508000e-07 0 2.508500e-07 {vdda} {2.508500e-07+wread} {vdda} {2.509000e-07+wread} 0 2.558000e-07 0 2.558500e-07 {vdda} {2.558500e-07+wread} {vdda} {2.559000e-07+wread} 0 2.608000e-07 0 2.608500e-07 {vdda} {2.608500e-07+wread} {vdda} {2.609000e-07+wread} 0 2.658000e-07 0 2.658500e-07 {vdda} {2.658500e-07+wread} {vdda} {2.659000e-07+wread} 0 2.708000e-07 0 2.708500e-07 {vdda} {2.708500e-07+wread} {vdda} {2.709000e-07+wread} 0 2.758000e-07 0 2.758500e-07 {vdda} {2.758500e-07+wread} {vdda} {2.759000e-07+wread} 0 2.808000e-07 0 2.808500e-07 {vdda} {2.808500e-07+wread} {vdda} {2.809000e-07+wread} 0 2.858000e-07 0 2.858500e-07 {vdda} {2.858500e-07+wread} {vdda} {2.859000e-07+wread} 0 2.908000e-07 0 2.908500e-07 {vdda} {2.908500e-07+wread} {vdda} {2.909000e-07+wread} 0 2.958000e-07 0 2.958500e-07 {vdda} {2.958500e-07+wread} {vdda} {2.959000e-07+wread} 0 3.008000e-07 0 3.008500e-07 {vdda} {3.008500e-07+wread} {vdda} {3.009000e-07+wread} 0 3.058000e-07 0 3.058500e-07 {vdda} {3.058500e-07+wread} {vdda} {3.059000e-07+wread} 0 3.108000e-07 0 3.108500e-07 {vdda} {3.108500e-07+wread} {vdda} {3.109000e-07+wread} 0 3.158000e-07 0 3.158500e-07 {vdda} {3.158500e-07+wread} {vdda} {3.159000e-07+wread} 0 3.208000e-07 0 3.208500e-07 {vdda} {3.208500e-07+wread} {vdda} {3.209000e-07+wread} 0)
+Vwl0 wlp0 0 pwl(0.000000e+00 0 8.130000e-08 0 8.135000e-08 {vdda} {8.135000e-08+1.6e-9} {vdda} {8.140000e-08+1.6e-9} 0 8.630000e-08 0 8.635000e-08 {vdda} {8.635000e-08+wpilot0} {vdda} {8.640000e-08+wpilot0} 0 9.630000e-08 0 9.635000e-08 {vdda} {9.635000e-08+wpilot1} {vdda} {9.640000e-08+wpilot1} 0 1.063000e-07 0 1.063500e-07 {vdda} {1.063500e-07+wpilot2} {vdda} {1.064000e-07+wpilot2} 0 1.163000e-07 0 1.163500e-07 {vdda} {1.163500e-07+wpilot3} {vdda} {1.164000e-07+wpilot3} 0 1.263000e-07 0 1.263500e-07 {vdda} {1.263500e-07+wpilot4} {vdda} {1.264000e-07+wpilot4} 0 1.363000e-07 0 1.363500e-07 {vdda} {1.363500e-07+wpilot5} {vdda} {1.364000e-07+wpilot5} 0 1.463000e-07 0 1.463500e-07 {vdda} {1.463500e-07+wpilot6} {vdda} {1.464000e-07+wpilot6} 0 1.563000e-07 0 1.563500e-07 {vdda} {1.563500e-07+1.6e-9} {vdda} {1.564000e-07+1.6e-9} 0 2.163000e-07 0 2.163500e-07 {vdda} {2.163500e-07+wread} {vdda} {2.164000e-07+wread} 0 2.213000e-07 0 2.213500e-07 {vdda} {2.213500e-07+wread} {vdda} {2.214000e-07+wread} 0 2.263000e-07 0 2.263500e-07 {vdda} {2.263500e-07+wread} {vdda} {2.264000e-07+wread} 0 2.313000e-07 0 2.313500e-07 {vdda} {2.313500e-07+wread} {vdda} {2.314000e-07+wread} 0 2.363000e-07 0 2.363500e-07 {vdda} {2.363500e-07+wread} {vdda} {2.364000e-07+wread} 0 2.413000e-07 0 2.413500e-07 {vdda} {2.413500e-07+wread} {vdda} {2.414000e-07+wread} 0 2.463000e-07 0 2.463500e-07 {vdda} {2.463500e-07+wread} {vdda} {2.464000e-07+wread} 0 2.513000e-07 0 2.513500e-07 {vdda} {2.513500e-07+wread} {vdda} {2.514000e-07+wread} 0 2.563000e-07 0 2.563500e-07 {vdda} {2.563500e-07+wread} {vdda} {2.564000e-07+wread} 0 2.613000e-07 0 2.613500e-07 {vdda} {2.613500e-07+wread} {vdda} {2.614000e-07+wread} 0 2.663000e-07 0 2.663500e-07 {vdda} {2.663500e-07+wread} {vdda} {2.664000e-07+wread} 0 2.713000e-07 0 2.713500e-07 {vdda} {2.713500e-07+wread} {vdda} {2.714000e-07+wread} 0 2.763000e-07 0 2.763500e-07 {vdda} {2.763500e-07+wread} {vdda} {2.764000e-07+wread} 0 2.813000e-07 0 2.813500e-07 {vdda} {2.813500e-07+wread} {vdda} {2.814000e-07+wread} 0 2.863000e-07 0 2.863500e-07 {vdda} {2.863500e-07+wread} {vdda} {2.864000e-07+wread} 0 2.913000e-07 0 2.913500e-07 {vdda} {2.913500e-07+wread} {vdda} {2.914000e-07+wread} 0 2.963000e-07 0 2.963500e-07 {vdda} {2.963500e-07+wread} {vdda} {2.964000e-07+wread} 0 3.013000e-07 0 3.013500e-07 {vdda} {3.013500e-07+wread} {vdda} {3.014000e-07+wread} 0 3.063000e-07 0 3.063500e-07 {vdda} {3.063500e-07+wread} {vdda} {3.064000e-07+wread} 0 3.113000e-07 0 3.113500e-07 {vdda} {3.113500e-07+wread} {vdda} {3.114000e-07+wread} 0 3.163000e-07 0 3.163500e-07 {vdda} {3.163500e-07+wread} {vdda} {3.164000e-07+wread} 0 3.213000e-07 0 3.213500e-07 {vdda} {3.213500e-07+wread} {vdda} {3.214000e-07+wread} 0)
 Rwl0 wlp0 wla0 200
 Xwl0 wl0 wla0 ready vdda vss sg13g2_and2_1
-Vwl1 wlp1 0 pwl(0.000000e+00 0 1.608000e-07 0 1.608500e-07 {vdda} {1.608500e-07+1.6e-9} {vdda} {1.609000e-07+1.6e-9} 0 1.658000e-07 0 1.658500e-07 {vdda} {1.658500e-07+4e-10} {vdda} {1.659000e-07+4e-10} 0)
+Vwl1 wlp1 0 pwl(0.000000e+00 0 1.613000e-07 0 1.613500e-07 {vdda} {1.613500e-07+1.6e-9} {vdda} {1.614000e-07+1.6e-9} 0 1.663000e-07 0 1.663500e-07 {vdda} {1.663500e-07+4e-10} {vdda} {1.664000e-07+4e-10} 0)
 Rwl1 wlp1 wla1 200
 Xwl1 wl1 wla1 ready vdda vss sg13g2_and2_1
 Vwl2 wlp2 0 pwl(0.000000e+00 0)
@@ -113,7 +113,7 @@ meas tran sense_wakep0 when v(xcol.sae)=$&onset rise=1 from=85.5000n to=90.5000n
 let size_wakep0 = 0
 let width_wakep0 = 4e-10
 if sense_wakep0 gt 0
-meas tran cut_wakep0 find differential at=86.2500n
+meas tran cut_wakep0 find differential at=86.7500n
 meas tran settled_wakep0 find differential at=$&sense_wakep0
 let size_wakep0 = settled_wakep0
 let drift_wakep0 = (settled_wakep0 - cut_wakep0)
@@ -123,7 +123,7 @@ meas tran sense_wakep1 when v(xcol.sae)=$&onset rise=1 from=95.5000n to=100.5000
 let size_wakep1 = 0
 let width_wakep1 = 2.8e-10
 if sense_wakep1 gt 0
-meas tran cut_wakep1 find differential at=96.1300n
+meas tran cut_wakep1 find differential at=96.6300n
 meas tran settled_wakep1 find differential at=$&sense_wakep1
 let size_wakep1 = settled_wakep1
 let drift_wakep1 = (settled_wakep1 - cut_wakep1)
@@ -133,7 +133,7 @@ meas tran sense_wakep2 when v(xcol.sae)=$&onset rise=1 from=105.5000n to=110.500
 let size_wakep2 = 0
 let width_wakep2 = 2e-10
 if sense_wakep2 gt 0
-meas tran cut_wakep2 find differential at=106.0500n
+meas tran cut_wakep2 find differential at=106.5500n
 meas tran settled_wakep2 find differential at=$&sense_wakep2
 let size_wakep2 = settled_wakep2
 let drift_wakep2 = (settled_wakep2 - cut_wakep2)
@@ -143,7 +143,7 @@ meas tran sense_wakep3 when v(xcol.sae)=$&onset rise=1 from=115.5000n to=120.500
 let size_wakep3 = 0
 let width_wakep3 = 1.4e-10
 if sense_wakep3 gt 0
-meas tran cut_wakep3 find differential at=115.9900n
+meas tran cut_wakep3 find differential at=116.4900n
 meas tran settled_wakep3 find differential at=$&sense_wakep3
 let size_wakep3 = settled_wakep3
 let drift_wakep3 = (settled_wakep3 - cut_wakep3)
@@ -153,7 +153,7 @@ meas tran sense_wakep4 when v(xcol.sae)=$&onset rise=1 from=125.5000n to=130.500
 let size_wakep4 = 0
 let width_wakep4 = 1e-10
 if sense_wakep4 gt 0
-meas tran cut_wakep4 find differential at=125.9500n
+meas tran cut_wakep4 find differential at=126.4500n
 meas tran settled_wakep4 find differential at=$&sense_wakep4
 let size_wakep4 = settled_wakep4
 let drift_wakep4 = (settled_wakep4 - cut_wakep4)
@@ -163,7 +163,7 @@ meas tran sense_wakep5 when v(xcol.sae)=$&onset rise=1 from=135.5000n to=140.500
 let size_wakep5 = 0
 let width_wakep5 = 7e-11
 if sense_wakep5 gt 0
-meas tran cut_wakep5 find differential at=135.9200n
+meas tran cut_wakep5 find differential at=136.4200n
 meas tran settled_wakep5 find differential at=$&sense_wakep5
 let size_wakep5 = settled_wakep5
 let drift_wakep5 = (settled_wakep5 - cut_wakep5)
@@ -173,7 +173,7 @@ meas tran sense_wakep6 when v(xcol.sae)=$&onset rise=1 from=145.5000n to=150.500
 let size_wakep6 = 0
 let width_wakep6 = 4.5e-11
 if sense_wakep6 gt 0
-meas tran cut_wakep6 find differential at=145.8950n
+meas tran cut_wakep6 find differential at=146.3950n
 meas tran settled_wakep6 find differential at=$&sense_wakep6
 let size_wakep6 = settled_wakep6
 let drift_wakep6 = (settled_wakep6 - cut_wakep6)

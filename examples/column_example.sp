@@ -36,10 +36,10 @@ Rwe wes we 200
 Vdin dins 0 pwl(0 0 49n 0 49.05n 1.2 59n 1.2 59.05n 0)
 Rdin dins din 200
 
-* word lines from the row decoder, 0.3 ns after the rising edge: 1.6 ns to write, 0.4 ns to read
-Vwl3 wls3 0 pwl(0 0 50.8n 0 50.85n 1.2 52.45n 1.2 52.5n 0 55.8n 0 55.85n 1.2 56.25n 1.2 56.3n 0)
+* word lines from the row decoder, 0.8 ns after the rising edge: 1.6 ns to write, 0.4 ns to read
+Vwl3 wls3 0 pwl(0 0 51.3n 0 51.35n 1.2 52.95n 1.2 53n 0 56.3n 0 56.35n 1.2 56.75n 1.2 56.8n 0)
 Rwl3 wls3 wl3 100
-Vwl5 wls5 0 pwl(0 0 60.8n 0 60.85n 1.2 62.45n 1.2 62.5n 0 65.8n 0 65.85n 1.2 66.25n 1.2 66.3n 0)
+Vwl5 wls5 0 pwl(0 0 61.3n 0 61.35n 1.2 62.95n 1.2 63n 0 66.3n 0 66.35n 1.2 66.75n 1.2 66.8n 0)
 Rwl5 wls5 wl5 100
 Rwl0 wl0 vss 100
 Rwl1 wl1 vss 100

@@ -11,7 +11,10 @@ ROWS = 16
 # SAE counts as risen at a tenth of VDD: by half swing the latch already kicks back into the bit lines.
 SAE_START = 0.1
 SENSE_NODES = ("xcol.sae", "xcol.xanalog.out", "xcol.xanalog.outb")
-WORD_LINE_DELAY_NS = 0.3
+# The row decoder raises a word line once PREB and EQB have released the bit lines, which takes
+# 0.55 ns from the rising edge at ss_cold with the route estimates; word lines at 0.3 ns overlapped
+# the precharge there, and short reads lost most of their differential.
+WORD_LINE_DELAY_NS = 0.8
 INCLUDES = ("../spice/hs_col.sp", "../spice/hs_analog.sp", "../spice/hs_core.sp", "../spice/hs_array.sp",
             "../build/rtl/hs_seq.sp")
 

@@ -12,7 +12,7 @@ READS = (12, 42)
 WINDOW = (16, 36)
 READ_WIDTH = "100e-12"
 WRITE_WIDTH = "1.6e-9"
-WORD_LINE_DELAY_NS = 0.3
+WORD_LINE_DELAY_NS = decks.WORD_LINE_DELAY_NS
 SAVED = ("v(vdd)", "v(vdda)", "i(vdd)", "i(vdda)", "i(vseq)", "v(ready)", "v(dout)", "v(vddp)")
 
 

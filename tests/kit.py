@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -12,13 +13,15 @@ OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSET_CELLS = ("hs_core", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
 COLUMN_CELLS = ("hs_bitcell", "hs_core", "hs_wdrv", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
+# the simulator options that the sign-off configuration gives every deck
+SIGNOFF_OPTIONS = tomllib.loads((ROOT / "signoff/hatch_sense.toml").read_text())["spice"]["options"]
 
 
-def header(folder, seed=None, process="tt", vdd=1.2, temp=27):
+def header(folder, seed=None, process="tt", vdd=1.2, temp=27, options="method=gear reltol=1e-4"):
     """Model lines for one corner; a seed loads the mismatch sections and draws that sample."""
     end = "_mismatch" if seed else ""
     lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}", f".lib {MODELS}/cornerRES.lib res_typ{end}",
-             f".lib {MODELS}/cornerCAP.lib cap_typ{end}", f".option seed={seed or 1} method=gear reltol=1e-4",
+             f".lib {MODELS}/cornerCAP.lib cap_typ{end}", f".option seed={seed or 1} {options}",
              f".temp {temp}", f".param vdd={vdd}", f".param vdda={vdd}"]
     path = pathlib.Path(folder) / "header.spice"
     path.write_text("\n".join(lines) + "\n")

@@ -7,12 +7,14 @@ import sys
 
 from hatch_sense import wake
 from hatch_sense.stimulus import Wave, rising_edge
-from kit import COLUMN_CELLS, ROOT, STDCELLS, header, netlist
+from kit import COLUMN_CELLS, ROOT, SIGNOFF_OPTIONS, STDCELLS, header, netlist
 
 
 def test_wake_without_first_read_fails(tmp_path):
     phase = wake.SCENARIOS["wake"][0]
-    header(tmp_path)
+    # the sign-off's options: without its 10 TOhm from every node to ground, the clamped sequencer's
+    # floating nodes left the operating point at NaN
+    header(tmp_path, options=SIGNOFF_OPTIONS)
     netlist(tmp_path, COLUMN_CELLS)
     text = wake.deck("wake")
 
@@ -25,6 +27,9 @@ def test_wake_without_first_read_fails(tmp_path):
     stop = phase["release"] + wake.WINDOW_NS + 5.0
     text = re.sub(r"(?ms)^tran 100p \S+$.*^reset$\n", "", text)
     text = re.sub(r"(?m)^tran 100p \S+$", f"tran 100p {stop:.1f}n", text)
+    # With the schematic core, stepping gmin from the start found no operating point at tt, while
+    # Newton's first try does; the sign-off runs this deck with the extracted core
+    text = text.replace(".option noopiter\n", "")
     title, rest = text.split("\n", 1)
     includes = [f".include {tmp_path}/header.spice", f".include {tmp_path}/cells.spice", f".include {STDCELLS}"]
     text = "\n".join([title, *includes, rest.replace("../", f"{ROOT}/")])

@@ -128,3 +128,13 @@ Starting the sequencer in WAIT instead of its RESET phase would save a whole cyc
 The offset bench bisected from +-25 mV to 0.1 mV, 24 decisions a sample. It now starts within +-6.4 mV and widens only on the side where an end decided the wrong way, bisects the offsets to 0.2 mV (the steps still to 0.1 mV), raises SAE at 0.2 ns instead of 1 ns, since every source is DC until then, caps the step at 50 ps instead of 20 ps, and goes to gmin stepping at once for each decision's operating point, which Newton alone never reached from the last decision's resolved latch: about 18 decisions instead of 24, and with eight samples run at once a sample took 8 to 10 s instead of 16 s. On seeds 1 to 6 at tt, ss_cold and fs_hot every offset and trim code stayed within one bracket of the old bench's, and the 200 samples gave the same sigma to 0.02 mV (cal 2.42 / 2.40 / 2.51 / 2.35 / 2.62 mV, uncal 5.28 / 5.11 / 5.31 / 5.18 / 5.35 mV) in 4.7 minutes on 8 cores together with the steps (before gmin stepping at once, which changed no offset of the 18 seeds and took 12 percent off a sample).
 
 pytest ran beside the sign-off at the same priority, and took cores from the offset samples, which every whole-column run waits behind. It now runs at the lowest priority and takes the cores that the sign-off leaves idle; its tests have no time limits, which a test that waits for cores would overrun. With Sparse again, these brought `.ci/run` on a clean clone of 446b6fb to 27.6 minutes: the whole-column runs started about six minutes in instead of eleven. The same simulations on a clean clone of 4538464 took 31.5 minutes, with every column run about a fifth slower, so CI still misses its 30 minutes on a slow day: the machine stays busy to the end, and what is left to take out is work, above all the thirteen two-pass column runs (100 to 130 core-minutes of about 240).
+
+## Wire-load estimates
+
+**Word lines overlapped the precharge at ss_cold.** With the route estimates in place, the column at ss_cold read with 7 bit errors in CI's run of 6be993a. PREB rose 0.55 ns after the rising edge instead of 0.52 ns, and the word line, raised 0.3 ns after the edge, overlapped the precharge. A 200 ps pilot left 21.6 mV at the word line's fall where it had left 40.7 mV, a 140 ps pilot lost its differential entirely, and the width search then set reads that left 0.1 to 36 mV at SAE. A read that resolves that late costs the next access its cycle. Taking the 5.4 fF estimates off PREB and EQB still left 8 errors, and a word line at 0.5 ns left 2. The row decoder now raises the word line 0.8 ns after the edge, and the column reads with 0 errors at every corner (58.7 to 60.8 mV at SAE, `signoff sim signoff/hatch_sense.toml column --samples 0`).
+
+**Step M rose above its window at ff_hot.** The estimates raised the trim slope (175 to 178 mV/V at tt, 168 to 175 mV/V at ff_hot), so step M reached 7.713 mV at ff_hot against at most 7.70 mV. In the column, step N grew enough that a planted offset of +1.90 mV, below N, came out at -1.97 mV. XR1 in the ladder is now 4.73 um instead of 5.01 um, which gives M from 6.1 to 7.56 mV and N from 2.6 to 3.2 mV over the corners (`signoff sim` steps at ff_hot and ss_cold).
+
+**The wake lost 0.6 ns of its margin at ss_cold.** The 8.1 fF on PGOOD and the 6.8 fF on the header's gate moved the end of the sequencer's reset from 11.4 to 11.9 ns after PD at ss_cold, and the wake at its worst phase from 39.04 to 39.63 ns. The row still holds, and the margin stands in signoff/pending with the earlier attempts above.
+
+**The example deck and the leak deck stopped at their operating points.** The estimates and the renames change the order of ngspice's matrix, and with it which operating points converge. The example deck found no operating point until it stepped gmin from the start (`.option noopiter`). The leak deck, which took its operating point in power-down, stopped at sf_cold ('timestep too small' at CLK, 1.26 ns), and now starts powered and powers down at 0.2 ns, as the whole-column decks do. The wake deck of tests/test_wake_suppressed.py, which runs the schematic core, found no operating point with gmin stepped from the start, and the test now takes the sign-off's options and Newton's first try.
