@@ -10,13 +10,13 @@ Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdda}
 Vss vss 0 0
 
-* powered down from 0.2 ns, clock still running
-* The deck starts powered, as the whole-column decks do: from an operating point taken in power-down
-* ngspice stopped at sf_cold ('timestep too small' at CLK, 1.26 ns).
+* powered down from 1.2 ns, clock still running
+* The deck starts powered and powers down between clock edges, as the whole-column decks do: from
+* an operating point taken in power-down ngspice stopped at sf_cold ('timestep too small' at CLK, 1.26 ns).
 Vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 Rclk clks clk 200
 Cclk clk vss 5f
-Vpd pds 0 pwl(0 0 0.2n 0 0.25n {vdd})
+Vpd pds 0 pwl(0 0 1.2n 0 1.25n {vdd})
 Rpd pds pd 200
 Vcs css 0 0
 Rcs css cs 200

@@ -18,7 +18,7 @@ Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p {0.5e-6/fclk_mhz-50p} {1e-6/fclk_mhz})
 Rclk clks clk 200
 Cclk clk vss 5f
-Vpd pds 0 pwl(0.000000e+00 0 2.000000e-10 0 2.500000e-10 {vdd} 5.200000e-09 {vdd} 5.250000e-09 0)
+Vpd pds 0 pwl(0.000000e+00 0 1.200000e-09 0 1.250000e-09 {vdd} 5.200000e-09 {vdd} 5.250000e-09 0)
 Rpd pds pd 200
 Vcs css 0 pwl(0.000000e+00 0 4.900000e-08 0 4.905000e-08 {vdd} 2.090000e-07 {vdd} 2.090500e-07 0)
 Rcs css cs 200

@@ -9,8 +9,6 @@
 * the schedule below is typed out for this clock
 .param fclk_mhz=200
 
-.option noopiter
-
 * pilot and read word-line widths; the first pass sets the reads, and the second makes every pilot long
 .param wpilot0=4e-10
 .param wpilot1=2.8e-10
@@ -38,7 +36,7 @@ Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p {0.5e-6/fclk_mhz-50p} {1e-6/fclk_mhz})
 Rclk clks clk 200
 Cclk clk vss 5f
-Vpd pds 0 pwl(0.000000e+00 0 2.000000e-10 0 2.500000e-10 {vdd} {4.020000e-08+wake_first_shift} {vdd} {4.025000e-08+wake_first_shift} 0 1.752000e-07 0 1.752500e-07 {vdd} 2.152000e-07 {vdd} 2.152500e-07 0 3.052000e-07 0 3.052500e-07 {vdd} 3.452000e-07 {vdd} 3.452500e-07 0 4.352000e-07 0 4.352500e-07 {vdd} {4.802000e-07+wake_shift} {vdd} {4.802500e-07+wake_shift} 0)
+Vpd pds 0 pwl(0.000000e+00 0 1.200000e-09 0 1.250000e-09 {vdd} {4.020000e-08+wake_first_shift} {vdd} {4.025000e-08+wake_first_shift} 0 1.752000e-07 0 1.752500e-07 {vdd} 2.152000e-07 {vdd} 2.152500e-07 0 3.052000e-07 0 3.052500e-07 {vdd} 3.452000e-07 {vdd} 3.452500e-07 0 4.352000e-07 0 4.352500e-07 {vdd} {4.802000e-07+wake_shift} {vdd} {4.802500e-07+wake_shift} 0)
 Rpd pds pd 200
 Vcs css 0 pwl(0.000000e+00 0 7.900000e-08 0 7.905000e-08 {vdd} 8.900000e-08 {vdd} 8.905000e-08 0 9.400000e-08 0 9.405000e-08 {vdd} 9.900000e-08 {vdd} 9.905000e-08 0 1.040000e-07 0 1.040500e-07 {vdd} 1.090000e-07 {vdd} 1.090500e-07 0 1.140000e-07 0 1.140500e-07 {vdd} 1.190000e-07 {vdd} 1.190500e-07 0 1.240000e-07 0 1.240500e-07 {vdd} 1.290000e-07 {vdd} 1.290500e-07 0 1.340000e-07 0 1.340500e-07 {vdd} 1.390000e-07 {vdd} 1.390500e-07 0 1.440000e-07 0 1.440500e-07 {vdd} 1.490000e-07 {vdd} 1.490500e-07 0 1.540000e-07 0 1.540500e-07 {vdd} 1.690000e-07 {vdd} 1.690500e-07 0 2.137000e-07 0 2.137500e-07 {vdd} 2.840000e-07 {vdd} 2.840500e-07 0 2.890000e-07 0 2.890500e-07 {vdd} 3.040000e-07 {vdd} 3.040500e-07 0 3.437000e-07 0 3.437500e-07 {vdd} 4.140000e-07 {vdd} 4.140500e-07 0 4.190000e-07 0 4.190500e-07 {vdd} 4.340000e-07 {vdd} 4.340500e-07 0 4.737000e-07 0 4.737500e-07 {vdd} 5.490000e-07 {vdd} 5.490500e-07 0)
 Rcs css cs 200

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hatch-sense was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic. The table keeps each fault found, how severe it is, the fix that is now in the design, and the test or run that covers it. A second round of cases on the plan (R2-1 and R2-2) follows the same form. Runs named here are schematic runs of the benches in ``signoff/hatch_sense.toml``; the results they gave are in the README.
+The plan of hatch-sense was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic. The table keeps each fault found, how severe it is, the fix that is now in the design, and the test or run that covers it. A second round of cases on the plan (R2-1 and R2-2) follows the same form. Runs named here are schematic runs of the benches in ``signoff/hatch_sense.toml``; the current figures are in doc/datasheet.md.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The drawn core met every built row at every corner with the core simulated from 
      - medium
      - The fault that must move a model figure is planted in hs_trim, which is drawn in xschem and stays a schematic. A resistor of the wrong length in one side's VR2 path was tried first and moved no step at tt (N on the OUTB side stayed 3.0 mV), because the 80 fF on VS holds the gate through the decision whatever the path's resistance. The fault planted instead is a copied label on the second gate of the OUTB side's NAND stack, which leaves the VDD-path switch on while TRIM3 is set, so VS settles between VDD and VR2.
      - Fault ``trim_nand_input`` (``signoff/hatch_sense.toml``), caught by the model bench's own row model_n_vs_sigma at every corner (0.21 to 0.26 against at least 0.45, ``signoff run signoff/hatch_sense.toml --only faults``).
+   * - R4-3
+     - The periphery leaves (hs_bitcell, hs_wdrv, hs_trim, hs_ladder, hs_olatch, hs_pswitch) were simulated with no estimated wire loads, and only hs_array carried estimates (bit lines and word lines). OUT and OUTB run from the core into hs_olatch, where a fF of imbalance moves the offset by about 12 mV, and SAE, PREB and EQB run from the sequencer.
+     - low
+     - Every schematic leaf carries its routes as capacitors to VSS marked ``estimate:``, at 0.27 fF/um (a Magic extraction of test wires with the rules the core is extracted with), and the routes between the sequencer, the core and the pins stand in ``spice/hs_col.sp``. OUT and OUTB carry 1.4 fF each. doc/design.md lists every estimate with its route. The estimates raised the trim slope, so the ladder's XR1 was shortened, and they delayed the bit lines' release at ss_cold, so the word line now rises 0.8 ns after the clock edge (doc/failures.md).
+     - Every row with the estimates in place: ``signoff run signoff/hatch_sense.toml`` in ``.ci/run`` on a clean clone of 2eacf41, whose figures are in doc/datasheet.md; the netlist of each redrawn leaf was compared device by device with the netlist of its former SPICE source.

@@ -24,8 +24,8 @@ Vclk clks 0 pulse(0 1.2 0.5n 50p 50p 2.45n 5n)
 Rclk clks clk 200
 Cclk clk vss 5f
 
-* power down from 0.2 ns, wake from 5 ns
-Vpd pds 0 pwl(0 0 0.2n 0 0.25n 1.2 5n 1.2 5.05n 0)
+* power down from 1.2 ns, between clock edges, and wake from 5 ns
+Vpd pds 0 pwl(0 0 1.2n 0 1.25n 1.2 5n 1.2 5.05n 0)
 Rpd pds pd 200
 
 * write row 3 at the edge of 50.5 ns and row 5 at 60.5 ns, read them at 55.5 and 65.5 ns

@@ -37,8 +37,10 @@ def check_clock():
 # sits at the same 0 V after its falling edge: ngspice stopped there ('timestep too small' at CLK)
 # in one run of about twenty, whatever the seed or the tolerances. Started powered, and with the
 # 10 uV voltage tolerance of signoff/hatch_sense.toml, none of 78 short runs stopped; the start
-# lowers the rate of these stops rather than ending their cause.
-POWER_DOWN_NS = 0.2
+# lowers the rate of these stops rather than ending their cause. PD rises 0.7 ns after the first
+# clock edge: at 0.2 ns, PGOOD fell and reset the flip-flops on that edge, and one mismatch seed of
+# the column stopped there ('timestep too small' at CLK, 0.71 ns).
+POWER_DOWN_NS = 1.2
 
 
 def first_power_down(release_ns):

@@ -148,9 +148,6 @@ def deck(scenario="wake"):
     name = "wake" if scenario == "wake" else f"wake_{scenario}"
     lines = decks.heading(f"hatch-sense wake bench, scenario {scenario}",
                           f"python3 -m hatch_sense.wake --scenario {scenario} --write benches/{name}.sp")
-    # With the column powered at the operating point, Newton's first try at ss_cold left a state from
-    # which neither gmin nor source stepping converged; stepping gmin from the start converges.
-    lines += [".option noopiter", ""]
     lines += ["* pilot and read word-line widths; the first pass sets the reads, and the second makes every pilot long"]
     lines += [f".param wpilot{step}={width:g}" for step, width in enumerate(LADDER)]
     lines += [f".param wread={LADDER[0]:g}"]

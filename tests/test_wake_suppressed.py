@@ -27,9 +27,6 @@ def test_wake_without_first_read_fails(tmp_path):
     stop = phase["release"] + wake.WINDOW_NS + 5.0
     text = re.sub(r"(?ms)^tran 100p \S+$.*^reset$\n", "", text)
     text = re.sub(r"(?m)^tran 100p \S+$", f"tran 100p {stop:.1f}n", text)
-    # With the schematic core, stepping gmin from the start found no operating point at tt, while
-    # Newton's first try does; the sign-off runs this deck with the extracted core
-    text = text.replace(".option noopiter\n", "")
     title, rest = text.split("\n", 1)
     includes = [f".include {tmp_path}/header.spice", f".include {tmp_path}/cells.spice", f".include {STDCELLS}"]
     text = "\n".join([title, *includes, rest.replace("../", f"{ROOT}/")])

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import pathlib
 import sys
 import tomllib
@@ -112,14 +113,39 @@ def table(config, values, only=None):
     return "\n".join(lines)
 
 
+def goals(config, report):
+    """A Markdown table of the run's goals: figure, bound, value and margin, from its report.json."""
+    bounds = {}
+    for path in (pathlib.Path(tomllib.loads(config.read_text()).get("include", "")), config):
+        if path.is_file():
+            for goal in tomllib.loads(path.read_text()).get("goal", []):
+                bounds[goal["figure"]] = goal
+    found = json.loads(report.read_text())["checks"].get("goals", {}).get("figures", {})
+    missing = [name for name in bounds if name not in found]
+    if missing:
+        sys.exit(f"results: the report has no value for the goals {', '.join(missing)}")
+    lines = ["| Goal | Limit | Value | Margin |", "|---|---|---|---|"]
+    for name, goal in bounds.items():
+        value = found[name]["value"]
+        left = margin(goal, value)
+        lines.append(f"| {name} | {limit_text(goal) or 'none'} | {number(value)} | {'' if left is None else number(left)} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", type=pathlib.Path)
     parser.add_argument("values", type=pathlib.Path, help="spec/values.csv of the run")
     parser.add_argument("--only", type=pathlib.Path, help="keep the rows that this file defines")
+    parser.add_argument("--goals", type=pathlib.Path, help="print the goals of this report.json instead")
     arguments = parser.parse_args()
     if not arguments.values.exists():
         sys.exit(f"results: {arguments.values} is missing")
+    if arguments.goals:
+        if not arguments.goals.exists():
+            sys.exit(f"results: {arguments.goals} is missing")
+        print(goals(arguments.config, arguments.goals))
+        return
     print(table(arguments.config, arguments.values, arguments.only))
 
 

@@ -30,7 +30,7 @@ M and N are set by the ladder's VR1 and VR2 drops and the trim slope k of the am
 
 ## Read cycle
 
-The rising CLK edge releases the bit lines (PREB and EQB high), and the row decoder pulses the word line. SAE rises on the falling edge, the amplifier resolves, and the output latch sets DOUT and raises DONE. DONE ends SAE and starts the precharge of the bit lines and of the amplifier's latch nodes, which settle before the next rising edge. A write uses the same phases with WEN high.
+The rising CLK edge releases the bit lines (PREB and EQB high), and the row decoder pulses the word line from 0.8 ns after the edge. PREB and EQB rise up to 0.55 ns after the edge (ss_cold), and a word line that overlaps the precharge loses most of a short read's differential. SAE rises on the falling edge, the amplifier resolves, and the output latch sets DOUT and raises DONE. DONE ends SAE and starts the precharge of the bit lines and of the amplifier's latch nodes, which settle before the next rising edge. A write uses the same phases with WEN high.
 
 The output latch's detectors (SETB and RESETB) fall only when OUT and OUTB differ by an NMOS threshold, so the amplifier's common-mode dip and a metastable amplifier leave DOUT and DONE alone.
 

@@ -137,4 +137,4 @@ pytest ran beside the sign-off at the same priority, and took cores from the off
 
 **The wake lost 0.6 ns of its margin at ss_cold.** The 8.1 fF on PGOOD and the 6.8 fF on the header's gate moved the end of the sequencer's reset from 11.4 to 11.9 ns after PD at ss_cold, and the wake at its worst phase from 39.04 to 39.63 ns. The row still holds, and the margin stands in signoff/pending with the earlier attempts above.
 
-**The example deck and the leak deck stopped at their operating points.** The estimates and the renames change the order of ngspice's matrix, and with it which operating points converge. The example deck found no operating point until it stepped gmin from the start (`.option noopiter`). The leak deck, which took its operating point in power-down, stopped at sf_cold ('timestep too small' at CLK, 1.26 ns), and now starts powered and powers down at 0.2 ns, as the whole-column decks do. The wake deck of tests/test_wake_suppressed.py, which runs the schematic core, found no operating point with gmin stepped from the start, and the test now takes the sign-off's options and Newton's first try.
+**Whole-column decks stopped at their start.** The estimates and the renames change the order of ngspice's matrix, and with it which operating points converge. In CI's run of 6be993a the leak deck, which took its operating point in power-down, stopped at sf_cold ('timestep too small' at CLK, 1.26 ns). In CI's run of 2eacf41 the wake deck at sf_cold found no operating point with gmin stepped from the start (`.option noopiter`), and one mismatch seed of the column stopped at 0.71 ns ('timestep too small' at CLK), where PGOOD fell and reset the sequencer's flip-flops on the first clock edge, because PD rose 0.2 ns into the run. The wake decks now take Newton's first try, which converged for every whole-column deck at every corner, and every deck, the leak deck too, starts powered and raises PD at 1.2 ns, between clock edges. With both, the first 16 ns of all 26 whole-column runs of that CI run (13 column, 5 wake, 5 leak, the power deck and both wake_pd decks) ran through, the failing seed among them. The example deck found no operating point until it stepped gmin from the start, and keeps `.option noopiter`.
