@@ -121,7 +121,7 @@ let high = edge + 2.500000e-09
 meas tran probe_clock when v(xcol.xseq.wake_clock)=$&middle rise=1 from=$&edge to=$&high
 let probe_gate_delay = probe_clock - edge
 let probe_reset_delay = reset_end - probe_pd
-let offset = 3.000000e-10 + probe_gate_delay + 1.000000e-10 - (reset_end - probe_source) - 2.500000e-11
+let offset = 3.000000e-10 + probe_gate_delay + 2.000000e-10 - (reset_end - probe_source) - 2.500000e-11
 let probe_shift = offset - 5.000000e-09 * ceil(offset / 5.000000e-09)
 print probe_reset_delay probe_gate_delay probe_shift
 alterparam wake_first_shift = $&probe_shift
@@ -259,7 +259,7 @@ let high = edge + 2.500000e-09
 meas tran place_clock when v(xcol.xseq.wake_clock)=$&middle rise=1 from=$&edge to=$&high
 let place_gate_delay = place_clock - edge
 let place_reset_delay = reset_end - place_pd
-let offset = 3.000000e-10 + place_gate_delay + 1.000000e-10 - (reset_end - place_source) - 2.500000e-11
+let offset = 3.000000e-10 + place_gate_delay + 2.000000e-10 - (reset_end - place_source) - 2.500000e-11
 let place_shift = offset - 5.000000e-09 * ceil(offset / 5.000000e-09)
 print place_reset_delay place_gate_delay place_shift
 alterparam wake_shift = $&place_shift

@@ -156,4 +156,4 @@ The drawn core met every built row at every corner with the core simulated from 
      - The periphery leaves (hs_bitcell, hs_wdrv, hs_trim, hs_ladder, hs_olatch, hs_pswitch) were simulated with no estimated wire loads, and only hs_array carried estimates (bit lines and word lines). OUT and OUTB run from the core into hs_olatch, where a fF of imbalance moves the offset by about 12 mV, and SAE, PREB and EQB run from the sequencer.
      - low
      - Every schematic leaf carries its routes as capacitors to VSS marked ``estimate:``, at 0.27 fF/um (a Magic extraction of test wires with the rules the core is extracted with), and the routes between the sequencer, the core and the pins stand in ``spice/hs_col.sp``. OUT and OUTB carry 1.4 fF each. doc/design.md lists every estimate with its route. The estimates raised the trim slope, so the ladder's XR1 was shortened, and they delayed the bit lines' release at ss_cold, so the word line now rises 0.8 ns after the clock edge (doc/failures.md).
-     - Every row with the estimates in place: ``signoff run signoff/hatch_sense.toml`` in ``.ci/run`` on a clean clone of 2eacf41, whose figures are in doc/datasheet.md; the netlist of each redrawn leaf was compared device by device with the netlist of its former SPICE source.
+     - Every row with the estimates in place: ``signoff run signoff/hatch_sense.toml`` in ``.ci/run`` on a clean clone of 40768f3, whose figures are in doc/datasheet.md (its wake at sf_cold gave no value, and the bench's placement was widened after it); the netlist of each redrawn leaf was compared device by device with the netlist of its former SPICE source.

@@ -48,7 +48,7 @@ def per_corner(found, row):
     table = found.get(row, {})
     result = {}
     for where, value in table.items():
-        result.setdefault(where.split()[0], value)
+        result.setdefault(where.split(",")[0].split()[0], value)
     missing = [corner for corner in CORNERS if corner not in result]
     if missing:
         raise SystemExit(f"row {row} has no value at {', '.join(missing)}")
@@ -78,7 +78,7 @@ def worst_corner(found):
 
 
 def sigma_corners(found, output):
-    uncalibrated = [found[f"offset_uncal_sigma_{corner}"][corner] for corner in CORNERS]
+    uncalibrated = [next(iter(found[f"offset_uncal_sigma_{corner}"].values())) for corner in CORNERS]
     calibrated = per_corner(found, "offset_cal_sigma")
     model = per_corner(found, "model_cal_sigma")
     place = numpy.arange(len(CORNERS))

@@ -34,11 +34,12 @@ WAKE_EDGES = 4
 SHIFT = "wake_shift"
 FIRST_SHIFT = "wake_first_shift"
 PROBE_NS = 25.0
-# The placed resets end 100 ps after the gated clock's edge, because their delay from PD still differs
-# by up to 80 ps (sf_cold) between the first release and one that follows accesses, and that must not
-# carry their end before the edge.
-MARGIN_NS = 0.1
-LEAD_LIMIT_NS = 0.2
+# The placed resets end 200 ps after the gated clock's edge, because their delay from PD still differs
+# by up to 120 ps (sf_cold) between the first release and one that follows accesses, and that must not
+# carry their end before the edge. The wake figure can therefore fall up to about 0.3 ns short of the
+# exact worst phase.
+MARGIN_NS = 0.2
+LEAD_LIMIT_NS = 0.3
 
 # After the first release, the column wakes; from PILOT_CYCLE, the first phase's data is written
 # into row 0 and read back by a ladder of pilots, one every PILOT_SPACING cycles, from which the

@@ -2,53 +2,273 @@
 
 hatch-sense is one read column of an SRAM on IHP SG13G2: sixteen 6T cells, a latch-type voltage sense amplifier that calibrates its own offset at every wake-up, a static output latch, a power switch for the periphery, and the sequencer that runs it. It reads and writes at 200 MHz from 1.08 to 1.32 V over -40 to 85 C.
 
-The sense-amplifier core (hs_core: the amplifier with its precharge, equalize and trim devices) is drawn, and every bench simulates its extracted layout. The other blocks are simulated from their schematics, with junction areas on every MOS and estimated wire loads. Each figure names the run that made it. Offsets are input-referred: BL minus BLB must exceed the offset to read 1.
+The sense-amplifier core (hs_core: the amplifier with its precharge, equalize and trim devices) is drawn, and every bench simulates its extracted layout (capacitance only). The other blocks are simulated from their schematics, with junction areas on every MOS and the estimated wire loads of doc/design.md. signoff labels such a run "schematic" because not every block is drawn. Offsets are input-referred: BL minus BLB must exceed the offset to read 1.
+
+Unless a section names another run, every figure here comes from CI's run of 40768f3 (`.ci/run` on a clean clone with an empty HOME, 8 cores). That run gave no wake figure at sf_cold; the bench's placement was then widened (README), and the sf_cold wake comes from a single run at the tip, as named where it stands. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.32 V, 85 C), with typical passives.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | always-on supply of the power switch, ladder, trim switches and output latch |
-| VDDA | supply | bit-cell array supply, equal to VDD |
-| VSS | ground | |
-| CLK | input | 200 MHz clock; an access starts on its rising edge |
-| PD | input | power-down, active high, asynchronous |
-| CS | input | access request, sampled at the rising edge once READY is high |
-| WE | input | write (high) or read (low), sampled with CS |
-| DIN | input | write data |
-| WL0 to WL15 | input | word lines from the row decoder, at VDDA |
-| DOUT | output | read data, held through precharge and power-down |
-| READY | output | high once both calibration cycles are done after a wake-up |
-| VR1, VR2, VF, VS, VDDP | probe | step references, trim gate voltages and switched periphery supply |
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | | always-on supply, 1.08 to 1.32 V: power switch, ladder, trim switches and output latch |
+| VDDA | supply | | bit-cell array supply, equal to VDD |
+| VSS | ground | | |
+| CLK | input | VDD | 200 MHz clock; an access starts on its rising edge |
+| PD | input | VDD | power-down, active high, asynchronous |
+| CS | input | VDD | access request, sampled at the rising edge once READY is high |
+| WE | input | VDD | write (high) or read (low), sampled with CS |
+| DIN | input | VDD | write data, sampled with CS |
+| WL0 to WL15 | input | VDDA | word lines from the row decoder |
+| DOUT | output | VDD | read data, held through precharge and power-down |
+| READY | output | VDDP | high once both calibration cycles are done after a wake-up, low in power-down |
+| VR1, VR2 | probe | VDD | step references of the ladder; leave unconnected |
+| VF, VS | probe | VDD | trim gate voltages; leave unconnected |
+| VDDP | probe | | switched periphery supply of the sequencer, precharge, amplifier and write driver; leave unconnected |
 
-## Timing
+The benches load DOUT with 10 fF (the bank's data-out register) and READY with 5 fF (the bank controller), and drive every input through 200 Ohm (word lines 100 Ohm) with 50 ps edges.
 
-A read or write takes one clock cycle. The rising edge releases the bit lines, and the word line must be pulsed after it. SAE rises on the falling edge and the data appears at DOUT within the SAE-to-DOUT time below. The cycle ends by itself when the output latch raises DONE. After PD falls, READY rises within the wake time below, and the first access may be requested for the next rising edge.
+## Supplies and currents
 
-## Characteristics
+| Quantity | Condition | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| VDD, VDDA | | 1.2 V | 1.08 V | 1.32 V | 1.08 V | 1.32 V | 1.08 to 1.32 V |
+| Active power of VDD and VDDA | reading alternating data at 200 MHz | 110.7 uW (92 uA) | | | | | at most 120 uW at tt |
+| of which the sequencer | same | 51.4 uW | | | | | |
+| Power-down current of VDD | VDDP clamped, bit cells excluded | 2.41 nA | 1.02 nA | 19.9 nA | 1.80 nA | 6.45 nA | at most 25 nA |
+| VDDP in power-down | same | -0.11 mV | -0.14 mV | -0.12 mV | -0.13 mV | -0.13 mV | at most 20 mV |
+| Wake charge from VDD | PD falling to READY, worst release phase | 10.0 pC | 9.3 pC | 10.5 pC | 9.0 pC | 11.1 pC | |
 
-Over the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.32 V, 85 C), from `signoff run signoff/hatch_sense.toml` in `.ci/run` on a clean clone of commit 9a5ac30, with the extracted core and the other blocks' schematics (the model's row comes from the model, whose parameters the same run took from the transistors):
+Active power comes from the power bench at tt only, as the specification sets it there. The wake charge is the integral of the VDD current from PD falling to READY in the wake bench's placed release, computed by doc/plots.py from the bench's waveform. Most of it charges the 6 pF of decap on VDDP (7.2 pC at 1.2 V). The sf_cold wake charge comes from the CI run's table, whose sf_cold release was placed 17 ps before the gated clock's edge, so that wake is one cycle shorter than the worst phase.
 
-| Parameter | Condition | Min | Typ (tt) | Max | Limit |
-|---|---|---|---|---|---|
-| Calibrated offset sigma | 40 seeds per corner | 2.35 mV | 2.42 mV | 2.62 mV | at most 8 mV |
-| Uncalibrated offset sigma | same seeds | 5.11 mV | 5.28 mV | 5.35 mV | |
-| Calibrated offset sigma of the model | 10,000 calibrations per corner (model) | 2.17 mV | 2.24 mV | 2.27 mV | within 1.5 mV of the transistors at tt |
-| Calibrated over uncalibrated sigma | same seeds | 0.453 | 0.458 | 0.489 | at most 0.65 at tt |
-| Step M, step N | nominal core, VF side | 6.0, 2.6 mV | 7.04, 3.1 mV | 7.41, 3.2 mV | |
-| SAE to DOUT | 40 mV input, worse polarity | 0.354 ns | 0.441 ns | 0.642 ns | at most 1.2 ns |
-| PD release to READY and a correct first read | 200 MHz, both stored values, 60 mV at SAE, worst release phase against CLK | 33.5 ns | 35.6 ns | 39.0 ns | at most 40 ns |
-| Power-down current of VDD | VDDP clamped, bit cells excluded | 0.141 nA | 0.838 nA | 20.8 nA | at most 25 nA |
-| Active power | reading alternating data at 200 MHz | | 105.7 uW | | at most 120 uW |
-| VDDP droop | reads and writes after READY | 27.9 mV | 35.3 mV | 44.3 mV | |
-| Bit errors | checkerboard and its inverse, 200 MHz, 58.8 to 61.4 mV at SAE | | 0 | 0 | 0 |
+## Read cycle
 
-## Curves
+A read or write takes one clock cycle.
 
-![Offset before and after calibration](offset_tt.png)
+| Time from the rising CLK edge | Event |
+|---|---|
+| 0 | the sequencer samples CS, WE and DIN, and releases the bit lines (PREB and EQB rise) |
+| from 0.8 ns | the row decoder pulses one word line (not before: PREB and EQB release the bit lines up to 0.55 ns after the edge): 1.6 ns for a write; for a read, long enough for 60 mV of bit-line differential at SAE |
+| 2.5 ns (falling edge) | SAE rises, the amplifier resolves, and DOUT follows within the SAE-to-DOUT time below |
+| after DOUT | DONE rises, ends SAE and precharges the bit lines and the latch nodes before the next rising edge |
 
-![Reads of alternating data](column_tt.png)
+```
+CLK     __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾
+CS, WE  ==X=====valid=====X=====================
+PREB    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________/‾‾
+WL      _____/‾‾‾‾\______________________________
+SAE     ________________/‾‾‾‾‾\__________________
+DOUT    =====================X======new==========
+DONE    ______________________/‾‾\_______________
+```
 
-![The drawn core, 15.2 by 20.15 um](hs_core_layout.png)
+![Reads of alternating data at tt](column_tt.png)
 
-The offset and read plots are made by `python3 doc/plots.py` (with the project's root on PYTHONPATH) from the run folder of `signoff run signoff/hatch_sense.toml` (build/signoff/hatch_sense; the plots in this folder come from the CI run of 446b6fb), and the layout picture by `make picture` (tools/layout_picture.py) from the built GDS.
+SAE to DOUT with a 40 mV input, the worse polarity, is 0.515 ns at tt, 0.751 ns at ss_cold, 0.411 ns at ff_hot, 0.630 ns at sf_cold and 0.462 ns at fs_hot, against at most 1.2 ns. The curve below comes from the stretch row sae_delay_curve of the same run, the sa_delay bench at 5 to 100 mV: from 0.467 to 0.636 ns at tt and from 0.669 to 1.006 ns at ss_cold. The bench drives the bit lines through 2 kOhm with 12 fF, SAE, PREB and EQB from kit buffers on VDDP with the 5.4 fF route estimates, and loads DOUT with 10 fF and DONE with 10 fF.
+
+![SAE to DOUT against the input](sae_delay.png)
+
+## Wake timing
+
+| Phase | Ends when |
+|---|---|
+| power-up | PD falls, VDDP ramps through the header, and PGOOD rises and releases the sequencer's reset (the reset ends 6.3 ns after PD at ff_hot and 11.9 ns at ss_cold) |
+| RESET, WAIT, CAL1, CAL2 | four edges of the wake clock; a reset that ends just after an edge waits for the next one |
+| READY | READY rises after CAL2; the first access may be requested for the next rising edge |
+
+| Corner | PD to reset's end | PD to READY | PD to READY, settled references and a correct first read (row wake, at most 40 ns) | First read at SAE |
+|---|---|---|---|---|
+| tt | 8.40 ns | 28.77 ns | 36.04 ns | 60.4 mV |
+| ss_cold | 11.95 ns | 32.45 ns | 39.61 ns | 60.3 mV |
+| ff_hot | 6.34 ns | 26.54 ns | 33.89 ns | 59.7 mV |
+| sf_cold | 8.98 ns | 29.38 ns | 36.59 ns | 61.2 mV |
+| fs_hot | 8.02 ns | 28.34 ns | 35.64 ns | 58.5 mV |
+
+Each wake bench powers the column down three times and takes the worst of three releases. The last release is placed from delays that a probe run measures, so that the sequencer's resets end just after an edge of the gated clock, which starts the sequence a cycle late. In CI's run of 40768f3 the placed release ended the reset 9 to 102 ps after the edge at four corners; at sf_cold it ended 17 ps before the edge, so that release was refused and the corner gave no figure. The placement now aims 200 ps after the edge, and the sf_cold line comes from `signoff sim signoff/hatch_sense.toml wake --corner sf_cold` at the tip (the work tree of 40768f3 with the widened placement, run folder build/signoff/wake_sf_cold; its placed release ended the reset 89 ps after the edge). The figure can fall up to about 0.3 ns short of the exact worst phase. At ss_cold the row leaves 0.39 ns, where 4 ns of margin was aimed at; the attempts to widen it are in doc/failures.md, and the margin stands in signoff/pending. A power-down in CAL2 and in a read at tt (wake_pd_in_cal2 and wake_pd_in_read) is followed by a wake of 32.1 and 33.1 ns.
+
+![Wake at the worst release phase, ss_cold](wake_ss_cold.png)
+
+PD may rise at any time, also during a calibration or an access, and the next wake calibrates again. The benches wake_pd_cal2 and wake_pd_read do that in CAL2 and in a read at tt.
+
+## Trim code
+
+| Sequencer output | Meaning |
+|---|---|
+| TRIM0 | VF at VR1 (step M on the OUT side) |
+| TRIM1 | VF at VR2 (step N on the OUT side) |
+| TRIM2 | VS at VR1 (step M on the OUTB side) |
+| TRIM3 | VS at VR2 (step N on the OUTB side) |
+| none | VF = VS = VDD, uncalibrated |
+
+CAL1 decides the side, and CAL2 keeps M or changes it for N on the same side. Exactly one bit is set when CAL1 decides, and none when it leaves no decision. An undecided CAL2 keeps M.
+
+## Offset
+
+Offsets are bisected on the offset bench to 0.2 mV for 40 fixed seeds at every corner, before and after the wake's calibration, with the extracted core and the column's trim path, ladder, output latch and power switch.
+
+| Corner | Uncalibrated sigma | Calibrated sigma (limit 8 mV) | Ratio | Model, calibrated sigma | Step M (VF, VS) | Step N (VF, VS) | Trim slope |
+|---|---|---|---|---|---|---|---|
+| tt | 5.31 mV | 2.37 mV | 0.446 | 2.25 mV | 7.01, 7.06 mV | 2.9, 3.0 mV | 178 mV/V |
+| ss_cold | 5.16 mV | 2.33 mV | 0.452 | 2.22 mV | 6.10, 6.10 mV | 2.6, 2.6 mV | 172 mV/V |
+| ff_hot | 5.35 mV | 2.57 mV | 0.481 | 2.29 mV | 7.56, 7.49 mV | 3.2, 3.1 mV | 175 mV/V |
+| sf_cold | 5.20 mV | 2.37 mV | 0.456 | 2.21 mV | 6.30, 6.30 mV | 2.7, 2.7 mV | 178 mV/V |
+| fs_hot | 5.40 mV | 2.59 mV | 0.480 | 2.30 mV | 7.26, 7.19 mV | 3.1, 3.0 mV | 168 mV/V |
+
+At tt the means are -0.04 mV before and -0.18 mV after calibration. Calibrated over uncalibrated sigma is 0.446 at tt (at most 0.65) and 0.481 at the worst corner (stretch 0.5). The model's calibrated sigma (10,000 calibrations, parameters from the same run's transistors) is 2.25 mV at tt, 0.114 mV from the transistors' (at most 1.5 mV). Step M lies within 1.1 to 1.5 and step N within 0.45 to 0.65 of each corner's uncalibrated sigma (goals in the table of every figure below).
+
+![Offset at tt](offset_tt.png)
+
+![Offset at the worst corner](offset_worst.png)
+
+![Offset sigma at every corner](sigma_corners.png)
+
+The planted-offset test (tests/test_planted_offset.py, same CI run) scales one pair device's width, wakes the whole column with the synthesised sequencer, and searches the residual offset with the code it left:
+
+| Planted device | Before | After, in the column | Offset bench, calibrated | Code |
+|---|---|---|---|---|
+| XMN1 x1.02 (below N) | +1.90 mV | -1.69 +- 0.18 mV | -1.30 mV | TRIM1 |
+| XMN1 x1.055 (between N and M) | +5.10 mV | +2.20 +- 0.21 mV | +1.90 mV | TRIM1 |
+| XMN1 x1.13 (above M) | +11.43 mV | +4.17 +- 0.10 mV | +3.70 mV | TRIM0 |
+| XMN2 x1.02 (below N) | -1.90 mV | +1.69 +- 0.17 mV | +1.30 mV | TRIM3 |
+| XMN2 x1.055 (between N and M) | -5.10 mV | -2.33 +- 0.35 mV | -1.90 mV | TRIM3 |
+| XMN2 x1.13 (above M) | -11.43 mV | -3.96 +- 0.22 mV | -3.70 mV | TRIM2 |
+
+## Every figure
+
+The column's configuration (signoff/hatch_sense.toml), typed out by `python3 tools/results.py signoff/hatch_sense.toml build/signoff/hatch_sense/spec/values.csv` from the run's values, with each model row under the transistor row that it is compared with. The wake row is typed in: its sf_cold figure comes from the single run named above. Rows with no limit of the specification (vddp_droop, read and wake-read differentials, cal1_agrees_tt, pd_vddp_clamped, the steps, the model's rows and sae_delay_curve) are the project's own.
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| offset_cal_sigma | mV | at most 8 | 2.37 | 2.33 | 2.57 | 2.37 | 2.59 | 5.41 | schematic |
+| model_cal_sigma | mV | stretch | 2.25 | 2.22 | 2.29 | 2.21 | 2.3 |  | model |
+| offset_cal_sigma_tt | mV | at most 6 | 2.37 |  |  |  |  |  | schematic |
+| model_cal_sigma_tt | mV | stretch | 2.25 |  |  |  |  |  | model |
+| offset_uncal_sigma_tt | mV | stretch | 5.31 |  |  |  |  |  | schematic |
+| model_uncal_sigma | mV | stretch | 5.31 | 5.16 | 5.35 | 5.2 | 5.4 |  | schematic |
+| offset_cal_mean_tt | mV | stretch | -0.183 |  |  |  |  |  | schematic |
+| offset_uncal_mean_tt | mV | stretch | -0.04 |  |  |  |  |  | schematic |
+| offset_cal_sigma_ss_cold | mV | stretch |  | 2.33 |  |  |  |  | schematic |
+| offset_uncal_sigma_ss_cold | mV | stretch |  | 5.16 |  |  |  |  | schematic |
+| offset_cal_sigma_ff_hot | mV | stretch |  |  | 2.57 |  |  |  | schematic |
+| offset_uncal_sigma_ff_hot | mV | stretch |  |  | 5.35 |  |  |  | schematic |
+| offset_cal_sigma_sf_cold | mV | stretch |  |  |  | 2.37 |  |  | schematic |
+| offset_uncal_sigma_sf_cold | mV | stretch |  |  |  | 5.2 |  |  | schematic |
+| offset_cal_sigma_fs_hot | mV | stretch |  |  |  |  | 2.59 |  | schematic |
+| offset_uncal_sigma_fs_hot | mV | stretch |  |  |  |  | 5.4 |  | schematic |
+| sae_delay | ns | at most 1.2 | 0.515 | 0.751 | 0.411 | 0.63 | 0.462 | 0.449 | schematic |
+| wake | ns | at most 40 | 36 | 39.6 | 33.9 | 36.6 | 35.6 | 0.387 | schematic |
+| pd_leakage | nA | at most 25 | 2.41 | 1.02 | 19.9 | 1.8 | 6.45 | 5.06 | schematic |
+| active_power | uW | at most 120 | 111 |  |  |  |  | 9.33 | schematic |
+| function_tt |  | at most 0 | 0 to 0 |  |  |  |  | 0 | schematic |
+| function |  | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| logic_bench |  | at most 0 | 0 |  |  |  |  | 0 | RTL |
+| logic_reset |  | at most 0 | 0 |  |  |  |  | 0 | RTL |
+| flow_routed |  | at most 0 | 0 |  |  |  |  | 0 | routed layout |
+| flow_setup_slack | ns | at least 0 | 0.0635 |  |  |  |  | 0.0635 | routed layout |
+| flow_hold_slack | ns | at least 0 | 0.125 |  |  |  |  | 0.125 | routed layout |
+| cal1_agrees_tt |  | at least 0.9 | 1 |  |  |  |  | 0.1 | schematic |
+| sae_delay_curve | ns | stretch | 0.467 to 0.636 | 0.669 to 1.01 | 0.374 to 0.501 | 0.571 to 0.797 | 0.419 to 0.569 |  | schematic |
+| pd_vddp_clamped | mV | at most 20 | -0.115 | -0.136 | -0.118 | -0.127 | -0.127 | 20.1 | schematic |
+| step_m | mV | 5.91 to 7.7 | 7.01 | 6.1 | 7.56 | 6.3 | 7.26 | 0.137 | schematic |
+| step_n | mV | 2.42 to 3.33 | 2.9 | 2.6 | 3.2 | 2.7 | 3.1 | 0.13 | schematic |
+| step_m_vs | mV | 5.91 to 7.7 | 7.06 | 6.1 | 7.49 | 6.3 | 7.19 | 0.212 | schematic |
+| step_n_vs | mV | 2.42 to 3.33 | 3 | 2.6 | 3.1 | 2.7 | 3 | 0.23 | schematic |
+| step_m_tt | mV | stretch | 7.01 |  |  |  |  |  | schematic |
+| step_m_ss_cold | mV | stretch |  | 6.1 |  |  |  |  | schematic |
+| step_m_ff_hot | mV | stretch |  |  | 7.56 |  |  |  | schematic |
+| step_m_sf_cold | mV | stretch |  |  |  | 6.3 |  |  | schematic |
+| step_m_fs_hot | mV | stretch |  |  |  |  | 7.26 |  | schematic |
+| step_n_tt | mV | stretch | 2.9 |  |  |  |  |  | schematic |
+| step_n_ss_cold | mV | stretch |  | 2.6 |  |  |  |  | schematic |
+| step_n_ff_hot | mV | stretch |  |  | 3.2 |  |  |  | schematic |
+| step_n_sf_cold | mV | stretch |  |  |  | 2.7 |  |  | schematic |
+| step_n_fs_hot | mV | stretch |  |  |  |  | 3.1 |  | schematic |
+| step_m_vs_tt | mV | stretch | 7.06 |  |  |  |  |  | schematic |
+| step_m_vs_ss_cold | mV | stretch |  | 6.1 |  |  |  |  | schematic |
+| step_m_vs_ff_hot | mV | stretch |  |  | 7.49 |  |  |  | schematic |
+| step_m_vs_sf_cold | mV | stretch |  |  |  | 6.3 |  |  | schematic |
+| step_m_vs_fs_hot | mV | stretch |  |  |  |  | 7.19 |  | schematic |
+| step_n_vs_tt | mV | stretch | 3 |  |  |  |  |  | schematic |
+| step_n_vs_ss_cold | mV | stretch |  | 2.6 |  |  |  |  | schematic |
+| step_n_vs_ff_hot | mV | stretch |  |  | 3.1 |  |  |  | schematic |
+| step_n_vs_sf_cold | mV | stretch |  |  |  | 2.7 |  |  | schematic |
+| step_n_vs_fs_hot | mV | stretch |  |  |  |  | 3 |  | schematic |
+| trim_slope | mV/V | stretch | 178 | 172 | 175 | 178 | 168 |  | schematic |
+| wake_pd_in_cal2 | ns | at most 40 | 32.1 |  |  |  |  | 7.89 | schematic |
+| wake_pd_in_read | ns | at most 40 | 33.1 |  |  |  |  | 6.89 | schematic |
+| vddp_droop | mV | at most 50 | 36.2 | 28.5 | 45.9 | 29.6 | 42.8 | 4.1 | schematic |
+| read_differential_min | mV | at least 57 | 59.1 | 59 | 59 | 59 | 58.8 | 1.82 | schematic |
+| read_differential_max | mV | at most 63 | 60.5 | 60.2 | 60.8 | 60.5 | 60.4 | 2.19 | schematic |
+| model_failures |  | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| model_trim_slope | mV/V | stretch | 178 | 172 | 175 | 178 | 168 |  | schematic |
+| model_decision_delay | ns | stretch | 0.441 | 0.646 | 0.352 | 0.528 | 0.403 |  | schematic |
+| model_m_sigma |  | 1.1 to 1.5 | 1.32 | 1.18 | 1.41 | 1.21 | 1.34 | 0.0877 | schematic |
+| model_n_sigma |  | 0.45 to 0.65 | 0.546 | 0.504 | 0.598 | 0.52 | 0.574 | 0.0524 | schematic |
+| model_m_vs_sigma |  | 1.1 to 1.5 | 1.33 | 1.18 | 1.4 | 1.21 | 1.33 | 0.102 | schematic |
+| model_n_vs_sigma |  | 0.45 to 0.65 | 0.565 | 0.504 | 0.579 | 0.52 | 0.555 | 0.0711 | schematic |
+
+The goals of the same run, from its report.json (`python3 tools/results.py signoff/hatch_sense.toml VALUES --goals REPORT`). signoff bounds no stretch goal, so offset_ratio_worst is printed with no bound; its stretch is 0.5.
+
+| Goal | Limit | Value | Margin |
+|---|---|---|---|
+| offset_ratio_tt | at most 0.65 | 0.446 | 0.204 |
+| offset_ratio_worst | none | 0.481 |  |
+| model_agreement_tt_mv | at most 1.5 | 0.114 | 1.39 |
+| step_m_sigma_tt | 1.1 to 1.5 | 1.32 | 0.179 |
+| step_m_sigma_ss_cold | 1.1 to 1.5 | 1.18 | 0.317 |
+| step_m_sigma_ff_hot | 1.1 to 1.5 | 1.41 | 0.0876 |
+| step_m_sigma_sf_cold | 1.1 to 1.5 | 1.21 | 0.288 |
+| step_m_sigma_fs_hot | 1.1 to 1.5 | 1.34 | 0.156 |
+| step_n_sigma_tt | 0.45 to 0.65 | 0.546 | 0.104 |
+| step_n_sigma_ss_cold | 0.45 to 0.65 | 0.504 | 0.146 |
+| step_n_sigma_ff_hot | 0.45 to 0.65 | 0.598 | 0.0524 |
+| step_n_sigma_sf_cold | 0.45 to 0.65 | 0.52 | 0.13 |
+| step_n_sigma_fs_hot | 0.45 to 0.65 | 0.574 | 0.0763 |
+| step_m_vs_sigma_tt | 1.1 to 1.5 | 1.33 | 0.17 |
+| step_m_vs_sigma_ss_cold | 1.1 to 1.5 | 1.18 | 0.317 |
+| step_m_vs_sigma_ff_hot | 1.1 to 1.5 | 1.4 | 0.102 |
+| step_m_vs_sigma_sf_cold | 1.1 to 1.5 | 1.21 | 0.288 |
+| step_m_vs_sigma_fs_hot | 1.1 to 1.5 | 1.33 | 0.17 |
+| step_n_vs_sigma_tt | 0.45 to 0.65 | 0.565 | 0.0849 |
+| step_n_vs_sigma_ss_cold | 0.45 to 0.65 | 0.504 | 0.146 |
+| step_n_vs_sigma_ff_hot | 0.45 to 0.65 | 0.579 | 0.0711 |
+| step_n_vs_sigma_sf_cold | 0.45 to 0.65 | 0.52 | 0.13 |
+| step_n_vs_sigma_fs_hot | 0.45 to 0.65 | 0.555 | 0.0948 |
+
+The drawn core alone (signoff/hs_core.toml, same CI run) ends in SIGNOFF PASS: DRC clean, LVS match, extraction done, 306.74 um2, 36.76 fF of extracted wiring capacitance, and the planted layout fault (pair_gate_swap) refused by LVS.
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| core_sae_delay | ns | at most 1.2 | 0.515 | 0.753 | 0.411 | 0.631 | 0.462 | 0.447 | extracted core |
+
+## Crossings
+
+`make crossings` (tools/crossings.py) runs each bench at the twenty crossings of process (ss, ff, sf, fs), supply (1.08 and 1.32 V), temperature (-40 and 85 C) and passives beyond the five signed-off corners, one bench at one corner each, outside CI. doc/crossings.md keeps every line, failures too. The runs there were made on earlier revisions of the column, which the table names: before the route estimates, the word line at 0.8 ns, the shorter XR1 and PD between clock edges, and the wake runs before the placed worst-phase release. They were not run again for this revision, because the wake and column benches at twenty crossings take several hours of the machine. Read them as the behaviour of a close relative of this column.
+
+| Bench | Revision | Crossings run | Worst figure | Where |
+|---|---|---|---|---|
+| sa_delay | bcf565e | 20 of 20 | 0.692 ns SAE to DOUT (limit 1.2 ns) | ss_low_hot_bcs |
+| steps | bcf565e, e7fb32f | 20 of 20 | M 6.06 to 7.79 mV, N 2.64 to 3.40 mV | sf_high_hot, above the steps rows' window |
+| leak | bcf565e | 20 of 20 | 20.8 nA (limit 25 nA) | ff_high_hot_wcs |
+| wake | 8fb9189 | 15 of 20 | 38.3 ns (limit 40 ns), first read 58.4 to 61.4 mV | ss_low_hot_wcs |
+| column | 568bb2f | 19 of 20 | 0 bit errors, 58.1 to 61.3 mV at SAE, 41.3 mV of VDDP droop | |
+| offset, 40 seeds | e7fb32f | sf_high_hot only | calibrated 2.67 mV, uncalibrated 5.30 mV (ratio 0.504) | |
+
+At five crossings (ff_high_cold and ff_low_hot with either passives, and sf_high_cold) ngspice found no operating point for the wake deck, and at one (ff_high_cold_wcs) for the column deck, so the wake and the column were not measured there. At sf_high_hot the steps lie above the window of the steps rows, which is set from the five signed-off corners. Against that crossing's own uncalibrated sigma of 5.30 mV they are 1.47 sigma (M) and 0.64 sigma (N), within the rule of 1.1 to 1.5 and 0.45 to 0.65 sigma, and calibration gives 0.504 of the uncalibrated sigma, above the stretch 0.5. All three stand in signoff/pending.
+
+## Layout
+
+![The drawn core](hs_core_layout.png)
+
+The core is 15.2 by 20.15 um (306.74 um2): the offset-setting pair and the latch PMOS pair in common centroid with dummies, the trim pair beside them, and the precharge and equalize devices symmetric about the centre line. DRC is clean, LVS matches, and the extracted core carries 36.76 fF of wiring capacitance. The picture is drawn by `make picture` from the built GDS.
+
+## Runs
+
+| Run | What it gave |
+|---|---|
+| `.ci/run` on a clean clone of 40768f3, empty HOME, 8 cores | every figure above except the sf_cold wake; 33.2 min wall and 209.3 min of CPU (user and system). `signoff run signoff/hatch_sense.toml` took 29.2 min for the specification and 3.2 min for the three planted faults, all caught; pytest ran 135 tests, all passed, in 25.6 min at the lowest priority beside it. The wake at sf_cold gave no value, so that run ended in SIGNOFF FAIL and CI failed. |
+| `signoff sim signoff/hatch_sense.toml wake --corner sf_cold`, at the tip | the sf_cold wake (the work tree of 40768f3 with the widened placement, run folder build/signoff/wake_sf_cold; its placed release ended the reset 89 ps after the edge) |
+| `python3 doc/plots.py --run` on the CI run's folder | the offset, sigma, delay, wake and read plots, and the wake charge |
+| `make picture` | the layout picture, from the built GDS |
+| `make crossings`, earlier revisions | the crossings section |
+
+CI aims at 30 minutes and took 33.2 here. No run was dropped or shortened for time; CI's limit is 120 minutes.
