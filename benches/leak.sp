@@ -24,11 +24,13 @@ Vwe wes 0 0
 Rwe wes we 200
 Vdin dins 0 0
 Rdin dins din 200
+Vtest tests 0 0
+Rtest tests test 200
 Vwl wls 0 0
 Rwl wls wl 100
 
 * column
-Xcol vdd vdda vss clk pd cs we din wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dout ready vr1 vr2 vf vs vddp hs_col
+Xcol vdd vdda vss clk pd cs we din test test test test test wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dout ready vr1 vr2 vf vs vddp hs_col
 
 * next stages
 Cdout dout vss 10f ; the bank's data-out register input and its wire

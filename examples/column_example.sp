@@ -36,6 +36,14 @@ Rwe wes we 200
 Vdin dins 0 pwl(0 0 49n 0 49.05n 1.2 59n 1.2 59.05n 0)
 Rdin dins din 200
 
+* test mode off
+Vtest tests 0 0
+Rtm tests tm 200
+Rtsae tests tsae 200
+Rten tests ten 200
+Rtside tests tside 200
+Rtstep tests tstep 200
+
 * word lines from the row decoder, 0.8 ns after the rising edge: 1.6 ns to write, 0.4 ns to read
 Vwl3 wls3 0 pwl(0 0 51.3n 0 51.35n 1.2 52.95n 1.2 53n 0 56.3n 0 56.35n 1.2 56.75n 1.2 56.8n 0)
 Rwl3 wls3 wl3 100
@@ -57,7 +65,7 @@ Rwl14 wl14 vss 100
 Rwl15 wl15 vss 100
 
 * the column; VR1, VR2, VF, VS and VDDP are brought out for probing and stay unconnected
-Xcol vdd vdda vss clk pd cs we din wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout ready vr1 vr2 vf vs vddp hs_col
+Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout ready vr1 vr2 vf vs vddp hs_col
 
 * next stages: the bank's data-out register and controller inputs
 Cdout dout vss 10f

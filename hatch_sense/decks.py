@@ -60,7 +60,9 @@ def controls(power_down, select, write_enable, data_in):
             power_down.source("Vpd", "pds"), "Rpd pds pd 200",
             select.source("Vcs", "css"), "Rcs css cs 200",
             write_enable.source("Vwe", "wes"), "Rwe wes we 200",
-            data_in.source("Vdin", "dins"), "Rdin dins din 200", ""]
+            data_in.source("Vdin", "dins"), "Rdin dins din 200", "",
+            "* test mode off, from the bank's test controller", "Vtest tests 0 0",
+            "Rtm tests tm 200", "Rtsae tests tsae 200", "Rten tests ten 200", "Rtside tests tside 200", "Rtstep tests tstep 200", ""]
 
 
 def word_lines(waves, gated=False):
@@ -77,7 +79,7 @@ def word_lines(waves, gated=False):
 
 def column():
     ports = " ".join(f"wl{row}" for row in range(ROWS))
-    return ["* column", f"Xcol vdd vdda vss clk pd cs we din {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""] + loads()
+    return ["* column", f"Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""] + loads()
 
 
 def loads():

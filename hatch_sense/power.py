@@ -37,7 +37,7 @@ def deck():
     lines += ["* column blocks, with the sequencer's supply metered",
               f"Xanalog vdd vdda vss pd din {ports} dout done pgood preb eqb sae wen trim0 trim1 trim2 trim3 vr1 vr2 vf vs vddp hs_analog",
               "Vseq vddp vddl 0",
-              "Xseq clk pd pgood cs we dout done preb eqb sae wen trim0 trim1 trim2 trim3 ready vddl vss hs_seq", ""]
+              "Xseq clk pd pgood cs we dout done tm tsae ten tside tstep preb eqb sae wen trim0 trim1 trim2 trim3 ready vddl vss hs_seq", ""]
     lines += decks.loads()
     stop = rising_edge(READS[1]) + 1.0
     lines += [".control", "save " + " ".join(SAVED), f"tran 100p {stop:.1f}n", "set wr_singlescale", "set wr_vecnames",

@@ -8,6 +8,11 @@ module hs_seq (
     input  logic WE,
     input  logic DOUT,
     input  logic DONE,
+    input  logic TM,
+    input  logic TSAE,
+    input  logic TEN,
+    input  logic TSIDE,
+    input  logic TSTEP,
     output logic PREB,
     output logic EQB,
     output logic SAE,
@@ -25,13 +30,13 @@ module hs_seq (
     localparam logic [1:0] PHASE_CAL2  = 2'd3;
 
     logic reset_n;
-    logic access_reset_n;
     logic cal_reset_n;
+    logic ended_reset_n;
+    logic slave_reset_n;
     logic wake_clock;
 
     logic [1:0] phase;
     logic wake_done;
-    logic undecided;
     logic cal_fire;
     logic cal_dout;
     logic side_load;
@@ -39,30 +44,36 @@ module hs_seq (
     logic trim_side;
     logic trim_step;
 
+    logic ended;
+    logic fire_next;
+    logic write_next;
     logic fire;
     logic write;
     logic sense;
+    logic done_gated;
+    logic fire_gated;
+    logic code_enable;
+    logic code_side;
+    logic code_step;
 
     // PGOOD comes from the power switch with no relation to CLK, and it
     // releases the reset unsynchronised. A release inside the recovery window
-    // of the first wake_clock edge is safe. Only phase and undecided change
-    // on that edge, through reset_n and cal_reset_n. Nothing reads undecided
-    // in WAIT, and a phase that moves one edge late costs one cycle, which
-    // the wake bench's worst-phase release includes. A synchroniser would add
-    // its cycles to every wake.
-    assign reset_n = ~PD & PGOOD;
+    // of the first wake_clock edge is safe. Only phase changes on that edge,
+    // and a phase that moves one edge late costs one cycle, which the wake
+    // bench's worst-phase release includes. A synchroniser would add its
+    // cycles to every wake. Test mode holds the same reset, so leaving it
+    // runs a new wake.
+    assign reset_n = ~PD & PGOOD & ~TM;
 
-    // DONE clears the cycle flops at once and holds them while it stays high,
-    // so a late DONE at a rising edge keeps the bit lines precharged.
-    assign access_reset_n = reset_n & ~DONE;
-
-    // Calibration flops see DONE only before READY. Later reads would toggle
-    // their reset pins every cycle for nothing.
+    // Calibration flops see DONE only before READY. Each calibration decision
+    // is taken in the high clock phase and SAE ends at the falling edge, so
+    // DONE is low again a restore time after that edge, half a cycle before
+    // these flops load.
     assign cal_reset_n = reset_n & ~(DONE & ~wake_done);
 
     // gate wake clock
-    // The access flops run on CLK itself. An access clock gate was tried and
-    // cost more during reads than it saved while idle.
+    // The access latches run on CLK itself. An access clock gate was tried
+    // and cost more during reads than it saved while idle.
     sg13g2_lgcp_1 wake_gate (
         .GCLK(wake_clock),
         .CLK (CLK),
@@ -81,19 +92,12 @@ module hs_seq (
         end
     end
 
-    // calibration sense cycles
+    // calibration sense request
+    // Set at the edges that start CAL1 and CAL2, and cleared by the decision,
+    // so a request still set at the falling edge is an undecided step.
     always_ff @(posedge wake_clock or negedge cal_reset_n) begin
         if (!cal_reset_n) cal_fire <= 1'b0;
         else              cal_fire <= phase == PHASE_WAIT || phase == PHASE_CAL1;
-    end
-
-    // decision flag
-    // DONE clears undecided asynchronously, and the cycle's end samples it.
-    // Sampling DONE's level instead would miss every decision, because DONE
-    // falls again once the amplifier is restored.
-    always_ff @(posedge wake_clock or negedge cal_reset_n) begin
-        if (!cal_reset_n) undecided <= 1'b0;
-        else              undecided <= phase != PHASE_CAL2;
     end
 
     // block DOUT after READY
@@ -105,9 +109,10 @@ module hs_seq (
     );
 
     // hold CAL1 direction
-    // The side latch follows DOUT from DONE in CAL1 to the end of CAL1, so
-    // it settles before the enable rises and the trim decode cannot glitch.
-    assign side_load = ~undecided & (phase == PHASE_CAL1);
+    // The side latch follows DOUT from CAL1's decision to the end of CAL1,
+    // so it has settled when the enable rises at the falling edge and the
+    // trim decode cannot glitch.
+    assign side_load = ~cal_fire & (phase == PHASE_CAL1);
 
     sg13g2_dlhrq_1 side_latch (
         .Q      (trim_side),
@@ -117,43 +122,95 @@ module hs_seq (
     );
 
     // trim enable and step
-    always_ff @(posedge wake_clock or negedge reset_n) begin
+    // Both are taken at the falling edge that ends the decision's window, so
+    // VF and VS have the low phase to settle before CAL2 senses. The gated
+    // clock falls once more after READY, which must not move the code.
+    always_ff @(negedge wake_clock or negedge reset_n) begin
         if (!reset_n) begin
             trim_enable <= 1'b0;
             trim_step   <= 1'b0;
-        end else if (phase == PHASE_CAL1) begin
-            trim_enable <= ~undecided;
-        end else if (phase == PHASE_CAL2) begin
-            if (trim_enable && !undecided && cal_dout != trim_side)
+        end else if (!wake_done) begin
+            if (phase == PHASE_CAL1)
+                trim_enable <= ~cal_fire;
+            else if (phase == PHASE_CAL2 && trim_enable && !cal_fire && cal_dout != trim_side)
                 trim_step <= 1'b1;
         end
     end
 
-    // access cycle flops
-    always_ff @(posedge CLK or negedge access_reset_n) begin
-        if (!access_reset_n) begin
-            fire  <= 1'b0;
-            write <= 1'b0;
-        end else begin
-            fire  <= wake_done & CS;
-            write <= wake_done & CS & WE;
-        end
-    end
+    // decision record
+    // DONE sets it in the low phase and the high phase clears it. DONE is
+    // low before every falling edge, so the clear never ends on a rising DONE.
+    assign ended_reset_n = reset_n & ~CLK;
 
-    // sense enable in the low clock phase
-    assign sense = ~CLK & ~DONE & (fire | cal_fire);
+    sg13g2_dlhrq_1 ended_latch (
+        .Q      (ended),
+        .D      (1'b1),
+        .GATE   (DONE),
+        .RESET_B(ended_reset_n)
+    );
+
+    // access cycle latches
+    // Each access flop is split into its two latches so that a decision can
+    // clear the second one. That latch is transparent in the high phase, so a
+    // decision that holds DONE past the rising edge never stops the next
+    // access from loading, and a cleared latch reopens without a glitch.
+    assign slave_reset_n = reset_n & ~(ended & ~CLK);
+
+    sg13g2_dllrq_1 fire_master (
+        .Q      (fire_next),
+        .D      (wake_done & CS),
+        .GATE_N (CLK),
+        .RESET_B(reset_n)
+    );
+
+    sg13g2_dlhrq_1 fire_slave (
+        .Q      (fire),
+        .D      (fire_next),
+        .GATE   (CLK),
+        .RESET_B(slave_reset_n)
+    );
+
+    sg13g2_dllrq_1 write_master (
+        .Q      (write_next),
+        .D      (wake_done & CS & WE),
+        .GATE_N (CLK),
+        .RESET_B(reset_n)
+    );
+
+    sg13g2_dlhrq_1 write_slave (
+        .Q      (write),
+        .D      (write_next),
+        .GATE   (CLK),
+        .RESET_B(slave_reset_n)
+    );
+
+    // sense enable
+    // Calibration senses in the high phase, with the inputs equalized and the
+    // code settled since the falling edge before; an access senses in the low
+    // phase, once its bit lines have developed. Test mode gives SAE to TSAE.
+    assign sense = (~DONE & ((CLK & cal_fire) | (~CLK & fire))) | (TM & TSAE);
 
     // trim decode
-    assign TRIM0 = trim_enable & ~trim_side & ~trim_step;
-    assign TRIM1 = trim_enable & ~trim_side &  trim_step;
-    assign TRIM2 = trim_enable &  trim_side & ~trim_step;
-    assign TRIM3 = trim_enable &  trim_side &  trim_step;
+    // Test mode forces a code, which the sequencer's own flops, held in
+    // reset, cannot.
+    assign code_enable = TM ? TEN : trim_enable;
+    assign code_side   = TM ? TSIDE : trim_side;
+    assign code_step   = TM ? TSTEP : trim_step;
+
+    assign TRIM0 = code_enable & ~code_side & ~code_step;
+    assign TRIM1 = code_enable & ~code_side &  code_step;
+    assign TRIM2 = code_enable &  code_side & ~code_step;
+    assign TRIM3 = code_enable &  code_side &  code_step;
 
     // drive outputs
     // DONE also enters the drivers directly, so the bit lines start to
-    // precharge without waiting for the flop reset.
-    sg13g2_nor2b_2 preb_driver (.Y(PREB), .A(DONE), .B_N(fire));
-    sg13g2_nor2b_2 eqb_driver  (.Y(EQB),  .A(DONE), .B_N(fire));
+    // precharge without waiting for the latch reset. Test mode releases the
+    // bit lines for the tester's differential.
+    assign done_gated = DONE & ~TM;
+    assign fire_gated = fire | TM;
+
+    sg13g2_nor2b_2 preb_driver (.Y(PREB), .A(done_gated), .B_N(fire_gated));
+    sg13g2_nor2b_2 eqb_driver  (.Y(EQB),  .A(done_gated), .B_N(fire_gated));
     sg13g2_nor2b_1 wen_driver  (.Y(WEN),  .A(DONE), .B_N(write));
     sg13g2_buf_2   sae_buffer  (.X(SAE),  .A(sense));
     sg13g2_buf_2   ready_buffer (.X(READY), .A(wake_done));
