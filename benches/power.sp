@@ -27,9 +27,10 @@ Rwe wes we 200
 Vdin dins 0 pwl(0.000000e+00 0 5.400000e-08 0 5.405000e-08 {vdd})
 Rdin dins din 200
 
-* test mode off, from the bank's test controller
+* test mode from the bank's test controller, held until PD has risen
+Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
+Rtm tms tm 200
 Vtest tests 0 0
-Rtm tests tm 200
 Rtsae tests tsae 200
 Rten tests ten 200
 Rtside tests tside 200

@@ -45,9 +45,10 @@ Rwe wes we 200
 Vdin dins 0 pwl(0.000000e+00 0 7.900000e-08 0 7.905000e-08 {vdd} 1.590000e-07 {vdd} 1.590500e-07 0 2.940000e-07 0 2.940500e-07 {vdd} 4.240000e-07 {vdd} 4.240500e-07 0)
 Rdin dins din 200
 
-* test mode off, from the bank's test controller
+* test mode from the bank's test controller, held until PD has risen
+Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
+Rtm tms tm 200
 Vtest tests 0 0
-Rtm tests tm 200
 Rtsae tests tsae 200
 Rten tests ten 200
 Rtside tests tside 200
@@ -109,6 +110,26 @@ Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep wl0 wl1 wl2 wl3 wl4 w
 * next stages
 Cdout dout vss 10f ; the bank's data-out register input and its wire
 Cready ready vss 5f ; the bank controller's READY input and its wire
+
+* idle state at the operating point
+.nodeset v(xcol.xanalog.xarray.xc0.q)=0 v(xcol.xanalog.xarray.xc0.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc1.q)=0 v(xcol.xanalog.xarray.xc1.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc2.q)=0 v(xcol.xanalog.xarray.xc2.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc3.q)=0 v(xcol.xanalog.xarray.xc3.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc4.q)=0 v(xcol.xanalog.xarray.xc4.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc5.q)=0 v(xcol.xanalog.xarray.xc5.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc6.q)=0 v(xcol.xanalog.xarray.xc6.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc7.q)=0 v(xcol.xanalog.xarray.xc7.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc8.q)=0 v(xcol.xanalog.xarray.xc8.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc9.q)=0 v(xcol.xanalog.xarray.xc9.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc10.q)=0 v(xcol.xanalog.xarray.xc10.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc11.q)=0 v(xcol.xanalog.xarray.xc11.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc12.q)=0 v(xcol.xanalog.xarray.xc12.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc13.q)=0 v(xcol.xanalog.xarray.xc13.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc14.q)=0 v(xcol.xanalog.xarray.xc14.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc15.q)=0 v(xcol.xanalog.xarray.xc15.qb)={vdda}
+.nodeset v(dout)=0 v(xcol.xanalog.xlatch.db)={vdd} v(xcol.xanalog.xlatch.setb)={vdd} v(xcol.xanalog.xlatch.resetb)={vdd} v(xcol.done)=0
+.nodeset v(xcol.pgood)={vdd} v(vddp)={vdd}
 
 .control
 save v(pd) v(ready) v(dout) v(vr1) v(vr2) v(xcol.sae) v(xcol.xanalog.out) v(xcol.xanalog.outb) v(xcol.trim0) v(xcol.trim1) v(xcol.trim2) v(xcol.trim3) v(vdd) v(xcol.xseq.reset_n) v(xcol.xseq.cal_reset_n) v(xcol.xseq.wake_clock) v(vddp) v(xcol.pgood) v(clk) i(vdd) v(pds) v(target)

@@ -42,6 +42,11 @@ def check_clock():
 # the column stopped there ('timestep too small' at CLK, 0.71 ns).
 POWER_DOWN_NS = 1.2
 
+# Test mode holds every flop and latch of the sequencer in reset at the operating point, so the
+# sequencer has one state there; it ends after PD has risen, so no reset release comes between.
+# The bit cells and the output latch are bistable as well and are given their idle state.
+TEST_MODE_END_NS = POWER_DOWN_NS + 0.1
+
 
 def first_power_down(release_ns):
     """PD low at the operating point, high from POWER_DOWN_NS, low again at release_ns."""
@@ -61,8 +66,9 @@ def controls(power_down, select, write_enable, data_in):
             select.source("Vcs", "css"), "Rcs css cs 200",
             write_enable.source("Vwe", "wes"), "Rwe wes we 200",
             data_in.source("Vdin", "dins"), "Rdin dins din 200", "",
-            "* test mode off, from the bank's test controller", "Vtest tests 0 0",
-            "Rtm tests tm 200", "Rtsae tests tsae 200", "Rten tests ten 200", "Rtside tests tside 200", "Rtstep tests tstep 200", ""]
+            "* test mode from the bank's test controller, held until PD has risen",
+            f"Vtm tms 0 pwl(0 {{vdd}} {TEST_MODE_END_NS}n {{vdd}} {TEST_MODE_END_NS + EDGE * 1e9:g}n 0)", "Rtm tms tm 200",
+            "Vtest tests 0 0", "Rtsae tests tsae 200", "Rten tests ten 200", "Rtside tests tside 200", "Rtstep tests tstep 200", ""]
 
 
 def word_lines(waves, gated=False):
@@ -79,7 +85,17 @@ def word_lines(waves, gated=False):
 
 def column():
     ports = " ".join(f"wl{row}" for row in range(ROWS))
-    return ["* column", f"Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""] + loads()
+    return ["* column", f"Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""] + loads() + start_state()
+
+
+def start_state():
+    """Idle state of the column's bistables: every cell holding 0, the output latch holding 0 with DONE low."""
+    lines = ["* idle state at the operating point"]
+    lines += [f".nodeset v(xcol.xanalog.xarray.xc{row}.q)=0 v(xcol.xanalog.xarray.xc{row}.qb)={{vdda}}" for row in range(ROWS)]
+    latch = "xcol.xanalog.xlatch"
+    lines += [f".nodeset v(dout)=0 v({latch}.db)={{vdd}} v({latch}.setb)={{vdd}} v({latch}.resetb)={{vdd}} v(xcol.done)=0",
+              ".nodeset v(xcol.pgood)={vdd} v(vddp)={vdd}", ""]
+    return lines
 
 
 def loads():

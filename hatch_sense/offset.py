@@ -1,4 +1,4 @@
-"""Offset bench: bisection, two calibration decisions and held-code bisection on one deck"""
+"""Offset bench: bisection, the sequencer's wake and held-code bisection on one deck"""
 
 import argparse
 import os
@@ -7,13 +7,13 @@ import sys
 
 from .bisect import Undecided, decision, search
 from .session import Session, SimulationError
+from .waves import WaveError, crossing, crossings, level_at, read_table
 
 # Every source is DC until SAE, so the operating point is already the state at SAE, and SAE can
 # rise soon after the start; a decision is read 1.4 ns after SAE, or 4 ns when it is still resolving.
 SAE_AT_NS = 0.2
 END_NS = SAE_AT_NS + 1.4
 SLOW_END_NS = SAE_AT_NS + 4.0
-CALIBRATION_END_NS = SAE_AT_NS + 2.4
 # The step is left to the truncation error below this cap. Against a 20 ps cap, 50 ps changed one
 # decision of 36 bisections (seeds 1 to 6 at tt, ss_cold and fs_hot) by one 0.1 mV bracket and took
 # 20 percent less time; a 5 ps cap took twice as long as 20 ps and changed no decision.
@@ -29,13 +29,24 @@ STEP_RESOLUTION_MV = 0.1
 CODES = ("clear", "F-M", "F-N", "S-M", "S-N")
 
 STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEQUENCER = pathlib.Path(__file__).resolve().parent.parent / "build/rtl/hs_seq.sp"
 LEAVES = ("hs_sa", "hs_pre")
+
+# The calibrating run wakes the column from PD with the clock running, as the column does. PD falls
+# between clock edges, and the run ends well after READY at the slowest corner's wake.
+PERIOD_NS = 5.0
+FIRST_EDGE_NS = 0.5
+RELEASE_NS = 1.2
+WAKE_END_NS = RELEASE_NS + 45.0
+WAKE_STEP_PS = 50
+WAKE_SAVED = ("v(clk)", "v(sae)", "v(done)", "v(out)", "v(outb)", "v(ready)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)")
 
 DECK = """\
 * hatch-sense offset bench
 .include {header}
 .include {netlist}
 .include {stdcells}
+.include {sequencer}
 
 * Each decision starts from the last one's resolved latch, from which Newton alone never reached the
 * operating point before gmin stepping took over; going to gmin stepping at once took 12 percent off a
@@ -55,45 +66,57 @@ Rblb blbs blb 2k
 Cbl bl vss 12f
 Cblb blb vss 12f
 
-* precharge, equalize and sense enable from the sequencer's drivers on VDDP
-Vpre pres 0 {{vdd}}
-Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
-Xpre_driver preb pres vddp vss sg13g2_buf_2
-Xeq_driver eqb pres vddp vss sg13g2_buf_2
-Xsae_driver sae saes vddp vss sg13g2_buf_2
-
-* power switch, enabled through the driver resistance of the power-down input
-Vpd pds 0 0
+* clock, power-down and test inputs through driver resistance
+* The bisections hold the clock and PD still and force SAE and the code through test mode; the
+* calibrating run gives the clock its pulses and PD its release, with test mode off.
+Vclk clks 0 pulse(0 0 {first_edge}n 50p 50p {high}n {period}n)
+Rclk clks clk 200
+Vpd pds 0 pwl(0 0 1n 0)
 Rpd pds pd 200
-Xswitch pd vddp pgood vdd vss hs_pswitch
+Vtm tms 0 {{vdd}}
+Rtm tms tm 200
+Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
+Rsae saes tsae 200
+Vten tens 0 0
+Rten tens ten 200
+Vtside tsides 0 0
+Rtside tsides tside 200
+Vtstep tsteps 0 0
+Rtstep tsteps tstep 200
+Vidle idles 0 0
+Rcs idles cs 200
+Rwe idles we 200
 
-* trim code from buffers on VDDP, as the sequencer's outputs are
-Vt0 t0s 0 0
-Vt1 t1s 0 0
-Vt2 t2s 0 0
-Vt3 t3s 0 0
-Xbuf0 t0 t0s vddp vss sg13g2_buf_1
-Xbuf1 t1 t1s vddp vss sg13g2_buf_1
-Xbuf2 t2 t2s vddp vss sg13g2_buf_1
-Xbuf3 t3 t3s vddp vss sg13g2_buf_1
+* sequencer on VDDP, with the routes that the column estimates
+Xseq clk pd pgood cs we dout done tm tsae ten tside tstep preb eqb sae wen trim0 trim1 trim2 trim3 ready vddp vss hs_seq
+Csae_route sae vss 5.4f
+Cpreb_route preb vss 5.4f
+Ceqb_route eqb vss 5.4f
+Cclk_route clk vss 2.7f
+Cpd_route pd vss 2.7f
+Cready_route ready vss 2.7f
 
-* amplifier core, trim, ladder and output latch
+* amplifier core, trim, ladder, output latch and power switch
 Xcore bl blb preb eqb sae vf vs out outb vddp vss hs_core
-Xtrim vr1 vr2 t0 t1 t2 t3 vf vs vdd vss hs_trim
+Xtrim vr1 vr2 trim0 trim1 trim2 trim3 vf vs vdd vss hs_trim
 Xladder vr1 vr2 pd vdd vss hs_ladder
 Xlatch out outb pgood dout done vdd vss hs_olatch
+Xswitch pd vddp pgood vdd vss hs_pswitch
 
-* sequencer inputs
+* next stages
 Cdout dout vss 10f
-Cdone done vss 10f
-Cpgood pgood vss 5f
+Cready ready vss 5f
+
+* idle state of the output latch, which holds its data through power-down
+.nodeset v(dout)=0 v(xlatch.db)={{vdd}} v(xlatch.setb)={{vdd}} v(xlatch.resetb)={{vdd}} v(done)=0
 .end
 """
 
 
 def deck_text(header, netlist):
-    return DECK.format(header=header, netlist=netlist, sae_at=SAE_AT_NS,
-                       stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+    return DECK.format(header=header, netlist=netlist, sae_at=SAE_AT_NS, sequencer=SEQUENCER,
+                       stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")),
+                       first_edge=FIRST_EDGE_NS, high=PERIOD_NS / 2 - 0.05, period=PERIOD_NS)
 
 
 def core_extracted(netlist):
@@ -115,13 +138,34 @@ def core_extracted(netlist):
     return 0 if plain else 1
 
 
-def rule(first, second):
-    """Trim code index from the two decisions (-1: OUT fell, +1: OUTB fell, 0: undecided)."""
-    if first == 0:
-        return 0
-    side = 0 if first == -1 else 2
-    step = 2 if second not in (0, first) else 1
-    return side + step
+def code_index(bits):
+    """Trim code index (CODES) from the four TRIM levels; more than one bit raises."""
+    set_bits = [bit for bit, high in enumerate(bits) if high]
+    if len(set_bits) > 1:
+        raise SimulationError(f"the wake left {len(set_bits)} trim bits set")
+    return set_bits[0] + 1 if set_bits else 0
+
+
+def wake_decisions(table, vdd):
+    """READY's rise, and for CAL1 and CAL2 the SAE pulses, the decision (-1: OUT fell, +1: OUTB fell, 0: none
+    before the falling edge that ends the window) and the time DONE rose after the cycle's rising edge."""
+    time = table["time"]
+    half = vdd / 2
+    ready = crossing(time, table["v(ready)"], half, 0.0, time[-1], rising=True)
+    edges = crossings(time, table["v(clk)"], half, 0.0, ready, rising=True)
+    if len(edges) < 3:
+        raise WaveError("fewer than three clock edges before READY")
+    found = {"ready_ns": 1e9 * ready}
+    for name, edge in (("cal1", edges[-3]), ("cal2", edges[-2])):
+        fall = crossing(time, table["v(clk)"], half, edge, edge + PERIOD_NS * 1e-9, rising=False)
+        pulses = crossings(time, table["v(sae)"], half, edge - 0.2e-9, edge + PERIOD_NS * 1e-9 - 0.2e-9, rising=True)
+        done = crossings(time, table["v(done)"], half, edge, fall, rising=True)
+        sign = 0
+        if done:
+            sign = 1 if level_at(time, table["v(out)"], done[0]) > level_at(time, table["v(outb)"], done[0]) else -1
+        found |= {f"{name}_sae": len(pulses), name: sign, f"{name}_done_ns": 1e9 * (done[0] - edge) if done else -1.0}
+    found["code"] = code_index([level_at(time, table[f"v(trim{bit})"], time[-1]) > half for bit in range(4)])
+    return found
 
 
 class Bench:
@@ -133,22 +177,21 @@ class Bench:
         session.command("option reltol=1e-4")
 
     def set_code(self, code):
-        for bit in range(4):
-            level = self.vdd if code == bit + 1 else 0.0
-            self.session.command(f"alter vt{bit} dc = {level}")
+        """Force a trim code (CODES index) through test mode."""
+        enable, side, step = (0, 0, 0) if code == 0 else (1, (code - 1) // 2, (code - 1) % 2)
+        for name, level in (("vten", enable), ("vtside", side), ("vtstep", step)):
+            self.session.command(f"alter {name} dc = {level * self.vdd}")
 
     def apply(self, differential_mv, equalized=False):
-        """Bit-line sources for the next run: a differential about the read's common mode, or equalized by hs_pre."""
+        """Bit-line sources for the next run: a differential about the read's common mode, or none at VDD."""
         half = differential_mv * 5e-4
         common = self.vdd if equalized else self.vdd - 0.03
-        pre = 0.0 if equalized else self.vdd
         self.session.command(f"alter vcm dc = {common}")
         self.session.command(f"alter vdp dc = {half}")
         self.session.command(f"alter vdn dc = {half}")
-        self.session.command(f"alter vpre dc = {pre}")
 
-    def _decide(self, differential_mv, equalized=False, end_ns=END_NS):
-        self.apply(differential_mv, equalized)
+    def _decide(self, differential_mv, end_ns=END_NS):
+        self.apply(differential_mv)
         printed = self.session.command(f"tran 5p {end_ns}n 0 {MAX_STEP_PS}p")
         printed += self.session.command(f"meas tran out_end find v(out) at={end_ns - 0.05}n")
         printed += self.session.command(f"meas tran outb_end find v(outb) at={end_ns - 0.05}n")
@@ -165,27 +208,47 @@ class Bench:
         """Input-referred offset in mV: BL minus BLB must exceed it to read 1."""
         return search(self._bisection_decision, RANGES_MV, resolution)
 
-    def calibration_decision(self):
-        """Sign with the inputs equalized by hs_pre, judged 2.4 ns after SAE as the sequencer's next edge would."""
+    def wake(self, folder):
+        """Wake from PD at 200 MHz with test mode off, so that the sequencer takes both decisions and leaves its code."""
+        session, vdd = self.session, self.vdd
+        self.apply(0.0, equalized=True)
+        session.command("alter vtm dc = 0")
+        session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE_NS}n 50p 50p {PERIOD_NS / 2 - 0.05}n {PERIOD_NS}n ]")
+        session.command(f"alter @vpd[pwl] = [ 0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.05}n 0 ]")
+        session.command("save " + " ".join(WAKE_SAVED))
+        session.command(f"tran 10p {WAKE_END_NS}n 0 {WAKE_STEP_PS}p")
+        table_path = pathlib.Path(folder) / "wake.txt"
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command(f"wrdata {table_path} " + " ".join(WAKE_SAVED))
+
+        # back to the bisections' still clock, PD low and test mode
+        session.command(f"alter @vclk[pulse] = [ 0 0 {FIRST_EDGE_NS}n 50p 50p {PERIOD_NS / 2 - 0.05}n {PERIOD_NS}n ]")
+        session.command("alter @vpd[pwl] = [ 0 0 1n 0 ]")
+        session.command(f"alter vtm dc = {vdd}")
+        session.command("save v(out) v(outb) v(vr1) v(vr2) v(sae) v(done)")
         try:
-            return self._decide(0.0, equalized=True, end_ns=CALIBRATION_END_NS)
-        except Undecided:
-            return 0
+            return wake_decisions(read_table(table_path, ("time",) + WAKE_SAVED), vdd)
+        except WaveError as error:
+            raise SimulationError(f"calibrating run: {error}") from None
 
 
-def measure(session, vdd, repeat=False):
+def measure(session, vdd, folder, repeat=False):
     bench = Bench(session, vdd)
     bench.set_code(0)
     uncal = bench.offset()
     results = {"uncal_mv": uncal}
+    woken = bench.wake(folder)
+    code = woken["code"]
+    print(f"offset: READY {woken['ready_ns']:.2f} ns; CAL1 {woken['cal1_sae']} SAE, decision {woken['cal1']:+d} "
+          f"{woken['cal1_done_ns']:.2f} ns after its edge; CAL2 {woken['cal2_sae']} SAE, decision {woken['cal2']:+d} "
+          f"{woken['cal2_done_ns']:.2f} ns after its edge", flush=True)
     if repeat:
         results["uncal_again_mv"] = bench.offset()
-    first = bench.calibration_decision()
-    bench.set_code(rule(first, 0))
-    second = bench.calibration_decision() if first else 0
-    code = rule(first, second)
     bench.set_code(code)
-    results |= {"cal_mv": bench.offset(), "cal1": first, "cal2": second, "trim_code": code,
+    first = woken["cal1"]
+    results |= {"cal_mv": bench.offset(), "cal1": first, "cal2": woken["cal2"], "trim_code": code,
+                "cal1_sae": woken["cal1_sae"], "cal2_sae": woken["cal2_sae"], "ready_ns": woken["ready_ns"],
                 "cal1_agrees": int(first != 0 and (first == -1) == (uncal > 0))}
     return results
 
@@ -244,7 +307,7 @@ def main():
             bench.set_code(0)
             results = {"uncal_mv": bench.offset(), "trim_code": 0}
         else:
-            results = measure(session, vdd, arguments.repeat)
+            results = measure(session, vdd, folder, arguments.repeat)
     except SimulationError as error:
         sys.exit(f"offset: {error}")
     print(f"offset: trim code {CODES[results['trim_code']]}")

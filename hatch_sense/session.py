@@ -10,7 +10,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|could not find|"
-                   r"measure .*failed|is not a valid", re.I)
+                   r"measure .*failed|^\s*meas\s.*\bfailed!|is not a valid", re.I)
 
 
 class SimulationError(RuntimeError):

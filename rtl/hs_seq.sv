@@ -37,7 +37,9 @@ module hs_seq (
 
     logic [1:0] phase;
     logic wake_done;
-    logic cal_fire;
+    logic cal_step;
+    logic cal_arm;
+    logic undecided;
     logic cal_dout;
     logic side_load;
     logic trim_enable;
@@ -67,8 +69,8 @@ module hs_seq (
 
     // Calibration flops see DONE only before READY. Each calibration decision
     // is taken in the high clock phase and SAE ends at the falling edge, so
-    // DONE is low again a restore time after that edge, half a cycle before
-    // these flops load.
+    // DONE is low again a restore time after that edge, well before the
+    // decision flag loads at the next rising edge.
     assign cal_reset_n = reset_n & ~(DONE & ~wake_done);
 
     // gate wake clock
@@ -93,11 +95,25 @@ module hs_seq (
     end
 
     // calibration sense request
-    // Set at the edges that start CAL1 and CAL2, and cleared by the decision,
-    // so a request still set at the falling edge is an undecided step.
+    // The arm latch is transparent in the low phase before CAL1 and CAL2 and
+    // holds through the high phase, so the calibration SAE follows CLK's
+    // rising edge through one gate. A decision clears it. It also re-arms for
+    // CAL2 as soon as CAL1's DONE has fallen, with no recovery time to meet.
+    assign cal_step = ~wake_done & (phase == PHASE_WAIT || phase == PHASE_CAL1);
+
+    sg13g2_dllrq_1 cal_arm_latch (
+        .Q      (cal_arm),
+        .D      (cal_step),
+        .GATE_N (wake_clock),
+        .RESET_B(cal_reset_n)
+    );
+
+    // decision flag
+    // Set at the edges that start CAL1 and CAL2 and cleared by the decision,
+    // so a flag still set at the falling edge marks an undecided step.
     always_ff @(posedge wake_clock or negedge cal_reset_n) begin
-        if (!cal_reset_n) cal_fire <= 1'b0;
-        else              cal_fire <= phase == PHASE_WAIT || phase == PHASE_CAL1;
+        if (!cal_reset_n) undecided <= 1'b0;
+        else              undecided <= cal_step;
     end
 
     // block DOUT after READY
@@ -112,7 +128,7 @@ module hs_seq (
     // The side latch follows DOUT from CAL1's decision to the end of CAL1,
     // so it has settled when the enable rises at the falling edge and the
     // trim decode cannot glitch.
-    assign side_load = ~cal_fire & (phase == PHASE_CAL1);
+    assign side_load = ~undecided & (phase == PHASE_CAL1);
 
     sg13g2_dlhrq_1 side_latch (
         .Q      (trim_side),
@@ -131,8 +147,8 @@ module hs_seq (
             trim_step   <= 1'b0;
         end else if (!wake_done) begin
             if (phase == PHASE_CAL1)
-                trim_enable <= ~cal_fire;
-            else if (phase == PHASE_CAL2 && trim_enable && !cal_fire && cal_dout != trim_side)
+                trim_enable <= ~undecided;
+            else if (phase == PHASE_CAL2 && trim_enable && !undecided && cal_dout != trim_side)
                 trim_step <= 1'b1;
         end
     end
@@ -188,7 +204,7 @@ module hs_seq (
     // Calibration senses in the high phase, with the inputs equalized and the
     // code settled since the falling edge before; an access senses in the low
     // phase, once its bit lines have developed. Test mode gives SAE to TSAE.
-    assign sense = (~DONE & ((CLK & cal_fire) | (~CLK & fire))) | (TM & TSAE);
+    assign sense = (~DONE & ((CLK & cal_arm) | (~CLK & fire))) | (TM & TSAE);
 
     // trim decode
     // Test mode forces a code, which the sequencer's own flops, held in
