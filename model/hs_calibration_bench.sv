@@ -20,6 +20,12 @@ module hs_calibration_bench;
     parameter real TAU_NS = 0.056;
     parameter real RESTORE_NS = 0.516;
 
+    // Clock edge to SAE of the sequencer at the corner, applied to both SAE edges
+    // on their way to the model. A value below zero means none was given. SAE then
+    // reaches the model undelayed, and the bench says so.
+    parameter real SAE_DELAY_NS = -1.0;
+    localparam real SAE_LATE_NS = SAE_DELAY_NS < 0.0 ? 0.0 : SAE_DELAY_NS;
+
     // PD fall to PGOOD, as the power switch gives at typical
     parameter real PGOOD_NS = 11.0;
     localparam real PERIOD_NS = 5.0;
@@ -29,12 +35,14 @@ module hs_calibration_bench;
     logic PD = 1'b1;
     logic PGOOD = 1'b0;
     logic PREB, EQB, SAE, WEN, READY, DOUT, DONE;
+    logic late_sae;
     logic [3:0] trim;
     real offset_mv;
     real differential_mv = 0.0;
 
     hs_seq sequencer (
         .CLK(CLK), .PD(PD), .PGOOD(PGOOD), .CS(1'b0), .WE(1'b0), .DOUT(DOUT), .DONE(DONE),
+        .TM(1'b0), .TSAE(1'b0), .TEN(1'b0), .TSIDE(1'b0), .TSTEP(1'b0),
         .PREB(PREB), .EQB(EQB), .SAE(SAE), .WEN(WEN),
         .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]), .READY(READY)
     );
@@ -44,10 +52,15 @@ module hs_calibration_bench;
         .M_MV(M_MV), .N_MV(N_MV), .M_VS_MV(M_VS_MV), .N_VS_MV(N_VS_MV),
         .DELAY_NS(DELAY_NS), .TAU_NS(TAU_NS), .RESTORE_NS(RESTORE_NS)
     ) amplifier (
-        .PGOOD(PGOOD), .PREB(PREB), .EQB(EQB), .SAE(SAE),
+        .PGOOD(PGOOD), .PREB(PREB), .EQB(EQB), .SAE(late_sae),
         .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]),
         .differential_mv(differential_mv), .offset_mv(offset_mv), .DOUT(DOUT), .DONE(DONE)
     );
+
+    // delay SAE into the model
+    // A transport delay keeps every pulse, so a decision counts only when DONE
+    // rises before the falling edge that ends the sequencer's window.
+    always @(SAE) late_sae <= #(SAE_LATE_NS) SAE;
 
     always #(PERIOD_NS / 2) CLK = ~CLK;
 
@@ -76,6 +89,11 @@ module hs_calibration_bench;
         after_squares = 0.0;
         for (code = 0; code < 5; code++) codes[code] = 0;
         $display("calibration bench: %0d runs, seed %0d, offsets %.3f +- %.3f mV", RUNS, SEED, OFFSET_MEAN_MV, OFFSET_SIGMA_MV);
+        $display("calibration bench: decision %.3f ns at 40 mV, tau %.3f ns, restore %.3f ns", DELAY_NS, TAU_NS, RESTORE_NS);
+        if (SAE_DELAY_NS < 0.0)
+            $display("calibration bench: no clock-edge-to-SAE delay given (SAE_DELAY_NS), so SAE reaches the model undelayed");
+        else
+            $display("calibration bench: SAE reaches the model %.3f ns after the sequencer raises it", SAE_LATE_NS);
 
         for (run = 0; run < RUNS; run++) begin
             // draw one amplifier
@@ -115,6 +133,7 @@ module hs_calibration_bench;
         $display("cal_sigma_mv = %.4f", after_sigma);
         $display("cal_mean_mv = %.4f", after_mean);
         $display("model_k_mv_per_v = %.4f", amplifier.TRIM_SLOPE_MV_PER_V);
+        $display("sae_delay_ns = %.4f", SAE_LATE_NS);
         $display("codes_clear = %0d", codes[0]);
         $display("codes_f_m = %0d", codes[1]);
         $display("codes_f_n = %0d", codes[2]);

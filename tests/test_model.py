@@ -1,5 +1,7 @@
 """Model bench: mismatch header, equal offsets, and the model's calibrations against the solver"""
 
+import math
+
 import pytest
 
 from hatch_sense import model, solver
@@ -81,3 +83,51 @@ def test_calibrations_without_steps_leave_the_offset(tmp_path):
     """Steps of almost nothing leave almost the drawn sigma, which catches a bench that prints the solver's figure."""
     found = model.calibrate(tmp_path, parameters(10.0, 1e-3, 5e-4))
     assert found["cal_sigma_mv"] == pytest.approx(found["drawn_sigma_mv"], rel=0.01)
+
+
+def slow_parameters(delay_ns=None):
+    """Timing of the model at ss_cold (the extracted core on the offset deck), with the steps of parameters()."""
+    found = parameters(5.28, 7.04, 3.1, 6.89, 3.0) | {"DELAY_NS": 0.646, "TAU_NS": 0.12, "RESTORE_NS": 0.90}
+    return found if delay_ns is None else found | {"SAE_DELAY_NS": delay_ns}
+
+
+def test_bench_says_when_no_sae_delay_was_given(tmp_path, capsys):
+    found = model.calibrate(tmp_path, slow_parameters())
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "no clock-edge-to-SAE delay given" in printed
+    assert found["sae_delay_ns"] == 0.0
+    assert found["codes_clear"] == 0
+
+
+def test_sae_delay_reaches_the_bench(tmp_path, capsys):
+    found = model.calibrate(tmp_path, slow_parameters(0.75))
+    assert "SAE reaches the model 0.750 ns after the sequencer raises it" in capsys.readouterr().out
+    assert found["sae_delay_ns"] == pytest.approx(0.75)
+
+
+def test_uncounted_decisions_follow_the_window(tmp_path):
+    """A CAL1 counts only when DONE rises before the falling edge, 2.5 ns after SAE leaves the sequencer.
+
+    With SAE d late at the model, an offset below 40 mV * exp(-(2.5 - d - delay) / tau) resolves too late
+    and leaves the code clear. The count of clear codes must match that share of the drawn normal
+    offsets within four binomial standard deviations, which a window taken at the wrong edge or a
+    factor of two in the threshold misses.
+    """
+    delay_ns = 1.3
+    found = model.calibrate(tmp_path, slow_parameters(delay_ns))
+    threshold_mv = 40.0 * math.exp(-(2.5 - delay_ns - 0.646) / 0.12)
+    share = math.erf(threshold_mv / (found["drawn_sigma_mv"] * math.sqrt(2.0)))
+    expected = share * model.CALIBRATIONS
+    spread = math.sqrt(expected * (1.0 - share))
+    print(f"threshold {threshold_mv:.4f} mV, {expected:.1f} clear codes expected, {found['codes_clear']:g} found")
+    assert found["failures"] == 0
+    assert abs(found["codes_clear"] - expected) <= 4.0 * spread
+
+
+def test_sae_too_late_for_any_decision_leaves_the_offset(tmp_path):
+    """SAE 2 ns late leaves 0.5 ns before the falling edge, less than the decision delay at 40 mV."""
+    found = model.calibrate(tmp_path, slow_parameters(2.0))
+    assert found["failures"] == 0
+    assert found["codes_clear"] == model.CALIBRATIONS
+    assert found["cal_sigma_mv"] == pytest.approx(found["drawn_sigma_mv"], rel=1e-6)
