@@ -151,6 +151,13 @@ def main():
         found = steps(session, vdd)
         delay, constant, restore = delays(session, vdd, found["plain_mv"])
 
+        # time the sequencer's calibration SAE from CLK's edge in a wake of the nominal column
+        woken = Bench(session, vdd).wake(folder)
+        if woken["cal1_sae"] != 1 or woken["cal1_sae_delay_ns"] <= 0:
+            raise SimulationError(f"the nominal wake gave CAL1 {woken['cal1_sae']} SAE pulses")
+        sae_delay = woken["cal1_sae_delay_ns"]
+        print(f"model: calibration SAE {sae_delay:.3f} ns after CLK's edge, READY {woken['ready_ns']:.2f} ns", flush=True)
+
         # draw the uncalibrated spread on the offset bench's deck
         sigma, mean = spread(folder, pathlib.Path(header).read_text(), netlist, arguments.jobs)
         print(f"model: uncalibrated offset {mean:+.3f} mV mean, {sigma:.3f} mV sigma over seeds 1 to {SEEDS}", flush=True)
@@ -159,7 +166,7 @@ def main():
         parameters = {"RUNS": CALIBRATIONS, "SEED": CALIBRATION_SEED, "OFFSET_MEAN_MV": mean, "OFFSET_SIGMA_MV": sigma,
                       "VDD_V": vdd, "VR1_DROP_MV": found["vr1_drop_mv"], "VR2_DROP_MV": found["vr2_drop_mv"],
                       "M_MV": found["m_mv"], "N_MV": found["n_mv"], "M_VS_MV": found["m_vs_mv"], "N_VS_MV": found["n_vs_mv"],
-                      "DELAY_NS": delay, "TAU_NS": constant, "RESTORE_NS": restore}
+                      "DELAY_NS": delay, "TAU_NS": constant, "RESTORE_NS": restore, "SAE_DELAY_NS": sae_delay}
         calibrated = calibrate(folder, parameters)
         if abs(calibrated["model_k_mv_per_v"] - found["k_mv_per_v"]) > 1e-3 * found["k_mv_per_v"]:
             raise SimulationError("the model's trim slope differs from the characterised one, so its parameters did not reach it")
@@ -168,7 +175,7 @@ def main():
 
     figures = {"core_extracted": extracted, "k_mv_per_v": found["k_mv_per_v"], "m_mv": found["m_mv"], "n_mv": found["n_mv"],
                "m_vs_mv": found["m_vs_mv"], "n_vs_mv": found["n_vs_mv"], "vr1_drop_mv": found["vr1_drop_mv"],
-               "vr2_drop_mv": found["vr2_drop_mv"], "delay_ns": delay, "tau_ns": constant, "restore_ns": restore,
+               "vr2_drop_mv": found["vr2_drop_mv"], "delay_ns": delay, "tau_ns": constant, "restore_ns": restore, "sae_delay_ns": sae_delay,
                "uncal_sigma_mv": sigma, "uncal_mean_mv": mean,
                "m_sigma": found["m_mv"] / sigma, "n_sigma": found["n_mv"] / sigma,
                "m_vs_sigma": found["m_vs_mv"] / sigma, "n_vs_sigma": found["n_vs_mv"] / sigma}

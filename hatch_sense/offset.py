@@ -37,7 +37,7 @@ LEAVES = ("hs_sa", "hs_pre")
 PERIOD_NS = 5.0
 FIRST_EDGE_NS = 0.5
 RELEASE_NS = 1.2
-WAKE_END_NS = RELEASE_NS + 45.0
+WAKE_END_NS = RELEASE_NS + 40.0
 WAKE_STEP_PS = 50
 WAKE_SAVED = ("v(clk)", "v(sae)", "v(done)", "v(out)", "v(outb)", "v(ready)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)")
 
@@ -163,7 +163,8 @@ def wake_decisions(table, vdd):
         sign = 0
         if done:
             sign = 1 if level_at(time, table["v(out)"], done[0]) > level_at(time, table["v(outb)"], done[0]) else -1
-        found |= {f"{name}_sae": len(pulses), name: sign, f"{name}_done_ns": 1e9 * (done[0] - edge) if done else -1.0}
+        found |= {f"{name}_sae": len(pulses), name: sign, f"{name}_done_ns": 1e9 * (done[0] - edge) if done else -1.0,
+                  f"{name}_sae_delay_ns": 1e9 * (pulses[0] - edge) if pulses else -1.0}
     found["code"] = code_index([level_at(time, table[f"v(trim{bit})"], time[-1]) > half for bit in range(4)])
     return found
 

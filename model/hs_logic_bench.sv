@@ -343,9 +343,9 @@ module hs_logic_bench;
     end
 
     // falling-edge monitor
-    // The trim flops take the calibration request at this edge; a request still set is an uncounted decision.
+    // The trim flops take the decision flag at this edge; a flag still set is an uncounted decision.
     always @(negedge CLK) if (watching && READY !== 1'b1 && TM !== 1'b1)
-        note(REQUEST_AT_FALL, sequencer.cal_fire === 1'b1 ? 1.0 : sequencer.cal_fire === 1'b0 ? 0.0 : -1.0);
+        note(REQUEST_AT_FALL, sequencer.undecided === 1'b1 ? 1.0 : sequencer.undecided === 1'b0 ? 0.0 : -1.0);
 
     // print the figures and stop
     task automatic report();

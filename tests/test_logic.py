@@ -100,16 +100,6 @@ def test_sequencer_benches_run(sequencer):
     assert found["reset_samples"] >= 9000
 
 
-@pytest.mark.xfail(strict=False, reason="hs_seq pulses SAE at the READY edge after a CAL2 that raised no DONE, because "
-                   "cal_fire is still set as CLK rises; 4 of 4513 checks fail (undecided_cal1, undecided_cal2_out, "
-                   "undecided_cal2_outb, late_cal1_never)")
 def test_sequencer_passes(sequencer):
-    _, found, _ = sequencer
-    assert found["failures"] == 0
-
-
-def test_only_the_listed_miss_fails(sequencer):
-    """Every failed check is the READY-edge SAE above, so no other rule is broken while it stands."""
     _, found, failed = sequencer
-    assert found["failures"] == len(failed)
-    assert all(re.search(r": no SAE at the READY edge \(\d+ ps\)$", line) for line in failed), failed
+    assert found["failures"] == 0, failed
