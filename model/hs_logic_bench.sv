@@ -310,15 +310,16 @@ module hs_logic_bench;
     always @(negedge READY) if (watching) check(!hold_ready, "READY held through accesses");
 
     // trim code
-    // Out of reset the code moves only at a falling edge before READY, or to CLEAR
-    // as test mode ends. A reset clears the side latch and the flops in no set
+    // Out of reset the code moves only at CAL1's falling edge before READY, at the
+    // rising edge that ends CAL2, or to CLEAR as test mode ends. A reset clears the side latch and the flops in no set
     // order, so the decode may pass through another code for no time on its way to CLEAR.
     always @(trim) if (watching) begin
         note(CODE_CHANGE, trim);
         check($countones(trim) <= 1, $sformatf("at most one trim bit (%b)", trim));
         if (PD === 1'b0 && PGOOD === 1'b1 && TM === 1'b0)
-            check((CLK === 1'b0 && now_ps() % PERIOD_PS == 0 && READY !== 1'b1) || (trim === CLEAR && now_ps() == tm_fall_ps),
-                  $sformatf("code %b set only at a falling edge before READY", trim));
+            check((CLK === 1'b0 && now_ps() % PERIOD_PS == 0 && READY !== 1'b1) || (CLK === 1'b1 && now_ps() % PERIOD_PS == HALF_PS)
+                  || (trim === CLEAR && now_ps() == tm_fall_ps),
+                  $sformatf("code %b set only at a clock edge of the wake", trim));
     end
 
     // rising-edge monitor
@@ -430,28 +431,32 @@ module hs_logic_bench;
             check(count(DONE_RISE, cycle, cycle) == pulsed[calibration] && count(DONE_FALL, cycle, cycle) == pulsed[calibration],
                   $sformatf("DONE pulses %0d times in CAL%0d", pulsed[calibration], calibration + 1));
             rise_ps = first_ps(DONE_RISE, cycle);
-            if (pulsed[calibration])
+            // CAL1 counts a DONE before its falling edge; CAL2 one before the edge that ends it
+            if (pulsed[calibration] && calibration == 0)
                 check(counted[calibration] ? rise_ps < fall_ps : rise_ps > fall_ps,
-                      $sformatf("DONE of CAL%0d %s its falling edge", calibration + 1, pick(counted[calibration], "before", "after")));
-            check(first_value(REQUEST_AT_FALL, cycle) == (counted[calibration] ? 0.0 : 1.0),
-                  $sformatf("CAL%0d request %s at its falling edge", calibration + 1, pick(counted[calibration], "cleared", "still set")));
+                      $sformatf("DONE of CAL1 %s its falling edge", pick(counted[calibration], "before", "after")));
+            if (pulsed[calibration] && calibration == 1 && counted[0])
+                check(counted[calibration] == (rise_ps < edge_ps(cycle + 1)), "DONE of CAL2 counted when it rose before the edge that ends CAL2");
+            if (calibration == 0 || rise_ps < fall_ps)
+                check(first_value(REQUEST_AT_FALL, cycle) == (counted[calibration] ? 0.0 : 1.0),
+                      $sformatf("CAL%0d flag %s at its falling edge", calibration + 1, pick(counted[calibration], "cleared", "still set")));
         end
 
-        // check the code each decision sees, and that it moves only at the falling edges of CAL1 and CAL2
+        // check the code each decision sees, and that it moves only at CAL1's falling edge and at the edge that ends CAL2
         check(first_value(SAE_CODE, capture + 1) == CLEAR, "CAL1 senses with the code clear");
         seen = counted[0] ? large_step_of(code) : CLEAR;
         sensed = $rtoi(first_value(SAE_CODE, capture + 2));
         check(first_value(SAE_CODE, capture + 2) == seen, $sformatf("CAL2 senses with code %b, %b expected", sensed, seen));
         check((count_at(CODE_CHANGE, edge_ps(capture + 1) + HALF_PS) > 0) == counted[0],
               $sformatf("code %s at the falling edge of CAL1", pick(counted[0], "set", "unchanged")));
-        check((count_at(CODE_CHANGE, edge_ps(capture + 2) + HALF_PS) > 0) == (code == F_N || code == S_N),
-              $sformatf("step %s at the falling edge of CAL2", pick(code == F_N || code == S_N, "taken", "unchanged")));
+        check((count_at(CODE_CHANGE, edge_ps(capture + 3)) > 0) == (code == F_N || code == S_N),
+              $sformatf("step %s at the edge that ends CAL2", pick(code == F_N || code == S_N, "taken", "unchanged")));
         stray = 0;
         for (i = 0; i < log_count && i < LOG_SIZE; i++)
             if (log_kind[i] == CODE_CHANGE && log_ps[i] > release_ps && log_ps[i] != edge_ps(capture + 1) + HALF_PS
-                && log_ps[i] != edge_ps(capture + 2) + HALF_PS)
+                && log_ps[i] != edge_ps(capture + 3))
                 stray++;
-        check(stray == 0, $sformatf("%0d code changes away from the falling edges of CAL1 and CAL2", stray));
+        check(stray == 0, $sformatf("%0d code changes away from CAL1's falling edge and the edge that ends CAL2", stray));
 
         check(count(SAE_RISE, capture + 3, capture + 3) == 0, "no SAE at the READY edge");
         check(count(PREB_RISE, 0, capture + 3) == 0 && count(EQB_RISE, 0, capture + 3) == 0 && count(WEN_RISE, 0, capture + 3) == 0,
@@ -928,14 +933,16 @@ module hs_logic_bench;
 
         // Decisions 200 ps either side of their falling edge, and one after SAE has
         // fallen at the amplifier. A CAL1 that resolves after its falling edge
-        // leaves the code clear, and a CAL2 that does keeps M.
+        // leaves the code clear. SAE reaches the amplifier late, so a CAL2 can
+        // resolve after its falling edge, and it still counts at the edge that
+        // ends CAL2.
         late_calibration_case("late_cal1_after_fall", HALF_PS + 200, 1'b0, 1'b1, CLEAR, 2'b00, 2'b11);
         late_calibration_case("late_cal1_never", HALF_PS + 1000, 1'b0, 1'b1, CLEAR, 2'b00, 2'b00);
         late_calibration_case("late_cal1_before_fall_positive", HALF_PS - 200, 1'b0, 1'b1, F_N, 2'b11, 2'b11);
         late_calibration_case("late_cal1_before_fall_negative", HALF_PS - 200, 1'b0, 1'b0, S_N, 2'b11, 2'b11);
-        late_calibration_case("late_cal2_after_fall", HALF_PS + 200, 1'b1, 1'b1, F_M, 2'b01, 2'b11);
+        late_calibration_case("late_cal2_after_fall", HALF_PS + 200, 1'b1, 1'b1, F_N, 2'b11, 2'b11);
         late_calibration_case("late_cal2_before_fall", HALF_PS - 200, 1'b1, 1'b1, F_N, 2'b11, 2'b11);
-        late_calibration_case("late_cal2_after_fall_outb", HALF_PS + 200, 1'b1, 1'b0, S_M, 2'b01, 2'b11);
+        late_calibration_case("late_cal2_after_fall_outb", HALF_PS + 200, 1'b1, 1'b0, S_N, 2'b11, 2'b11);
 
         slow_read_case("slow_read_then_read", READ, 1'b1);
         slow_read_case("slow_read_then_write", WRITE, 1'b0);

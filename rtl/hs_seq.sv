@@ -137,20 +137,25 @@ module hs_seq (
         .RESET_B(reset_n)
     );
 
-    // trim enable and step
-    // Both are taken at the falling edge that ends the decision's window, so
-    // VF and VS have the low phase to settle before CAL2 senses. The gated
-    // clock falls once more after READY, which must not move the code.
+    // trim enable
+    // Taken at the falling edge that ends CAL1's window, so VF and VS have
+    // the low phase to settle before CAL2 senses. The gated clock falls once
+    // more after READY, which must not move the code.
     always_ff @(negedge wake_clock or negedge reset_n) begin
-        if (!reset_n) begin
+        if (!reset_n)
             trim_enable <= 1'b0;
-            trim_step   <= 1'b0;
-        end else if (!wake_done) begin
-            if (phase == PHASE_CAL1)
-                trim_enable <= ~undecided;
-            else if (phase == PHASE_CAL2 && trim_enable && !undecided && cal_dout != trim_side)
-                trim_step <= 1'b1;
-        end
+        else if (!wake_done && phase == PHASE_CAL1)
+            trim_enable <= ~undecided;
+    end
+
+    // trim step
+    // Taken at the rising edge that ends CAL2, half a cycle after its window,
+    // so DOUT has settled behind any DONE that the window let rise.
+    always_ff @(posedge wake_clock or negedge reset_n) begin
+        if (!reset_n)
+            trim_step <= 1'b0;
+        else if (phase == PHASE_CAL2 && !wake_done && trim_enable && !undecided && cal_dout != trim_side)
+            trim_step <= 1'b1;
     end
 
     // decision record
