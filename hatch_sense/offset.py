@@ -87,6 +87,13 @@ Vidle idles 0 0
 Rcs idles cs 200
 Rwe idles we 200
 
+* amplifier core first, so that its mismatch draw does not follow the sequencer's netlist
+Xcore bl blb preb eqb sae vf vs out outb vddp vss hs_core
+Xtrim vr1 vr2 trim0 trim1 trim2 trim3 vf vs vdd vss hs_trim
+Xladder vr1 vr2 pd vdd vss hs_ladder
+Xlatch out outb pgood dout done vdd vss hs_olatch
+Xswitch pd vddp pgood vdd vss hs_pswitch
+
 * sequencer on VDDP, with the routes that the column estimates
 Xseq clk pd pgood cs we dout done tm tsae ten tside tstep preb eqb sae wen trim0 trim1 trim2 trim3 ready vddp vss hs_seq
 Csae_route sae vss 5.4f
@@ -95,13 +102,6 @@ Ceqb_route eqb vss 5.4f
 Cclk_route clk vss 2.7f
 Cpd_route pd vss 2.7f
 Cready_route ready vss 2.7f
-
-* amplifier core, trim, ladder, output latch and power switch
-Xcore bl blb preb eqb sae vf vs out outb vddp vss hs_core
-Xtrim vr1 vr2 trim0 trim1 trim2 trim3 vf vs vdd vss hs_trim
-Xladder vr1 vr2 pd vdd vss hs_ladder
-Xlatch out outb pgood dout done vdd vss hs_olatch
-Xswitch pd vddp pgood vdd vss hs_pswitch
 
 * next stages
 Cdout dout vss 10f

@@ -32,13 +32,21 @@ M and N are set by the ladder's VR1 and VR2 drops and the trim slope k of the am
 
 The rising CLK edge releases the bit lines (PREB and EQB high), and the row decoder pulses the word line from 0.8 ns after the edge. PREB and EQB rise up to 0.55 ns after the edge (ss_cold), and a word line that overlaps the precharge loses most of a short read's differential. SAE rises on the falling edge, the amplifier resolves, and the output latch sets DOUT and raises DONE. DONE ends SAE and starts the precharge of the bit lines and of the amplifier's latch nodes, which settle before the next rising edge. A write uses the same phases with WEN high.
 
+Each access flip-flop (fire and write) is built as its two latches. DONE sets the latch `ended` in the low phase, and `ended` clears the second latch of each pair, which ends the access. The high phase clears `ended`, and the second latch is transparent then, so a decision slow enough to hold DONE past the rising edge never stops the next access from loading. That access releases its bit lines once DONE has fallen, since the drivers take DONE directly, and senses at its own falling edge. SAE ends at the rising edge whether or not the amplifier has decided.
+
 The output latch's detectors (SETB and RESETB) fall only when OUT and OUTB differ by an NMOS threshold, so the amplifier's common-mode dip and a metastable amplifier leave DOUT and DONE alone.
 
 ## Power-down and wake
 
 PD high clamps VDDP to VSS, forces PGOOD low, clears the trim code and turns off the ladder, while DOUT holds its value. When PD falls, VDDP ramps through the header, PGOOD rises and releases the sequencer's reset, and the sequencer runs one WAIT cycle, then CAL1 and CAL2 with the bit lines equalized. The internal wake_done then rises, whether or not a code was set, gates the wake clock off and raises READY. The first access starts at the rising edge after READY.
 
-PGOOD releases the reset with no synchroniser. A release inside the recovery window of the first wake-clock edge is safe, because only phase and undecided change on that edge and nothing reads undecided in WAIT. A phase that moves one edge late costs one cycle, which the wake bench's worst-phase release includes.
+A calibration decision is taken in the high phase of its cycle. A latch armed in the low phase before CAL1 and CAL2 raises SAE through one gate after CLK rises, and SAE ends at the falling edge at the latest, so DONE falls at most the restore time after that edge (0.90 ns at ss_cold on the extracted core). The decision flag `undecided`, set at the rising edge and cleared by DONE, has recovered long before it loads again. The code is enabled at CAL1's falling edge when CAL1 decided, which gives VF and VS the low phase to settle before CAL2 senses, and step N replaces M at the edge that ends CAL2 when CAL2's decision flipped, half a cycle after its window, so DOUT has settled. A CAL1 that has not decided by its falling edge leaves the code clear, and a CAL2 that has not decided keeps M. CAL2 always senses.
+
+PGOOD releases the reset with no synchroniser. A release inside the recovery window of the first wake-clock edge is safe, because only phase changes on that edge. A phase that moves one edge late costs one cycle, which the wake bench's worst-phase release includes.
+
+## Test mode
+
+TM high holds the sequencer in reset, releases PREB and EQB so that a tester can set the bit lines, gives SAE to TSAE, and takes the trim code from TEN (enable), TSIDE (0 lowers VF, 1 lowers VS) and TSTEP (0 selects VR1 for step M, 1 selects VR2 for step N). The offset bench uses it to force SAE and each code on the same deck in which the sequencer wakes and calibrates. Leaving test mode releases the reset, and the sequencer runs WAIT, CAL1 and CAL2 again.
 
 ## Wire-load estimates
 
@@ -79,8 +87,8 @@ The sa_delay bench drives SAE, PREB and EQB from kit buffers in place of the seq
 
 The model (model/hs_sense_model.sv) is real-number SystemVerilog. Each side's trim gate sits at VDD, VR1 or VR2, and the step that a gate drop buys follows the trim slope k up to the VR2 drop and bends to meet step M at the VR1 drop, so both bisected steps hold. Lowering VF lowers the offset and lowering VS raises it. On SAE the latch decides the sign of the input less the trimmed offset after t = t40 + tau ln(40 mV / |overdrive|), where t40 is the delay at 40 mV. An overdrive of exactly zero never decides. DONE rises with the decision and falls a restore time after SAE falls, as the output latch's DONE does. With PREB and EQB low the input is zero, as in a calibration.
 
-The model bench (`python3 -m hatch_sense.model`) takes every parameter from the transistors at its corner, on the offset bench's deck with the extracted core. It bisects M and N on both sides with the nominal core, takes t40, tau (from 40 mV and 4 mV) and the restore time from two transients of each sign, and bisects the uncalibrated offset of seeds 1 to 40 with the kit's mismatch sections, which it loads itself. It fails when the 40 offsets are all equal. It then runs 10,000 calibrations in Icarus with a fixed seed, each a wake of the sequencer RTL driving the model with an offset drawn from that mean and sigma, and prints the calibrated sigma. It also prints M and N over its own uncalibrated sigma, which its own rows hold to 1.1 to 1.5 (M) and 0.45 to 0.65 (N) at every corner.
+The model bench (`python3 -m hatch_sense.model`) takes every parameter from the transistors at its corner, on the offset bench's deck with the extracted core. It bisects M and N on both sides with the nominal core, takes t40, tau (from 40 mV and 4 mV) and the restore time from two transients of each sign, and bisects the uncalibrated offset of seeds 1 to 40 with the kit's mismatch sections, which it loads itself. It fails when the 40 offsets are all equal. It then runs 10,000 calibrations in Icarus with a fixed seed, each a wake of the sequencer RTL driving the model with an offset drawn from that mean and sigma, and prints the calibrated sigma. SAE reaches the model as late after CLK's edge as the synthesised sequencer raises it in a wake of the nominal column at that corner, so the model counts decisions with the corner's own window, and own rows compare its calibrated sigma with the transistors' at every corner within 1.5 mV. It also prints M and N over its own uncalibrated sigma, which its own rows hold to 1.1 to 1.5 (M) and 0.45 to 0.65 (N) at every corner.
 
-The logic bench (`python3 -m hatch_sense.logic`) runs the sequencer RTL with the kit's cell Verilog against the model in Icarus. Its 32 cases cover the trim code against offsets of both signs below N, between N and M and above M, undecided CAL1 and CAL2, a DONE that falls before the next edge, PD raised in WAIT, CAL1, CAL2 and a read for one cycle and for many, PGOOD and PD released on a clock edge and a few ps either side of it (either outcome accepted, each followed to READY and its code), and reads and writes after READY. It prints every check that did not pass as failures, beside the number of checks made. The reset test samples every output after reset from Icarus's unknown start and counts each unknown.
+The logic bench (`python3 -m hatch_sense.logic`) runs the sequencer RTL with the kit's cell Verilog against the model in Icarus. Its 42 cases cover the trim code against offsets of both signs below N, between N and M and above M, undecided CAL1 and CAL2, a DONE that falls before the next edge, calibration decisions 200 ps either side of their falling edge and a read whose DONE stays high across the next rising edge at the model's ss_cold timing (t40 0.646 ns, tau 0.12 ns, restore 0.90 ns, SAE 380 ps late), test mode with each forced code and its exit, PD raised in WAIT, CAL1, CAL2 and a read for one cycle and for many, PGOOD and PD released on a clock edge and a few ps either side of it (either outcome accepted, each followed to READY and its code), and reads and writes after READY. It prints every check that did not pass as failures, beside the number of checks made. The reset test samples every output after reset from Icarus's unknown start and counts each unknown.
 
 The flow (`make flow`, or `python3 -m flow.flow`) takes rtl/hs_seq.sv through the stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc, through routing, fill and GDS in build/flow. It then times the routed block with the same SDC at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and prints the detailed-route and antenna violations and the worst setup and hold slack. The column's ports are timed from the CLK port, since the column has no clock tree of its own, and the controller's ports (CS, WE, READY) from the registers' mean clock arrival. DONE, PD and PGOOD reset flip-flops asynchronously. Each path from them keeps a 1 ns maximum delay and no hold check, and the SDC and the RTL give the reason why a release inside the flip-flops' recovery window is safe. The flow builds no clock tree, since CLK reaches four pins and the wake clock seven flip-flops, and keeps the cells that the RTL places by hand.
