@@ -51,7 +51,8 @@ module hs_seq (
     logic write_next;
     logic fire;
     logic write;
-    logic sense;
+    logic access_sense;
+    logic cal_sense;
     logic done_gated;
     logic fire_gated;
     logic code_enable;
@@ -159,8 +160,10 @@ module hs_seq (
     end
 
     // decision record
-    // DONE sets it in the low phase and the high phase clears it. DONE is
-    // low before every falling edge, so the clear never ends on a rising DONE.
+    // DONE sets it in the low phase and the high phase clears it. A read's
+    // DONE is low again long before the falling edge. A calibration DONE can
+    // still be high there and set it, which only clears the access latches
+    // that hold 0 through the wake.
     assign ended_reset_n = reset_n & ~CLK;
 
     sg13g2_dlhrq_1 ended_latch (
@@ -208,8 +211,11 @@ module hs_seq (
     // sense enable
     // Calibration senses in the high phase, with the inputs equalized and the
     // code settled since the falling edge before; an access senses in the low
-    // phase, once its bit lines have developed. Test mode gives SAE to TSAE.
-    assign sense = (~DONE & ((CLK & cal_arm) | (~CLK & fire))) | (TM & TSAE);
+    // phase, once its bit lines have developed. CLK selects between the two in
+    // one mux, so SAE follows either clock edge through a single cell. Test
+    // mode gives SAE to TSAE in both phases.
+    assign access_sense = (fire & ~DONE) | (TM & TSAE);
+    assign cal_sense    = (cal_arm & ~DONE) | (TM & TSAE);
 
     // trim decode
     // Test mode forces a code, which the sequencer's own flops, held in
@@ -233,7 +239,7 @@ module hs_seq (
     sg13g2_nor2b_2 preb_driver (.Y(PREB), .A(done_gated), .B_N(fire_gated));
     sg13g2_nor2b_2 eqb_driver  (.Y(EQB),  .A(done_gated), .B_N(fire_gated));
     sg13g2_nor2b_1 wen_driver  (.Y(WEN),  .A(DONE), .B_N(write));
-    sg13g2_buf_2   sae_buffer  (.X(SAE),  .A(sense));
+    sg13g2_mux2_2  sae_mux     (.X(SAE),  .A0(access_sense), .A1(cal_sense), .S(CLK));
     sg13g2_buf_2   ready_buffer (.X(READY), .A(wake_done));
 
 endmodule

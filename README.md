@@ -89,6 +89,11 @@ The build checks that the committed whole-column decks (benches/column.sp, power
 | CS | input | VDD | access request, sampled at a rising edge once READY is high |
 | WE | input | VDD | write (1) or read (0), sampled with CS |
 | DIN | input | VDD | write data |
+| TM | input | VDD | test mode: holds the sequencer in reset, releases the bit lines, and gives SAE and the trim code to the four inputs below; tie low in use |
+| TSAE | input | VDD | SAE in test mode |
+| TEN | input | VDD | trim enable in test mode |
+| TSIDE | input | VDD | trim side in test mode (0 lowers VF, 1 lowers VS) |
+| TSTEP | input | VDD | trim step in test mode (0 selects VR1 for M, 1 selects VR2 for N) |
 | WL0 to WL15 | input | VDDA | word lines from the row decoder |
 | DOUT | output | VDD | read data, held through precharge and power-down |
 | READY | output | VDDP | high once both calibration cycles are done after a wake-up, low in power-down |
@@ -134,7 +139,7 @@ examples/column_example.sp wakes the column, writes 1 and 0 into two rows and re
 ...
 .include ../rtl/hs_seq.sp               $ the synthesised sequencer
 .include ../../spice/hs_col.sp
-Xcol vdd vdda vss clk pd cs we din wl0 wl1 ... wl15 dout ready vr1 vr2 vf vs vddp hs_col
+Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep wl0 wl1 ... wl15 dout ready vr1 vr2 vf vs vddp hs_col
 ```
 
 Drive every input through a source resistance (the example uses 200 Ohm) with real edges, and use the tolerances in signoff/hatch_sense.toml (`method=gear trtol=3 rshunt=1e13 vntol=1e-5`). build/cells/hs_core.spice is the core's schematic; the benches simulate its extracted layout, which `signoff` extracts.

@@ -18,6 +18,11 @@ Unless a section names another run, every figure here comes from CI's run of 407
 | CS | input | VDD | access request, sampled at the rising edge once READY is high |
 | WE | input | VDD | write (high) or read (low), sampled with CS |
 | DIN | input | VDD | write data, sampled with CS |
+| TM | input | VDD | test mode: holds the sequencer in reset, releases the bit lines, and gives SAE and the trim code to the four inputs below; tie low in use |
+| TSAE | input | VDD | SAE in test mode |
+| TEN | input | VDD | trim enable in test mode |
+| TSIDE | input | VDD | trim side in test mode (0 lowers VF, 1 lowers VS) |
+| TSTEP | input | VDD | trim step in test mode (0 selects VR1 for M, 1 selects VR2 for N) |
 | WL0 to WL15 | input | VDDA | word lines from the row decoder |
 | DOUT | output | VDD | read data, held through precharge and power-down |
 | READY | output | VDDP | high once both calibration cycles are done after a wake-up, low in power-down |
@@ -99,7 +104,7 @@ PD may rise at any time, also during a calibration or an access, and the next wa
 | TRIM3 | VS at VR2 (step N on the OUTB side) |
 | none | VF = VS = VDD, uncalibrated |
 
-CAL1 decides the side, and CAL2 keeps M or changes it for N on the same side. Exactly one bit is set when CAL1 decides, and none when it leaves no decision. An undecided CAL2 keeps M.
+CAL1 decides the side, and CAL2 keeps M or changes it for N on the same side. Exactly one bit is set when CAL1 decides, and none when it leaves no decision. An undecided CAL2 keeps M. Both decisions are taken in the high phase of their cycle with the bit lines equalized: SAE rises one gate after CLK and ends by the falling edge. A CAL1 decision counts when DONE rises before its falling edge, where the code is enabled, and a CAL2 decision when DONE rises before the edge that ends CAL2, where step N is taken. DONE then falls at most the restore time after the falling edge (0.90 ns at ss_cold), well before the next edge, so CAL2 always senses.
 
 ## Offset
 

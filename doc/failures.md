@@ -70,6 +70,13 @@ Starting the sequencer in WAIT instead of its RESET phase would save a whole cyc
 
 **DONE took 0.44 ns to end SAE** through a flip-flop reset. DONE now gates SAE and the bit-line drivers directly (0.13 ns and 0.044 ns).
 
+**CAL2 never sensed at ss_cold for small offsets.** CAL1 sensed in the low phase, and at ss_cold its DONE for an offset of 0.3 to 1.4 mV rose 1.0 to 1.14 ns after SAE and fell about 0.9 ns later. DONE held the calibration flip-flops in reset, so cal_reset_n rose only 70 to 190 ps before the edge that starts CAL2, cal_fire missed that edge, and the wake kept step M (R5-1). A slow read held the access flip-flops in reset across the next edge in the same way, and the next access got no SAE. Three attempts followed:
+- The calibration SAE moved to the high phase, raised by cal_fire (a flip-flop on the gated clock) and ended by the falling edge. In the offset deck at ss_cold (seed 1, extracted core) SAE then came 1.11 ns after CLK's edge, through the clock gate, the flip-flop and two gates, and CAL1's DONE 2.25 ns after it, 0.25 ns before the window closed. That decision was not counted, and the wake left no code. An undecided CAL2 also left cal_fire set at the READY edge, which raised SAE there for 0.64 ns at ss_cold (a deck of the synthesised sequencer and the core with DONE held low).
+- A latch armed in the low phase now raises the calibration SAE through one gate after CLK rises (0.39 ns at ss_cold), and a separate flag set at the rising edge and cleared by DONE records the decision. CAL1 and CAL2 then decided 1.35 to 1.76 ns after their edges at ss_cold. But step N was taken at CAL2's falling edge, and DOUT settled after DONE: seed 2 at ss_cold (CAL2's DONE 1.76 ns after its edge) kept M where CAL2's decision had flipped.
+- Step N is now taken at the rising edge that ends CAL2, half a cycle after the window, when DOUT has settled. The code is still enabled at CAL1's falling edge, so VF and VS settle in the low phase before CAL2 senses.
+
+For accesses, each access flip-flop is split into its two latches. A latch set by DONE in the low phase clears the second latch of each pair, and the high phase clears it again while the second latch is transparent, so DONE no longer holds any flip-flop in reset across a rising edge.
+
 ## Sequencer layout
 
 **The clock tree delayed SAE by 0.6 ns.** TritonCTS took the SAE gate, where CLK enters a NOR gate, for a macro sink, and its latency balancing put three delay buffers in front of it and two in front of fire and write to match the flip-flops behind the wake clock gate. CLK to SAE grew to about 1.0 ns at the slow corner. The flow now builds no tree on CLK or wake_clock (flow/pre_cts.tcl), since each stays within Liberty's fanout of 8 (4 and 7 sinks).
@@ -128,6 +135,10 @@ Starting the sequencer in WAIT instead of its RESET phase would save a whole cyc
 The offset bench bisected from +-25 mV to 0.1 mV, 24 decisions a sample. It now starts within +-6.4 mV and widens only on the side where an end decided the wrong way, bisects the offsets to 0.2 mV (the steps still to 0.1 mV), raises SAE at 0.2 ns instead of 1 ns, since every source is DC until then, caps the step at 50 ps instead of 20 ps, and goes to gmin stepping at once for each decision's operating point, which Newton alone never reached from the last decision's resolved latch: about 18 decisions instead of 24, and with eight samples run at once a sample took 8 to 10 s instead of 16 s. On seeds 1 to 6 at tt, ss_cold and fs_hot every offset and trim code stayed within one bracket of the old bench's, and the 200 samples gave the same sigma to 0.02 mV (cal 2.42 / 2.40 / 2.51 / 2.35 / 2.62 mV, uncal 5.28 / 5.11 / 5.31 / 5.18 / 5.35 mV) in 4.7 minutes on 8 cores together with the steps (before gmin stepping at once, which changed no offset of the 18 seeds and took 12 percent off a sample).
 
 pytest ran beside the sign-off at the same priority, and took cores from the offset samples, which every whole-column run waits behind. It now runs at the lowest priority and takes the cores that the sign-off leaves idle; its tests have no time limits, which a test that waits for cores would overrun. With Sparse again, these brought `.ci/run` on a clean clone of 446b6fb to 27.6 minutes: the whole-column runs started about six minutes in instead of eleven. The same simulations on a clean clone of 4538464 took 31.5 minutes, with every column run about a fifth slower, so CI still misses its 30 minutes on a slow day: the machine stays busy to the end, and what is left to take out is work, above all the thirteen two-pass column runs (100 to 130 core-minutes of about 240).
+
+**Whole-column decks lost their operating point with the access latches.** With the sequencer's access flip-flops split into latches and the test-mode inputs tied low, the column and wake decks at ss_cold found no operating point (dynamic gmin, true gmin and source stepping all failed, `signoff sim` column and wake at ss_cold). Test mode is now held from the start until PD has risen, so every flip-flop and latch of the sequencer is in reset at the operating point and passes from that reset to PD's with no release between, and the decks give the bit cells and the output latch their idle state by `.nodeset`. Both decks then converged at ss_cold by dynamic gmin stepping, and read with 0 bit errors (column) and woke in 39.88 ns (wake, the version whose calibration SAE still came from cal_fire).
+
+**The offset bench cost 14 times as much CPU a sample.** With the synthesised sequencer in the offset deck, a sample took 101 s of CPU at ss_cold instead of 7.4 s (the bench of 00631e0, two samples at ss_cold, 14.8 s). Each decision took 3.7 to 5 s instead of about 0.3 s, of which the operating point took 2.1 to 2.5 s: Newton's first try failed every time, from the last decision's end or with the latch restored before the run ended, and with a nodeset of all 315 sequencer nodes from a converged operating point, so gmin stepping ran each time. KLU and a looser reltol did not help either. The wake itself takes about 30 s. The bench keeps gmin stepping from the start, as before.
 
 ## Wire-load estimates
 
