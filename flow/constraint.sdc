@@ -17,10 +17,11 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# Drivers. CLK, CS, WE and PD come from the bank's digital controller. DONE comes from hs_olatch,
-# whose 2.4 um PMOS and 1.2 um NMOS each sit behind a series device: about a buf_2. DOUT's long
-# 1.2 um pull-up and stacked 0.8 um pull-down, and the power switch's PGOOD detector, are weaker still.
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK CS WE PD}]
+# Drivers. CLK, CS, WE and PD come from the bank's digital controller, and TM, TSAE, TEN, TSIDE and
+# TSTEP from its test controller. DONE comes from hs_olatch, whose 2.4 um PMOS and 1.2 um NMOS each
+# sit behind a series device: about a buf_2. DOUT's long 1.2 um pull-up and stacked 0.8 um
+# pull-down, and the power switch's PGOOD detector, are weaker still.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK CS WE PD TM TSAE TEN TSIDE TSTEP}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports DONE]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {DOUT PGOOD}]
 
@@ -33,12 +34,13 @@ set_load 0.005 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
 
 # Two references. CS, WE and READY meet the controller's flops, which sit on the chip's balanced
 # tree: their budgets count from the mean clock arrival at this block's registers, as signoff's do.
-# DOUT, PREB, EQB, WEN, TRIM0..3 and SAE meet the analog column, which has no clock tree: the word
-# line, the amplifier and the trim switches act on CLK's edges as they reach this block's port, so
-# those budgets count from the port and this block's own clock tree counts against them.
+# DOUT, DONE, PREB, EQB, WEN, TRIM0..3 and SAE meet the analog column, which has no clock tree: the
+# word line, the amplifier and the trim switches act on CLK's edges as they reach this block's port,
+# so those budgets count from the port and this block's own clock tree counts against them.
 set outside [at_mean_arrival CLK]
 
-# CS and WE leave the controller's flops on the rising edge: up to 2.0 ns of its logic and wire.
+# CS and WE leave the controller's flops on the rising edge: up to 2.0 ns of its logic and wire. The
+# master latches take them in the low phase and close at the next rising edge.
 set_input_delay {*}$outside -max 2.0 [get_ports {CS WE}]
 set_input_delay {*}$outside -min 0.1 [get_ports {CS WE}]
 
@@ -46,74 +48,149 @@ set_input_delay {*}$outside -min 0.1 [get_ports {CS WE}]
 set_output_delay {*}$outside -max 2.0 [get_ports READY]
 set_output_delay {*}$outside -min 0.0 [get_ports READY]
 
-# DOUT changes only on a decision, which the amplifier makes at most 1.2 ns (the sae_delay row's
-# limit) after SAE rises, and never before. So DOUT counts from SAE's rise at this block's SAE port
-# (the clock's falling edge, through the SAE gate and driver).
-set_input_delay -clock CLK -reference_pin [get_ports SAE] -max 1.2 [get_ports DOUT]
-set_input_delay -clock CLK -reference_pin [get_ports SAE] -min 0.0 [get_ports DOUT]
-
 # PREB, EQB and WEN release the bit lines within 1.0 ns of the rising edge at the port, so that the
-# cell has at least 1.5 ns to develop its differential before SAE. TRIM0..3 change within 1.5 ns of
-# the edge (the code changes only at the ends of CAL1 and CAL2), which leaves VF and VS at least
-# 1.0 ns and SAE's own delay before CAL2 senses: four time constants of 3.1 kOhm and 80 fF. The
-# clock uncertainty comes off both budgets.
+# cell has at least 1.5 ns to develop its differential before a read's SAE at the falling edge. The
+# clock uncertainty comes off the budget.
 set_output_delay -clock CLK -max 4.0 [get_ports {PREB EQB WEN}]
 set_output_delay -clock CLK -min 0.0 [get_ports {PREB EQB WEN}]
-set_output_delay -clock CLK -max 3.5 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
-set_output_delay -clock CLK -min 0.0 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
 
-# SAE is ~CLK gated by fire or cal_fire and ended by DONE; no register takes it, the amplifier does.
-# The clock reaches SAE as data through one gate: SAE must follow either clock edge at the port
-# within 0.5 ns, so that the amplifier has most of the low phase.
-set_max_delay 0.5 -from [get_ports CLK] -to [get_ports SAE]
+# The trim flops load at the falling edges that end CAL1's and CAL2's windows, and TRIM0..3 change
+# only there. They must change within 1.5 ns of that edge, which leaves VF and VS at least 1.0 ns
+# before the next rising edge starts CAL2's sense: four time constants of 3.1 kOhm and 80 fF.
+set_output_delay -clock CLK -clock_fall -max 3.5 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
+set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
 
-# fire and cal_fire leave their flops on a rising edge and must reach SAE before the clock falls, so
-# that the falling edge, not the flop, starts the sense. OpenSTA infers no gating check on this gate.
-set_max_delay 2.5 -from [all_registers -edge_triggered] -to [get_ports SAE]
+# SAE from the clock
+# No register takes SAE, the amplifier does, so each bound counts from CLK's edge at the port. A
+# read's SAE is ~CLK gated by fire: it must follow the falling edge within 0.5 ns and end within
+# 0.5 ns of the rising edge at the latest, so that a read keeps most of the low phase. A calibration
+# SAE is CLK gated by cal_fire and ends with the falling edge, within the same 0.5 ns, which DONE's
+# bound below counts on. CLK's rise reaches SAE only while cal_fire is still set from an undecided
+# step, and SAE then rises with the edge rather than with the flop: it takes cal_fire's bound below.
+set_max_delay 0.5 -fall_from [get_ports CLK] -to [get_ports SAE]
+set_max_delay 0.5 -rise_from [get_ports CLK] -fall_to [get_ports SAE]
+set_max_delay 1.25 -rise_from [get_ports CLK] -rise_to [get_ports SAE]
 
-# The side latch follows DOUT, through the gate that blocks it after READY, from DONE in CAL1 until
-# the rising edge that ends CAL1; its enable comes from the wake flops, not from a clock. DOUT must
-# reach the latch, its setup time included, by that rising edge at the port, 2.5 ns after the
-# falling edge that starts SAE; the enable falls only after the edge has passed the clock gate, a
-# flop and the enable gate.
-set_max_delay 2.5 -from [get_ports DOUT] -to [get_pins side_latch/D]
+# SAE from cal_fire
+# cal_fire loads at the rising edge that starts CAL1 or CAL2, while CLK is already high, so the flop
+# and not the edge starts a calibration SAE. It must rise in the first half of the high phase, 1.25 ns
+# after that edge at the port with the clock's latency counted, so that the decision and DONE's
+# clearing of cal_fire share the other half before the falling edge ends the window. A 40 mV
+# decision takes 0.646 ns at ss_cold (t40 on the offset bench's deck, nominal core). Whether a
+# decision counts, DONE clearing cal_fire ahead of the trim flops, runs through the flop's clear
+# arc, which OpenSTA does not time, so that margin is not checked here.
+set_max_delay 1.25 -from [get_cells cal_fire*] -to [get_ports SAE]
 
-# The latch's output, trim_side, is held from the end of CAL1: trim_step reads it at the end of
-# CAL2, a whole cycle later, so one period bounds it from the latch's opening. Toward TRIM0..3, which
-# take it once trim_enable rises at the end of CAL1, their output delay counts too and leaves the
-# flops' 1.5 ns.
+# SAE from fire
+# The slave latch passes fire when it opens at the rising edge, and fire must reach SAE before the
+# clock falls, so that the falling edge, not the latch, starts a read's sense. OpenSTA infers no
+# gating check on this gate.
+set_max_delay 2.5 -from [get_cells fire_slave] -to [get_ports SAE]
+
+# DOUT changes only on a decision, which the amplifier makes at most 1.2 ns (the sae_delay row's
+# limit) after SAE rises, and never before. After READY dout_gate blocks it, so only a calibration
+# SAE counts, and that rises at most 1.25 ns after the rising edge (its bound above).
+set_input_delay -clock CLK -max [expr {1.25 + 1.2}] [get_ports DOUT]
+set_input_delay -clock CLK -min 0.0 [get_ports DOUT]
+
+# trim_step compares DOUT with trim_side only once cal_fire is clear, and the decision's own DONE
+# clears it through cal_reset_n and the flop's clear. DOUT switches with DONE in hs_olatch, from the
+# same latch nodes, and its gates to the flop are shorter than DONE's path through cal_fire, so the
+# flop's setup is set by whether DONE came in time, which makes the decision counted or undecided,
+# and never by DOUT.
+set_false_path -from [get_ports DOUT] -to [get_pins trim_step*/D]
+
+# The side latch follows DOUT, through the gate that blocks it after READY, from CAL1's decision
+# until the rising edge that ends CAL1; its enable comes from cal_fire and the phase flops, not from
+# a clock. DOUT must reach the latch by that edge at the port, 5.0 ns after the edge that started
+# SAE; the enable falls only after the edge has passed the clock gate, a flop and the enable gate.
+# A max delay from DOUT counts its input delay too.
+set_max_delay 5.0 -from [get_ports DOUT] -to [get_pins side_latch/D]
+
+# The latch's output, trim_side, settles after the latch opens at CAL1's decision, in the high phase.
+# TRIM0..3 take it once trim_enable rises at the falling edge that ends CAL1, and trim_step reads it
+# at CAL2's falling edge, a cycle later, so one period bounds it from the latch's opening. Toward
+# TRIM0..3 their output delay counts too and leaves the flops' 1.5 ns.
 set_max_delay 5.0 -from [get_pins side_latch/GATE]
 
-# Asynchronous inputs. DONE (from the output latch) and PD and PGOOD (from the power switch) have no
-# clock relation to CLK. They clear flops through RESET_B: DONE the access flops (fire, write) and,
-# before READY, the calibration flops (cal_fire, undecided); PD and PGOOD every flop and the side
-# latch. A recovery check against CLK would judge a relation that does not exist, so each keeps a
-# bound instead: a fifth of the period from the port to every pin it reaches, without the clock's
-# latency. The bound keeps the reset net short, so that one release reaches every flop within a
-# fraction of a cycle.
-set_max_delay 1.0 -ignore_clock_latency -from [get_ports {DONE PD PGOOD}]
+# DONE's fall after a decision
+# A calibration decision that the sequencer counts is taken in the high phase, and its SAE ends at
+# the falling edge at the latest. DONE then falls at most 0.90 ns after SAE falls: the restore time
+# at ss_cold on the extracted core (offset bench's deck, nominal core, SAE falling to DONE falling).
+# With SAE's 0.5 ns after the edge, DONE's latest fall counts from CLK's falling edge at the port,
+# and OpenSTA checks it against the recovery of cal_fire, which DONE resets through cal_reset_n and
+# which must load again at the next rising edge. There is no -min, so no removal check: DONE can
+# fall only after a decision on the SAE that cal_fire's own edge started.
+set restore_time 0.90
+set done_fall [expr {0.5 + $restore_time}]
+set_input_delay -clock CLK -clock_fall -max $done_fall -fall [get_ports DONE]
 
-# DONE also drives PREB, EQB and WEN directly, so the bit lines start to precharge without waiting
-# for the flops' reset, and it ends SAE. Those gates have 0.5 ns. A max delay to an output counts the
-# port's output delay too, so the bound for PREB, EQB and WEN is 4.0 + 0.5 ns.
-set_max_delay 0.5 -ignore_clock_latency -from [get_ports DONE] -to [get_ports SAE]
-set_max_delay 4.5 -ignore_clock_latency -from [get_ports DONE] -to [get_ports {PREB EQB WEN}]
+# DONE's rise
+# A decision can come at any time while SAE is high, so DONE's rise has no clock relation and is
+# timed from the port by the bounds below.
+set_input_delay 0.0 -rise -add_delay [get_ports DONE]
 
-# Removal and hold from these three ports: with no clock relation there is no edge to hold against.
-set_false_path -hold -from [get_ports {DONE PD PGOOD}]
+# DONE ends SAE and pulls PREB, EQB and WEN low directly, so the bit lines start to precharge without
+# waiting for the latches. Those gates have 0.5 ns. A max delay to an output counts the port's
+# output delay too, so the bound for PREB, EQB and WEN is 4.0 + 0.5 ns.
+set_max_delay 0.5 -ignore_clock_latency -rise_from [get_ports DONE] -to [get_ports SAE]
+set_max_delay 4.5 -ignore_clock_latency -rise_from [get_ports DONE] -to [get_ports {PREB EQB WEN}]
 
-# Why a PGOOD or PD release inside the flops' recovery window is safe: it can land anywhere against
-# CLK. On the first wake_clock edge after it only two flops change, phase (RESET to WAIT, one bit,
-# released by reset_n) and undecided (0 to 1, released by cal_reset_n), and the two may see the
-# release on different edges. Nothing reads undecided in WAIT, and a phase that misses the edge
-# starts WAIT one cycle later, which the wake row's worst-phase run covers. Every other flop keeps its
-# reset value on that edge. A synchroniser on the release would cost wake cycles on every wake.
+# The same gates pass DONE's fall, which releases the next access's bit lines after a read that
+# kept DONE high past the rising edge. They have the same 0.5 ns, and a max delay from DONE's fall
+# counts its input delay too.
+set_max_delay [expr {0.5 + $done_fall}] -ignore_clock_latency -fall_from [get_ports DONE] \
+  -to [get_ports SAE]
+set_max_delay [expr {4.5 + $done_fall}] -ignore_clock_latency -fall_from [get_ports DONE] \
+  -to [get_ports {PREB EQB WEN}]
+
+# Latch pairs
+# fire and write are each a master latch, open while CLK is low, and a slave, open while it is high.
+# OpenSTA times them as latches, with time borrowing, and launches fire and write as the slave
+# opens. A decision clears the slave in the low phase through slave_reset_n, which CLK's own rising
+# edge releases while the slave is transparent; OpenSTA checks that release as a recovery against
+# the slave's closing at the falling edge. The kit's Liberty has no arc from the release to Q, so
+# in the cycle after a cleared one, when fire and write follow the release two gates after the
+# opening, their paths to SAE, PREB, EQB and WEN are timed from the opening and the extra delay is
+# not checked here.
 #
-# DONE's release is different: it must clear the access flops' recovery time before the next rising
-# edge, or that access is lost (doc/failures.md, the access after a write at ss_cold). The column is
-# built so that DONE falls in time, and the column bench times that edge in SPICE; the bound above
-# keeps the sequencer's own share of it small.
+# ended_latch records a decision: its gate is DONE, which no clock reaches, so OpenSTA lists the
+# gate as unclocked and times nothing from ended to the slaves' reset. Its reset holds it through
+# the high phase, so it sets only on a DONE that is high in the low phase. After a read whose SAE
+# the rising edge ended, DONE falls at most the restore time after SAE, which leaves it low about
+# 1.1 ns before the falling edge releases the latch. After a calibration decision DONE can still be
+# high at that edge and set ended, which then clears slaves that hold 0 through the wake. That ended
+# clears fire and write before a read's DONE falls is not timed here.
 
-# What check_setup still lists, each on purpose: DONE, PD and PGOOD have no input delay and SAE no
-# output delay (the max delays above bound every path through them), and side_latch's enable has no
-# clock (its D and Q are bounded above).
+# Test mode
+# TM, TSAE, TEN, TSIDE and TSTEP come from the bank's test controller and, like PD, have no relation
+# to CLK. TSAE is the tester's sense enable and reaches SAE through the gates that CLK uses, so it
+# keeps CLK's 0.5 ns. TM, TEN, TSIDE and TSTEP are static during a test and keep the resets' bound
+# of a fifth of the period. A max delay to an output counts the port's output delay too.
+set_max_delay 0.5 -ignore_clock_latency -from [get_ports TSAE] -to [get_ports SAE]
+set_max_delay 1.0 -ignore_clock_latency -from [get_ports TM] -to [get_ports SAE]
+set_max_delay 4.5 -ignore_clock_latency -from [get_ports {TM TEN TSIDE TSTEP}] \
+  -to [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports TM] -to [get_ports {PREB EQB}]
+
+# Resets
+# PD and PGOOD (from the power switch) and TM have no clock relation to CLK. Through reset_n they
+# clear every flop and latch. A recovery check against CLK would judge a relation that does not
+# exist, so each keeps a bound instead: a fifth of the period from the port to every reset pin,
+# without the clock's latency. The bound keeps the reset net short, so that one release reaches
+# every flop within a fraction of a cycle.
+set_max_delay 1.0 -ignore_clock_latency -from [get_ports {PD PGOOD TM}] -to [all_registers]
+
+# Removal and hold from these ports: with no clock relation there is no edge to hold against.
+set_false_path -hold -from [get_ports {PD PGOOD TM TSAE TEN TSIDE TSTEP}]
+
+# Why a release of PD, PGOOD or TM inside the flops' recovery window is safe: it can land anywhere
+# against CLK. On the first wake_clock edge after it only phase changes (RESET to WAIT, one bit);
+# cal_fire, wake_done and the trim flops load their reset values. A phase that misses the edge
+# starts WAIT one cycle later, which the wake row's worst-phase run covers. A synchroniser on the
+# release would cost wake cycles on every wake.
+
+# What check_setup still lists, each on purpose: PD, PGOOD and the test inputs have no input delay
+# and SAE no output delay (the max delays above bound every path through them), the gates of
+# side_latch and ended_latch have no clock (ended_latch is described with the latch pairs), and so
+# side_latch/D counts as unconstrained, though the max delay from DOUT bounds it.

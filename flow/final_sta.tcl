@@ -2,7 +2,8 @@
 # The routed block with the flow's extracted parasitics (OpenRCX, 6_final.spef); the committed SDC is
 # read afresh with the tree built, clocks propagated, on-chip variation, and recovery, removal and
 # clock-gating checks on, as signoff times a block. Writes HS_TIMING_REPORT: one line
-# "slack <setup|hold> <corner> <ns>" for each check and corner, then the worst paths.
+# "slack <setup|hold> <corner> <ns>" for each check and corner, one line
+# "recovery cal_fire_from_done <corner> <ns>" for each corner, then the worst paths.
 foreach name {HS_RESULTS HS_SDC HS_TIMING_REPORT SLOW_LIB_FILES FAST_LIB_FILES} {
   if {![info exists ::env($name)]} { error "final_sta: $name is not set" }
 }
@@ -30,8 +31,29 @@ foreach corner $corners {
     puts $out [format "slack %s %s %.4f" $check $corner [expr {$slack * 1e9}]]
   }
 }
+
+# Find DONE's recovery check on cal_fire
+# The SDC bounds DONE's latest fall so that this check exists; without it the margin that the
+# sequencer counts on would go untimed, so a missing check stops the run.
+set cal_fire_reset [get_pins cal_fire*/RESET_B]
+foreach corner $corners {
+  set ends [find_timing_paths -scenes $corner -from [get_ports DONE] -to $cal_fire_reset -path_delay max]
+  set end [lindex $ends 0]
+  if {$end eq "" || [$end check_role] ne "recovery"} {
+    error "final_sta: no recovery check from DONE to cal_fire's reset at $corner"
+  }
+  set slack [expr {[$end slack] * 1e9}]
+  puts $out [format "recovery cal_fire_from_done %s %.4f" $corner $slack]
+  puts [format "final_sta: DONE to cal_fire recovery at %s: %.3f ns" $corner $slack]
+}
 close $out
+
 set file $::env(HS_TIMING_REPORT)
+foreach corner $corners {
+  puts "final_sta: $corner DONE to cal_fire"
+  report_checks -scenes $corner -from [get_ports DONE] -to $cal_fire_reset -path_delay max \
+    -format full_clock_expanded >> $file
+}
 foreach corner $corners {
   foreach side {max min} {
     puts "final_sta: $corner $side"
