@@ -54,32 +54,28 @@ set_output_delay {*}$outside -min 0.0 [get_ports READY]
 set_output_delay -clock CLK -max 4.0 [get_ports {PREB EQB WEN}]
 set_output_delay -clock CLK -min 0.0 [get_ports {PREB EQB WEN}]
 
-# The trim flops load at the falling edges that end CAL1's and CAL2's windows, and TRIM0..3 change
-# only there. They must change within 1.5 ns of that edge, which leaves VF and VS at least 1.0 ns
-# before the next rising edge starts CAL2's sense: four time constants of 3.1 kOhm and 80 fF.
+# trim_enable loads at the falling edge that ends CAL1's window and trim_step at the rising edge that
+# ends CAL2, and TRIM0..3 change only there. They must change within 1.5 ns of either edge: after
+# the falling edge that leaves VF and VS at least 1.0 ns before the next rising edge starts CAL2's
+# sense, four time constants of 3.1 kOhm and 80 fF, and after the rising edge the first read senses
+# 7.5 ns later.
 set_output_delay -clock CLK -clock_fall -max 3.5 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
 set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
+set_output_delay -clock CLK -max 3.5 -add_delay [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
+set_output_delay -clock CLK -min 0.0 -add_delay [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
 
 # SAE from the clock
-# No register takes SAE, the amplifier does, so each bound counts from CLK's edge at the port. A
-# read's SAE is ~CLK gated by fire: it must follow the falling edge within 0.5 ns and end within
-# 0.5 ns of the rising edge at the latest, so that a read keeps most of the low phase. A calibration
-# SAE is CLK gated by cal_fire and ends with the falling edge, within the same 0.5 ns, which DONE's
-# bound below counts on. CLK's rise reaches SAE only while cal_fire is still set from an undecided
-# step, and SAE then rises with the edge rather than with the flop: it takes cal_fire's bound below.
-set_max_delay 0.5 -fall_from [get_ports CLK] -to [get_ports SAE]
-set_max_delay 0.5 -rise_from [get_ports CLK] -fall_to [get_ports SAE]
-set_max_delay 1.25 -rise_from [get_ports CLK] -rise_to [get_ports SAE]
+# No register takes SAE, the amplifier does, so each bound counts from CLK's edge at the port. CLK
+# selects SAE's source in sae_mux: a read's sense in the low phase, a calibration's in the high
+# phase. SAE must follow either edge within 0.5 ns, so that a read keeps most of the low phase and a
+# calibration most of the high phase, and DONE's bound below counts on the calibration SAE ending
+# within 0.5 ns of the falling edge.
+set_max_delay 0.5 -from [get_ports CLK] -to [get_ports SAE]
 
-# SAE from cal_fire
-# cal_fire loads at the rising edge that starts CAL1 or CAL2, while CLK is already high, so the flop
-# and not the edge starts a calibration SAE. It must rise in the first half of the high phase, 1.25 ns
-# after that edge at the port with the clock's latency counted, so that the decision and DONE's
-# clearing of cal_fire share the other half before the falling edge ends the window. A 40 mV
-# decision takes 0.646 ns at ss_cold (t40 on the offset bench's deck, nominal core). Whether a
-# decision counts, DONE clearing cal_fire ahead of the trim flops, runs through the flop's clear
-# arc, which OpenSTA does not time, so that margin is not checked here.
-set_max_delay 1.25 -from [get_cells cal_fire*] -to [get_ports SAE]
+# SAE from cal_arm
+# cal_arm_latch opens in the low phase before CAL1 and CAL2 and reaches SAE only once CLK has risen,
+# so it must settle within the low phase.
+set_max_delay 2.5 -from [get_cells cal_arm_latch] -to [get_ports SAE]
 
 # SAE from fire
 # The slave latch passes fire when it opens at the rising edge, and fire must reach SAE before the
@@ -87,21 +83,16 @@ set_max_delay 1.25 -from [get_cells cal_fire*] -to [get_ports SAE]
 # gating check on this gate.
 set_max_delay 2.5 -from [get_cells fire_slave] -to [get_ports SAE]
 
-# DOUT changes only on a decision, which the amplifier makes at most 1.2 ns (the sae_delay row's
-# limit) after SAE rises, and never before. After READY dout_gate blocks it, so only a calibration
-# SAE counts, and that rises at most 1.25 ns after the rising edge (its bound above).
-set_input_delay -clock CLK -max [expr {1.25 + 1.2}] [get_ports DOUT]
-set_input_delay -clock CLK -min 0.0 [get_ports DOUT]
-
-# trim_step compares DOUT with trim_side only once cal_fire is clear, and the decision's own DONE
-# clears it through cal_reset_n and the flop's clear. DOUT switches with DONE in hs_olatch, from the
-# same latch nodes, and its gates to the flop are shorter than DONE's path through cal_fire, so the
-# flop's setup is set by whether DONE came in time, which makes the decision counted or undecided,
-# and never by DOUT.
-set_false_path -from [get_ports DOUT] -to [get_pins trim_step*/D]
+# DOUT changes only on a decision. After READY dout_gate blocks it, so only a calibration decision
+# counts, and a counted one raised DONE before the falling edge that ends its window. DOUT follows
+# DONE by about 0.25 ns at ss_cold (hs_olatch: DOUT 0.52 to 0.59 ns after OUT or OUTB crosses VDDP/2,
+# DONE 0.64 ns after SAE), so it is bounded at 0.5 ns after the falling edge. trim_step takes it at
+# the next rising edge.
+set_input_delay -clock CLK -clock_fall -max 0.5 [get_ports DOUT]
+set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports DOUT]
 
 # The side latch follows DOUT, through the gate that blocks it after READY, from CAL1's decision
-# until the rising edge that ends CAL1; its enable comes from cal_fire and the phase flops, not from
+# until the rising edge that ends CAL1; its enable comes from undecided and the phase flops, not from
 # a clock. DOUT must reach the latch by that edge at the port, 5.0 ns after the edge that started
 # SAE; the enable falls only after the edge has passed the clock gate, a flop and the enable gate.
 # A max delay from DOUT counts its input delay too.
@@ -109,7 +100,7 @@ set_max_delay 5.0 -from [get_ports DOUT] -to [get_pins side_latch/D]
 
 # The latch's output, trim_side, settles after the latch opens at CAL1's decision, in the high phase.
 # TRIM0..3 take it once trim_enable rises at the falling edge that ends CAL1, and trim_step reads it
-# at CAL2's falling edge, a cycle later, so one period bounds it from the latch's opening. Toward
+# at the edge that ends CAL2, later still, so one period bounds it from the latch's opening. Toward
 # TRIM0..3 their output delay counts too and leaves the flops' 1.5 ns.
 set_max_delay 5.0 -from [get_pins side_latch/GATE]
 
@@ -118,9 +109,10 @@ set_max_delay 5.0 -from [get_pins side_latch/GATE]
 # the falling edge at the latest. DONE then falls at most 0.90 ns after SAE falls: the restore time
 # at ss_cold on the extracted core (offset bench's deck, nominal core, SAE falling to DONE falling).
 # With SAE's 0.5 ns after the edge, DONE's latest fall counts from CLK's falling edge at the port,
-# and OpenSTA checks it against the recovery of cal_fire, which DONE resets through cal_reset_n and
-# which must load again at the next rising edge. There is no -min, so no removal check: DONE can
-# fall only after a decision on the SAE that cal_fire's own edge started.
+# and OpenSTA checks it against the recovery of the decision flag undecided, which DONE resets
+# through cal_reset_n and which must load again at the next rising edge. cal_arm_latch shares that
+# reset and is transparent from the falling edge, so its release needs no recovery. There is no
+# -min, so no removal check: DONE can fall only after a decision on the SAE of the same phase.
 set restore_time 0.90
 set done_fall [expr {0.5 + $restore_time}]
 set_input_delay -clock CLK -clock_fall -max $done_fall -fall [get_ports DONE]
@@ -186,7 +178,7 @@ set_false_path -hold -from [get_ports {PD PGOOD TM TSAE TEN TSIDE TSTEP}]
 
 # Why a release of PD, PGOOD or TM inside the flops' recovery window is safe: it can land anywhere
 # against CLK. On the first wake_clock edge after it only phase changes (RESET to WAIT, one bit);
-# cal_fire, wake_done and the trim flops load their reset values. A phase that misses the edge
+# undecided, wake_done and the trim flops load their reset values, and cal_arm_latch is closed. A phase that misses the edge
 # starts WAIT one cycle later, which the wake row's worst-phase run covers. A synchroniser on the
 # release would cost wake cycles on every wake.
 

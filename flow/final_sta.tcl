@@ -3,7 +3,7 @@
 # read afresh with the tree built, clocks propagated, on-chip variation, and recovery, removal and
 # clock-gating checks on, as signoff times a block. Writes HS_TIMING_REPORT: one line
 # "slack <setup|hold> <corner> <ns>" for each check and corner, one line
-# "recovery cal_fire_from_done <corner> <ns>" for each corner, then the worst paths.
+# "recovery undecided_from_done <corner> <ns>" for each corner, then the worst paths.
 foreach name {HS_RESULTS HS_SDC HS_TIMING_REPORT SLOW_LIB_FILES FAST_LIB_FILES} {
   if {![info exists ::env($name)]} { error "final_sta: $name is not set" }
 }
@@ -32,26 +32,26 @@ foreach corner $corners {
   }
 }
 
-# Find DONE's recovery check on cal_fire
+# Find DONE's recovery check on undecided
 # The SDC bounds DONE's latest fall so that this check exists; without it the margin that the
 # sequencer counts on would go untimed, so a missing check stops the run.
-set cal_fire_reset [get_pins cal_fire*/RESET_B]
+set flag_reset [get_pins undecided*/RESET_B]
 foreach corner $corners {
-  set ends [find_timing_paths -scenes $corner -from [get_ports DONE] -to $cal_fire_reset -path_delay max]
+  set ends [find_timing_paths -scenes $corner -from [get_ports DONE] -to $flag_reset -path_delay max]
   set end [lindex $ends 0]
   if {$end eq "" || [$end check_role] ne "recovery"} {
-    error "final_sta: no recovery check from DONE to cal_fire's reset at $corner"
+    error "final_sta: no recovery check from DONE to undecided's reset at $corner"
   }
   set slack [expr {[$end slack] * 1e9}]
-  puts $out [format "recovery cal_fire_from_done %s %.4f" $corner $slack]
-  puts [format "final_sta: DONE to cal_fire recovery at %s: %.3f ns" $corner $slack]
+  puts $out [format "recovery undecided_from_done %s %.4f" $corner $slack]
+  puts [format "final_sta: DONE to undecided recovery at %s: %.3f ns" $corner $slack]
 }
 close $out
 
 set file $::env(HS_TIMING_REPORT)
 foreach corner $corners {
-  puts "final_sta: $corner DONE to cal_fire"
-  report_checks -scenes $corner -from [get_ports DONE] -to $cal_fire_reset -path_delay max \
+  puts "final_sta: $corner DONE to undecided"
+  report_checks -scenes $corner -from [get_ports DONE] -to $flag_reset -path_delay max \
     -format full_clock_expanded >> $file
 }
 foreach corner $corners {

@@ -186,9 +186,9 @@ def run(cores):
         progress(f"{corner} corner: setup {figures['per_corner']['setup', corner]:.3f} ns, "
                  f"hold {figures['per_corner']['hold', corner]:.3f} ns")
     for line in (reports / "final_sta.rpt").read_text().splitlines():
-        if line.startswith("recovery cal_fire_from_done "):
+        if line.startswith("recovery undecided_from_done "):
             corner, value = line.split()[2:4]
-            progress(f"{corner} corner: DONE to cal_fire recovery slack {float(value):.3f} ns")
+            progress(f"{corner} corner: DONE to undecided recovery slack {float(value):.3f} ns")
     progress(f"{figures['drc']} DRC violations after detailed routing, {figures['antenna_nets']} antenna nets")
     return figures
 

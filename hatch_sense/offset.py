@@ -107,14 +107,23 @@ Cready_route ready vss 2.7f
 Cdout dout vss 10f
 Cready ready vss 5f
 
-* idle state of the output latch, which holds its data through power-down
+* idle state in test mode: the output latch holding 0, the switch up, and every sequencer flop and
+* latch in reset, so that Newton starts from the state the bisections take
 .nodeset v(dout)=0 v(xlatch.db)={{vdd}} v(xlatch.setb)={{vdd}} v(xlatch.resetb)={{vdd}} v(done)=0
+.nodeset v(vddp)={{vdd}} v(pgood)={{vdd}} v(preb)={{vdd}} v(eqb)={{vdd}} v(sae)=0 v(wen)=0 v(ready)=0
+.nodeset {sequencer_state}
 .end
 """
+
+# sequencer nets at 0 in test mode, each a flop's or latch's output or a reset
+SEQUENCER_RESET = ("phase_0", "phase_1", "wake_done", "undecided", "cal_arm", "trim_enable", "trim_step", "trim_side",
+                   "ended", "fire_next", "fire", "write_next", "write", "reset_n", "cal_reset_n", "slave_reset_n",
+                   "ended_reset_n", "wake_clock")
 
 
 def deck_text(header, netlist):
     return DECK.format(header=header, netlist=netlist, sae_at=SAE_AT_NS, sequencer=SEQUENCER,
+                       sequencer_state=" ".join(f"v(xseq.{net})=0" for net in SEQUENCER_RESET),
                        stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")),
                        first_edge=FIRST_EDGE_NS, high=PERIOD_NS / 2 - 0.05, period=PERIOD_NS)
 

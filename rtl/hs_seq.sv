@@ -100,7 +100,7 @@ module hs_seq (
     // holds through the high phase, so the calibration SAE follows CLK's
     // rising edge through one gate. A decision clears it. It also re-arms for
     // CAL2 as soon as CAL1's DONE has fallen, with no recovery time to meet.
-    assign cal_step = ~wake_done & (phase == PHASE_WAIT || phase == PHASE_CAL1);
+    assign cal_step = phase == PHASE_WAIT || phase == PHASE_CAL1;
 
     sg13g2_dllrq_1 cal_arm_latch (
         .Q      (cal_arm),
@@ -141,11 +141,11 @@ module hs_seq (
     // trim enable
     // Taken at the falling edge that ends CAL1's window, so VF and VS have
     // the low phase to settle before CAL2 senses. The gated clock falls once
-    // more after READY, which must not move the code.
+    // more after READY, in CAL2, where the enable holds.
     always_ff @(negedge wake_clock or negedge reset_n) begin
         if (!reset_n)
             trim_enable <= 1'b0;
-        else if (!wake_done && phase == PHASE_CAL1)
+        else if (phase == PHASE_CAL1)
             trim_enable <= ~undecided;
     end
 
@@ -155,7 +155,7 @@ module hs_seq (
     always_ff @(posedge wake_clock or negedge reset_n) begin
         if (!reset_n)
             trim_step <= 1'b0;
-        else if (phase == PHASE_CAL2 && !wake_done && trim_enable && !undecided && cal_dout != trim_side)
+        else if (phase == PHASE_CAL2 && trim_enable && !undecided && cal_dout != trim_side)
             trim_step <= 1'b1;
     end
 
