@@ -59,10 +59,8 @@ set_output_delay -clock CLK -min 0.0 [get_ports {PREB EQB WEN}]
 # the falling edge that leaves VF and VS at least 1.0 ns before the next rising edge starts CAL2's
 # sense, four time constants of 3.1 kOhm and 80 fF, and after the rising edge the first read senses
 # 7.5 ns later.
-set_output_delay -clock CLK -clock_fall -max 3.5 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
-set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
-set_output_delay -clock CLK -max 3.5 -add_delay [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
-set_output_delay -clock CLK -min 0.0 -add_delay [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
+# Each bound counts from the edge that launched the change, at the flop, with the clock's latency.
+set_max_delay 1.5 -from [get_cells {trim_enable* trim_step*}] -to [get_ports {TRIM0 TRIM1 TRIM2 TRIM3}]
 
 # SAE from the clock
 # No register takes SAE, the amplifier does, so each bound counts from CLK's edge at the port. CLK
@@ -124,17 +122,25 @@ set_input_delay 0.0 -rise -add_delay [get_ports DONE]
 
 # DONE ends SAE and pulls PREB, EQB and WEN low directly, so the bit lines start to precharge without
 # waiting for the latches. Those gates have 0.5 ns. A max delay to an output counts the port's
-# output delay too, so the bound for PREB, EQB and WEN is 4.0 + 0.5 ns.
-set_max_delay 0.5 -ignore_clock_latency -rise_from [get_ports DONE] -to [get_ports SAE]
+# output delay too, so the bound for PREB, EQB and WEN is 4.0 + 0.5 ns. DONE reaches SAE through its
+# sense term and sae_mux, and has 0.55 ns there: SAE's fall starts the restore, so this delay only
+# lengthens DONE's high time after a decision that came before the window's end, and DONE's latest
+# fall above is set by the window's end, which CLK bounds.
+set_max_delay 0.55 -ignore_clock_latency -rise_from [get_ports DONE] -to [get_ports SAE]
 set_max_delay 4.5 -ignore_clock_latency -rise_from [get_ports DONE] -to [get_ports {PREB EQB WEN}]
 
 # The same gates pass DONE's fall, which releases the next access's bit lines after a read that
 # kept DONE high past the rising edge. They have the same 0.5 ns, and a max delay from DONE's fall
 # counts its input delay too.
-set_max_delay [expr {0.5 + $done_fall}] -ignore_clock_latency -fall_from [get_ports DONE] \
-  -to [get_ports SAE]
 set_max_delay [expr {4.5 + $done_fall}] -ignore_clock_latency -fall_from [get_ports DONE] \
   -to [get_ports {PREB EQB WEN}]
+
+# DONE's fall would raise SAE only through a term that DONE had held low, and none is set when it
+# falls: a calibration DONE falls in the low phase, where sae_mux passes the access term and fire
+# holds 0 through the wake, and a read's late DONE falls in the high phase, where sae_mux passes the
+# calibration term, which holds 0 after READY. In test mode SAE follows TSAE alone. So that path is
+# not timed.
+set_false_path -fall_from [get_ports DONE] -to [get_ports SAE]
 
 # Latch pairs
 # fire and write are each a master latch, open while CLK is low, and a slave, open while it is high.

@@ -53,8 +53,8 @@ module hs_seq (
     logic write;
     logic access_sense;
     logic cal_sense;
-    logic done_gated;
-    logic fire_gated;
+    logic test_mode_n;
+    logic release_n;
     logic code_enable;
     logic code_side;
     logic code_step;
@@ -232,12 +232,13 @@ module hs_seq (
     // drive outputs
     // DONE also enters the drivers directly, so the bit lines start to
     // precharge without waiting for the latch reset. Test mode releases the
-    // bit lines for the tester's differential.
-    assign done_gated = DONE & ~TM;
-    assign fire_gated = fire | TM;
+    // bit lines for the tester's differential, through the drivers' other
+    // inputs, so DONE still passes one gate.
+    assign test_mode_n = ~TM;
+    assign release_n   = ~(fire | TM);
 
-    sg13g2_nor2b_2 preb_driver (.Y(PREB), .A(done_gated), .B_N(fire_gated));
-    sg13g2_nor2b_2 eqb_driver  (.Y(EQB),  .A(done_gated), .B_N(fire_gated));
+    sg13g2_a21oi_2 preb_driver (.Y(PREB), .A1(DONE), .A2(test_mode_n), .B1(release_n));
+    sg13g2_a21oi_2 eqb_driver  (.Y(EQB),  .A1(DONE), .A2(test_mode_n), .B1(release_n));
     sg13g2_nor2b_1 wen_driver  (.Y(WEN),  .A(DONE), .B_N(write));
     sg13g2_mux2_2  sae_mux     (.X(SAE),  .A0(access_sense), .A1(cal_sense), .S(CLK));
     sg13g2_buf_2   ready_buffer (.X(READY), .A(wake_done));

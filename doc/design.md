@@ -91,4 +91,4 @@ The model bench (`python3 -m hatch_sense.model`) takes every parameter from the 
 
 The logic bench (`python3 -m hatch_sense.logic`) runs the sequencer RTL with the kit's cell Verilog against the model in Icarus. Its 42 cases cover the trim code against offsets of both signs below N, between N and M and above M, undecided CAL1 and CAL2, a DONE that falls before the next edge, calibration decisions 200 ps either side of their falling edge and a read whose DONE stays high across the next rising edge at the model's ss_cold timing (t40 0.646 ns, tau 0.12 ns, restore 0.90 ns, SAE 380 ps late), test mode with each forced code and its exit, PD raised in WAIT, CAL1, CAL2 and a read for one cycle and for many, PGOOD and PD released on a clock edge and a few ps either side of it (either outcome accepted, each followed to READY and its code), and reads and writes after READY. It prints every check that did not pass as failures, beside the number of checks made. The reset test samples every output after reset from Icarus's unknown start and counts each unknown.
 
-The flow (`make flow`, or `python3 -m flow.flow`) takes rtl/hs_seq.sv through the stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc, through routing, fill and GDS in build/flow. It then times the routed block with the same SDC at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and prints the detailed-route and antenna violations and the worst setup and hold slack. The column's ports are timed from the CLK port, since the column has no clock tree of its own, and the controller's ports (CS, WE, READY) from the registers' mean clock arrival. DONE, PD and PGOOD reset flip-flops asynchronously. Each path from them keeps a 1 ns maximum delay and no hold check, and the SDC and the RTL give the reason why a release inside the flip-flops' recovery window is safe. The flow builds no clock tree, since CLK reaches four pins and the wake clock seven flip-flops, and keeps the cells that the RTL places by hand.
+The flow (`make flow`, or `python3 -m flow.flow`) takes rtl/hs_seq.sv through the stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc, through routing, fill and GDS in build/flow. It then times the routed block with the same SDC at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and prints the detailed-route and antenna violations and the worst setup and hold slack. The column's ports are timed from the CLK port, since the column has no clock tree of its own, and the controller's ports (CS, WE, READY) from the registers' mean clock arrival. PD, PGOOD and TM reset every flip-flop and latch asynchronously. Each path from them keeps a 1 ns maximum delay and no hold check, and the SDC and the RTL give the reason why a release inside the flip-flops' recovery window is safe. DONE's latest fall is an input delay from CLK's falling edge: the calibration window's end (SAE within 0.5 ns of that edge) plus the restore time measured on the extracted core at ss_cold (0.90 ns), and OpenSTA checks it against the recovery of the decision flag that DONE resets, which loads again at the next rising edge. The flow keeps the cells that the RTL places by hand, and keeps CLK's inverters whole when it builds the clock tree, since a copied inverter raised CLK's fanout over the Liberty limit.
