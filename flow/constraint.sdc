@@ -145,20 +145,12 @@ set_false_path -fall_from [get_ports DONE] -to [get_ports SAE]
 # Latch pairs
 # fire and write are each a master latch, open while CLK is low, and a slave, open while it is high.
 # OpenSTA times them as latches, with time borrowing, and launches fire and write as the slave
-# opens. A decision clears the slave in the low phase through slave_reset_n, which CLK's own rising
-# edge releases while the slave is transparent; OpenSTA checks that release as a recovery against
-# the slave's closing at the falling edge. The kit's Liberty has no arc from the release to Q, so
-# in the cycle after a cleared one, when fire and write follow the release two gates after the
-# opening, their paths to SAE, PREB, EQB and WEN are timed from the opening and the extra delay is
-# not checked here.
-#
-# ended_latch records a decision: its gate is DONE, which no clock reaches, so OpenSTA lists the
-# gate as unclocked and times nothing from ended to the slaves' reset. Its reset holds it through
-# the high phase, so it sets only on a DONE that is high in the low phase. After a read whose SAE
-# the rising edge ended, DONE falls at most the restore time after SAE, which leaves it low about
-# 1.1 ns before the falling edge releases the latch. After a calibration decision DONE can still be
-# high at that edge and set ended, which then clears slaves that hold 0 through the wake. That ended
-# clears fire and write before a read's DONE falls is not timed here.
+# opens. DONE clears the slave in the low phase through slave_reset_n, and CLK's own rising edge
+# masks DONE there while the slave is transparent, so the release needs no recovery. The kit's
+# Liberty has no arc from the release to Q, so in the cycle after a cleared one, when fire and write
+# follow the release a gate after the opening, their paths to SAE, PREB, EQB and WEN are timed from
+# the opening and the extra delay is not checked here; the column benches run that case at every
+# corner.
 
 # Test mode
 # TM, TSAE, TEN, TSIDE and TSTEP come from the bank's test controller and, like PD, have no relation
@@ -189,6 +181,6 @@ set_false_path -hold -from [get_ports {PD PGOOD TM TSAE TEN TSIDE TSTEP}]
 # release would cost wake cycles on every wake.
 
 # What check_setup still lists, each on purpose: PD, PGOOD and the test inputs have no input delay
-# and SAE no output delay (the max delays above bound every path through them), the gates of
-# side_latch and ended_latch have no clock (ended_latch is described with the latch pairs), and so
-# side_latch/D counts as unconstrained, though the max delay from DOUT bounds it.
+# and SAE no output delay (the max delays above bound every path through them), the gate of
+# side_latch has no clock, and so side_latch/D counts as unconstrained, though the max delay from
+# DOUT bounds it.

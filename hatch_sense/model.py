@@ -10,7 +10,7 @@ import statistics
 import subprocess
 import sys
 
-from .offset import MAX_STEP_PS, SAE_AT_NS, Bench, bench_environment, core_extracted, deck_text, steps
+from .offset import MAX_STEP_PS, SAE_AT_NS, Bench, bench_environment, core_extracted, deck_text, steps, wake
 from .session import Session, SimulationError, values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -151,8 +151,8 @@ def main():
         found = steps(session, vdd)
         delay, constant, restore = delays(session, vdd, found["plain_mv"])
 
-        # time the sequencer's calibration SAE from CLK's edge in a wake of the nominal column
-        woken = Bench(session, vdd).wake(folder)
+        # time the sequencer's calibration SAE from CLK's edge in a wake of the nominal core
+        woken = wake(session, folder, header, netlist, vdd)
         if woken["cal1_sae"] != 1 or woken["cal1_sae_delay_ns"] <= 0:
             raise SimulationError(f"the nominal wake gave CAL1 {woken['cal1_sae']} SAE pulses")
         sae_delay = woken["cal1_sae_delay_ns"]

@@ -1,4 +1,4 @@
-"""Offset bench: bisection, the sequencer's wake and held-code bisection on one deck"""
+"""Offset bench: bisection, the sequencer's wake and held-code bisection in one session"""
 
 import argparse
 import os
@@ -41,24 +41,18 @@ WAKE_END_NS = RELEASE_NS + 40.0
 WAKE_STEP_PS = 50
 WAKE_SAVED = ("v(clk)", "v(sae)", "v(done)", "v(out)", "v(outb)", "v(ready)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)")
 
-DECK = """\
-* hatch-sense offset bench
+COMMON = """\
 .include {header}
 .include {netlist}
 .include {stdcells}
 .include {sequencer}
 
-* Each decision starts from the last one's resolved latch, from which Newton alone never reached the
-* operating point before gmin stepping took over; going to gmin stepping at once took 12 percent off a
-* sample and changed no offset of seeds 1 to 6 at tt, ss_cold and fs_hot.
-.option noopiter
-
 * supplies
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
-* bit-line inputs, common mode 30 mV below precharge
-Vcm cm 0 {{vdd-0.03}}
+* bit-line inputs through 2 kOhm into 12 fF, about a bit line's
+Vcm cm 0 {common}
 Vdp bls cm 0
 Vdn cm blbs 0
 Rbl bls bl 2k
@@ -66,33 +60,69 @@ Rblb blbs blb 2k
 Cbl bl vss 12f
 Cblb blb vss 12f
 
-* clock, power-down and test inputs through driver resistance
-* The bisections hold the clock and PD still and force SAE and the code through test mode; the
-* calibrating run gives the clock its pulses and PD its release, with test mode off.
-Vclk clks 0 pulse(0 0 {first_edge}n 50p 50p {high}n {period}n)
-Rclk clks clk 200
-Vpd pds 0 pwl(0 0 1n 0)
-Rpd pds pd 200
-Vtm tms 0 {{vdd}}
-Rtm tms tm 200
-Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
-Rsae saes tsae 200
-Vten tens 0 0
-Rten tens ten 200
-Vtside tsides 0 0
-Rtside tsides tside 200
-Vtstep tsteps 0 0
-Rtstep tsteps tstep 200
-Vidle idles 0 0
-Rcs idles cs 200
-Rwe idles we 200
-
-* amplifier core first, so that its mismatch draw does not follow the sequencer's netlist
+* The core is expanded first in both circuits, so a seed draws the same core whatever follows it.
 Xcore bl blb preb eqb sae vf vs out outb vddp vss hs_core
 Xtrim vr1 vr2 trim0 trim1 trim2 trim3 vf vs vdd vss hs_trim
 Xladder vr1 vr2 pd vdd vss hs_ladder
 Xlatch out outb pgood dout done vdd vss hs_olatch
 Xswitch pd vddp pgood vdd vss hs_pswitch
+"""
+
+DECK = """\
+* hatch-sense offset bench, bisection circuit
+""" + COMMON + """
+* Each decision starts from the last one's resolved latch, from which Newton alone never reached the
+* operating point before gmin stepping took over; going to gmin stepping at once took 12 percent off a
+* sample and changed no offset of seeds 1 to 6 at tt, ss_cold and fs_hot.
+.option noopiter
+
+* power switch enabled through the driver resistance of the power-down input
+Vpd pds 0 0
+Rpd pds pd 200
+
+* precharge, equalize and sense enable from drivers on VDDP, as the sequencer's are
+Vpre pres 0 {{vdd}}
+Vsae saes 0 pulse(0 {{vdd}} {sae_at}n 50p 50p 5n 10n)
+Xpre_driver preb pres vddp vss sg13g2_buf_2
+Xeq_driver eqb pres vddp vss sg13g2_buf_2
+Xsae_driver sae saes vddp vss sg13g2_buf_2
+
+* trim code from buffers on VDDP, as the sequencer's outputs are
+Vt0 t0s 0 0
+Vt1 t1s 0 0
+Vt2 t2s 0 0
+Vt3 t3s 0 0
+Xbuf0 trim0 t0s vddp vss sg13g2_buf_1
+Xbuf1 trim1 t1s vddp vss sg13g2_buf_1
+Xbuf2 trim2 t2s vddp vss sg13g2_buf_1
+Xbuf3 trim3 t3s vddp vss sg13g2_buf_1
+
+* the sequencer's inputs, which this circuit leaves out
+Cdout dout vss 10f
+Cdone done vss 10f
+Cpgood pgood vss 5f
+
+* idle state of the output latch
+.nodeset v(dout)=0 v(xlatch.db)={{vdd}} v(xlatch.setb)={{vdd}} v(xlatch.resetb)={{vdd}} v(done)=0
+.end
+"""
+
+WAKE_DECK = """\
+* hatch-sense offset bench, calibrating circuit
+""" + COMMON + """
+* clock, power-down and idle inputs through driver resistance
+Vclk clks 0 pulse(0 {{vdd}} {first_edge}n 50p 50p {high}n {period}n)
+Rclk clks clk 200
+Vpd pds 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
+Rpd pds pd 200
+Vidle idles 0 0
+Rcs idles cs 200
+Rwe idles we 200
+Rtm idles tm 200
+Rtsae idles tsae 200
+Rten idles ten 200
+Rtside idles tside 200
+Rtstep idles tstep 200
 
 * sequencer on VDDP, with the routes that the column estimates
 Xseq clk pd pgood cs we dout done tm tsae ten tside tstep preb eqb sae wen trim0 trim1 trim2 trim3 ready vddp vss hs_seq
@@ -107,25 +137,27 @@ Cready_route ready vss 2.7f
 Cdout dout vss 10f
 Cready ready vss 5f
 
-* idle state in test mode: the output latch holding 0, the switch up, and every sequencer flop and
-* latch in reset, so that Newton starts from the state the bisections take
+* start in power-down, with the output latch holding 0
 .nodeset v(dout)=0 v(xlatch.db)={{vdd}} v(xlatch.setb)={{vdd}} v(xlatch.resetb)={{vdd}} v(done)=0
-.nodeset v(vddp)={{vdd}} v(pgood)={{vdd}} v(preb)={{vdd}} v(eqb)={{vdd}} v(sae)=0 v(wen)=0 v(ready)=0
-.nodeset {sequencer_state}
 .end
 """
 
-# sequencer nets at 0 in test mode, each a flop's or latch's output or a reset
-SEQUENCER_RESET = ("phase_0", "phase_1", "wake_done", "undecided", "cal_arm", "trim_enable", "trim_step", "trim_side",
-                   "ended", "fire_next", "fire", "write_next", "write", "reset_n", "cal_reset_n", "slave_reset_n",
-                   "ended_reset_n", "wake_clock")
+
+def _fill(template, header, netlist, common):
+    return template.format(header=header, netlist=netlist, sequencer=SEQUENCER, common=common,
+                           stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")),
+                           sae_at=SAE_AT_NS, first_edge=FIRST_EDGE_NS, high=PERIOD_NS / 2 - 0.05, period=PERIOD_NS,
+                           release=RELEASE_NS, release_end=RELEASE_NS + 0.05)
 
 
 def deck_text(header, netlist):
-    return DECK.format(header=header, netlist=netlist, sae_at=SAE_AT_NS, sequencer=SEQUENCER,
-                       sequencer_state=" ".join(f"v(xseq.{net})=0" for net in SEQUENCER_RESET),
-                       stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")),
-                       first_edge=FIRST_EDGE_NS, high=PERIOD_NS / 2 - 0.05, period=PERIOD_NS)
+    """The bisection circuit: core, trim, ladder, output latch and power switch, with bench drivers for SAE and the code."""
+    return _fill(DECK, header, netlist, "{vdd-0.03}")
+
+
+def wake_deck_text(header, netlist):
+    """The calibrating circuit: the same blocks in the same order, driven by the synthesised sequencer, woken from PD."""
+    return _fill(WAKE_DECK, header, netlist, "{vdd}")
 
 
 def core_extracted(netlist):
@@ -187,16 +219,13 @@ class Bench:
         session.command("option reltol=1e-4")
 
     def set_code(self, code):
-        """Force a trim code (CODES index) through test mode."""
-        enable, side, step = (0, 0, 0) if code == 0 else (1, (code - 1) // 2, (code - 1) % 2)
-        for name, level in (("vten", enable), ("vtside", side), ("vtstep", step)):
-            self.session.command(f"alter {name} dc = {level * self.vdd}")
+        for bit in range(4):
+            level = self.vdd if code == bit + 1 else 0.0
+            self.session.command(f"alter vt{bit} dc = {level}")
 
-    def apply(self, differential_mv, equalized=False):
-        """Bit-line sources for the next run: a differential about the read's common mode, or none at VDD."""
+    def apply(self, differential_mv):
+        """Bit-line sources for the next run: a differential about the read's common mode."""
         half = differential_mv * 5e-4
-        common = self.vdd if equalized else self.vdd - 0.03
-        self.session.command(f"alter vcm dc = {common}")
         self.session.command(f"alter vdp dc = {half}")
         self.session.command(f"alter vdn dc = {half}")
 
@@ -218,37 +247,40 @@ class Bench:
         """Input-referred offset in mV: BL minus BLB must exceed it to read 1."""
         return search(self._bisection_decision, RANGES_MV, resolution)
 
-    def wake(self, folder):
-        """Wake from PD at 200 MHz with test mode off, so that the sequencer takes both decisions and leaves its code."""
-        session, vdd = self.session, self.vdd
-        self.apply(0.0, equalized=True)
-        session.command("alter vtm dc = 0")
-        session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE_NS}n 50p 50p {PERIOD_NS / 2 - 0.05}n {PERIOD_NS}n ]")
-        session.command(f"alter @vpd[pwl] = [ 0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.05}n 0 ]")
-        session.command("save " + " ".join(WAKE_SAVED))
-        session.command(f"tran 10p {WAKE_END_NS}n 0 {WAKE_STEP_PS}p")
-        table_path = pathlib.Path(folder) / "wake.txt"
-        session.command("set wr_singlescale")
-        session.command("set wr_vecnames")
-        session.command(f"wrdata {table_path} " + " ".join(WAKE_SAVED))
+def wake(session, folder, header, netlist, vdd):
+    """Wake the calibrating circuit from PD at 200 MHz in this session, then return to the bisection circuit.
 
-        # back to the bisections' still clock, PD low and test mode
-        session.command(f"alter @vclk[pulse] = [ 0 0 {FIRST_EDGE_NS}n 50p 50p {PERIOD_NS / 2 - 0.05}n {PERIOD_NS}n ]")
-        session.command("alter @vpd[pwl] = [ 0 0 1n 0 ]")
-        session.command(f"alter vtm dc = {vdd}")
-        session.command("save v(out) v(outb) v(vr1) v(vr2) v(sae) v(done)")
-        try:
-            return wake_decisions(read_table(table_path, ("time",) + WAKE_SAVED), vdd)
-        except WaveError as error:
-            raise SimulationError(f"calibrating run: {error}") from None
+    Each circuit draws its mismatch afresh from the header's seed as it is loaded, and both expand the core
+    first, so the sequencer decides on the same core that the bisections measure.
+    """
+    deck = pathlib.Path(folder) / "offset_wake.sp"
+    deck.write_text(wake_deck_text(header, netlist))
+    session.command(f"source {deck}")
+    session.command("save " + " ".join(WAKE_SAVED))
+    session.command(f"tran 10p {WAKE_END_NS}n 0 {WAKE_STEP_PS}p")
+    table_path = pathlib.Path(folder) / "wake.txt"
+    session.command("set wr_singlescale")
+    session.command("set wr_vecnames")
+    session.command(f"wrdata {table_path} " + " ".join(WAKE_SAVED))
+
+    # drop the calibrating circuit, which leaves the bisection circuit current again
+    session.command("remcirc")
+    current = [line for line in session.command("setcirc") if line.startswith("Current")]
+    if not current or DECK.splitlines()[0] not in current[0]:
+        raise SimulationError(f"the bisection circuit is not current after the wake ({current})")
+    session.command("save v(out) v(outb) v(vr1) v(vr2) v(sae) v(done)")
+    try:
+        return wake_decisions(read_table(table_path, ("time",) + WAKE_SAVED), vdd)
+    except WaveError as error:
+        raise SimulationError(f"calibrating run: {error}") from None
 
 
-def measure(session, vdd, folder, repeat=False):
+def measure(session, vdd, folder, header, netlist, repeat=False):
     bench = Bench(session, vdd)
     bench.set_code(0)
     uncal = bench.offset()
     results = {"uncal_mv": uncal}
-    woken = bench.wake(folder)
+    woken = wake(session, folder, header, netlist, vdd)
     code = woken["code"]
     print(f"offset: READY {woken['ready_ns']:.2f} ns; CAL1 {woken['cal1_sae']} SAE, decision {woken['cal1']:+d} "
           f"{woken['cal1_done_ns']:.2f} ns after its edge; CAL2 {woken['cal2_sae']} SAE, decision {woken['cal2']:+d} "
@@ -317,7 +349,7 @@ def main():
             bench.set_code(0)
             results = {"uncal_mv": bench.offset(), "trim_code": 0}
         else:
-            results = measure(session, vdd, folder, arguments.repeat)
+            results = measure(session, vdd, folder, header, netlist, arguments.repeat)
     except SimulationError as error:
         sys.exit(f"offset: {error}")
     print(f"offset: trim code {CODES[results['trim_code']]}")

@@ -31,7 +31,6 @@ module hs_seq (
 
     logic reset_n;
     logic cal_reset_n;
-    logic ended_reset_n;
     logic slave_reset_n;
     logic wake_clock;
 
@@ -46,7 +45,6 @@ module hs_seq (
     logic trim_side;
     logic trim_step;
 
-    logic ended;
     logic fire_next;
     logic write_next;
     logic fire;
@@ -159,26 +157,14 @@ module hs_seq (
             trim_step <= 1'b1;
     end
 
-    // decision record
-    // DONE sets it in the low phase and the high phase clears it. A read's
-    // DONE is low again long before the falling edge. A calibration DONE can
-    // still be high there and set it, which only clears the access latches
-    // that hold 0 through the wake.
-    assign ended_reset_n = reset_n & ~CLK;
-
-    sg13g2_dlhrq_1 ended_latch (
-        .Q      (ended),
-        .D      (1'b1),
-        .GATE   (DONE),
-        .RESET_B(ended_reset_n)
-    );
-
     // access cycle latches
     // Each access flop is split into its two latches so that a decision can
-    // clear the second one. That latch is transparent in the high phase, so a
-    // decision that holds DONE past the rising edge never stops the next
-    // access from loading, and a cleared latch reopens without a glitch.
-    assign slave_reset_n = reset_n & ~(ended & ~CLK);
+    // clear the second one while it is closed in the low phase. It stays
+    // cleared once DONE falls, and the high phase, when it is transparent,
+    // masks DONE, so a decision that holds DONE past the rising edge never
+    // stops the next access from loading, and a cleared latch reopens to its
+    // master's value without a glitch.
+    assign slave_reset_n = reset_n & ~(DONE & ~CLK);
 
     sg13g2_dllrq_1 fire_master (
         .Q      (fire_next),

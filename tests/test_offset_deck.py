@@ -36,16 +36,32 @@ def bench_elements(text):
 
 
 def test_offset_deck_defines_no_cell():
-    text = offset.deck_text("header.spice", "cells.spice")
-    print(f"offset deck: {len(text.splitlines())} lines")
-    assert ".subckt" not in text.lower()
-    assert ".include cells.spice" in text
+    for text in (offset.deck_text("header.spice", "cells.spice"), offset.wake_deck_text("header.spice", "cells.spice")):
+        print(f"offset deck: {len(text.splitlines())} lines")
+        assert ".subckt" not in text.lower()
+        assert ".include cells.spice" in text
 
 
-@pytest.mark.parametrize("deck", ["offset", "sa_delay"])
+def instances(text):
+    return [line.split()[0].lower() for line in text.splitlines() if line.lower().startswith("x")]
+
+
+def test_both_circuits_expand_the_core_first():
+    """The mismatch draw follows the expansion order, so the core must come first in both circuits."""
+    bisection = instances(offset.deck_text("header.spice", "cells.spice"))
+    calibrating = instances(offset.wake_deck_text("header.spice", "cells.spice"))
+    print(f"bisection circuit: {bisection}\ncalibrating circuit: {calibrating}")
+    assert bisection[0] == calibrating[0] == "xcore"
+    assert bisection[:5] == calibrating[:5]
+    assert "xseq" in calibrating and "xseq" not in bisection
+
+
+@pytest.mark.parametrize("deck", ["offset", "offset_wake", "sa_delay"])
 def test_no_bench_element_on_inner_nodes(deck):
     if deck == "offset":
         text = offset.deck_text("header.spice", "cells.spice")
+    elif deck == "offset_wake":
+        text = offset.wake_deck_text("header.spice", "cells.spice")
     else:
         text = (ROOT / "benches/sa_delay.sp").read_text()
     elements = bench_elements(text)

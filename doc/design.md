@@ -32,7 +32,7 @@ M and N are set by the ladder's VR1 and VR2 drops and the trim slope k of the am
 
 The rising CLK edge releases the bit lines (PREB and EQB high), and the row decoder pulses the word line from 0.8 ns after the edge. PREB and EQB rise up to 0.55 ns after the edge (ss_cold), and a word line that overlaps the precharge loses most of a short read's differential. SAE rises on the falling edge, the amplifier resolves, and the output latch sets DOUT and raises DONE. DONE ends SAE and starts the precharge of the bit lines and of the amplifier's latch nodes, which settle before the next rising edge. A write uses the same phases with WEN high.
 
-Each access flip-flop (fire and write) is built as its two latches. DONE sets the latch `ended` in the low phase, and `ended` clears the second latch of each pair, which ends the access. The high phase clears `ended`, and the second latch is transparent then, so a decision slow enough to hold DONE past the rising edge never stops the next access from loading. That access releases its bit lines once DONE has fallen, since the drivers take DONE directly, and senses at its own falling edge. SAE ends at the rising edge whether or not the amplifier has decided.
+Each access flip-flop (fire and write) is built as its two latches. DONE clears the second latch of each pair in the low phase, while it is closed, which ends the access, and the latch holds 0 after DONE falls. CLK masks DONE in the high phase, when the second latch is transparent, so a decision slow enough to hold DONE past the rising edge never stops the next access from loading. That access releases its bit lines once DONE has fallen, since the drivers take DONE directly, and senses at its own falling edge. SAE ends at the rising edge whether or not the amplifier has decided.
 
 The output latch's detectors (SETB and RESETB) fall only when OUT and OUTB differ by an NMOS threshold, so the amplifier's common-mode dip and a metastable amplifier leave DOUT and DONE alone.
 

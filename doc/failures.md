@@ -75,7 +75,7 @@ Starting the sequencer in WAIT instead of its RESET phase would save a whole cyc
 - A latch armed in the low phase now raises the calibration SAE through one gate after CLK rises (0.39 ns at ss_cold), and a separate flag set at the rising edge and cleared by DONE records the decision. CAL1 and CAL2 then decided 1.35 to 1.76 ns after their edges at ss_cold. But step N was taken at CAL2's falling edge, and DOUT settled after DONE: seed 2 at ss_cold (CAL2's DONE 1.76 ns after its edge) kept M where CAL2's decision had flipped.
 - Step N is now taken at the rising edge that ends CAL2, half a cycle after the window, when DOUT has settled. The code is still enabled at CAL1's falling edge, so VF and VS settle in the low phase before CAL2 senses.
 
-For accesses, each access flip-flop is split into its two latches. A latch set by DONE in the low phase clears the second latch of each pair, and the high phase clears it again while the second latch is transparent, so DONE no longer holds any flip-flop in reset across a rising edge.
+For accesses, each access flip-flop is split into its two latches, and DONE clears the second latch of each pair only in the low phase, while it is closed. CLK masks DONE in the high phase, when that latch is transparent, so DONE no longer holds any flip-flop in reset across a rising edge. A first version recorded the decision in a latch set by DONE and cleared by the high phase, which the masked reset makes unnecessary.
 
 ## Sequencer layout
 
