@@ -3,7 +3,7 @@
 import pytest
 
 from hatch_sense.bisect import OutOfRange, Undecided, bisect, decision, search
-from hatch_sense.session import SimulationError
+from hatch_sense.session import SimulationError, errors
 
 
 def comparator(offset_mv):
@@ -81,3 +81,12 @@ def test_garbled_log_fails(lines):
 def test_unresolved_is_undecided():
     with pytest.raises(Undecided):
         decision(["out_end = 0.70", "outb_end = 0.55"], 1.2)
+
+
+def test_failed_measure_is_an_error():
+    """ngspice 45 prints a measure whose condition never came as 'meas ... failed!' and keeps the old value."""
+    lines = ["meas tran sense when v(xcol.sae)=0.1080 rise=1 from=3.000n to=8.000n failed!", "sense = 2.5e-09"]
+    found = errors(lines)
+    print(f"errors found: {found}")
+    assert found == [lines[0]]
+    assert errors(["measure ok", "sense = 2.5e-09"]) == []

@@ -108,7 +108,7 @@ CAL1 decides the side, and CAL2 keeps M or changes it for N on the same side. Ex
 
 ## Offset
 
-Offsets are bisected on the offset bench to 0.2 mV for 40 fixed seeds at every corner, before and after the wake's calibration, with the extracted core and the column's trim path, ladder, output latch and power switch.
+Offsets are bisected on the offset bench to 0.2 mV for 40 fixed seeds at every corner, before and after the calibration, with the extracted core and the column's trim path, ladder, output latch and power switch. The code comes from the synthesised sequencer, which wakes the same core from PD at 200 MHz in the same ngspice session and takes both decisions with its own timing at the corner.
 
 | Corner | Uncalibrated sigma | Calibrated sigma (limit 8 mV) | Ratio | Model, calibrated sigma | Step M (VF, VS) | Step N (VF, VS) | Trim slope |
 |---|---|---|---|---|---|---|---|

@@ -46,7 +46,7 @@ PGOOD releases the reset with no synchroniser. A release inside the recovery win
 
 ## Test mode
 
-TM high holds the sequencer in reset, releases PREB and EQB so that a tester can set the bit lines, gives SAE to TSAE, and takes the trim code from TEN (enable), TSIDE (0 lowers VF, 1 lowers VS) and TSTEP (0 selects VR1 for step M, 1 selects VR2 for step N). The offset bench uses it to force SAE and each code on the same deck in which the sequencer wakes and calibrates. Leaving test mode releases the reset, and the sequencer runs WAIT, CAL1 and CAL2 again.
+TM high holds the sequencer in reset, releases PREB and EQB so that a tester can set the bit lines, gives SAE to TSAE, and takes the trim code from TEN (enable), TSIDE (0 lowers VF, 1 lowers VS) and TSTEP (0 selects VR1 for step M, 1 selects VR2 for step N). A tester can use it to measure the amplifier's offset at each code, or to load a code of its own; the logic bench checks every forced code. Leaving test mode releases the reset, and the sequencer runs WAIT, CAL1 and CAL2 again.
 
 ## Wire-load estimates
 

@@ -138,7 +138,7 @@ pytest ran beside the sign-off at the same priority, and took cores from the off
 
 **Whole-column decks lost their operating point with the access latches.** With the sequencer's access flip-flops split into latches and the test-mode inputs tied low, the column and wake decks at ss_cold found no operating point (dynamic gmin, true gmin and source stepping all failed, `signoff sim` column and wake at ss_cold). Test mode is now held from the start until PD has risen, so every flip-flop and latch of the sequencer is in reset at the operating point and passes from that reset to PD's with no release between, and the decks give the bit cells and the output latch their idle state by `.nodeset`. Both decks then converged at ss_cold by dynamic gmin stepping, and read with 0 bit errors (column) and woke in 39.88 ns (wake, the version whose calibration SAE still came from cal_fire).
 
-**The offset bench cost 14 times as much CPU a sample.** With the synthesised sequencer in the offset deck, a sample took 101 s of CPU at ss_cold instead of 7.4 s (the bench of 00631e0, two samples at ss_cold, 14.8 s). Each decision took 3.7 to 5 s instead of about 0.3 s, of which the operating point took 2.1 to 2.5 s: Newton's first try failed every time, from the last decision's end or with the latch restored before the run ended, and with a nodeset of all 315 sequencer nodes from a converged operating point, so gmin stepping ran each time. KLU and a looser reltol did not help either. The wake itself takes about 30 s. The bench keeps gmin stepping from the start, as before.
+**The offset bench cost 14 times as much CPU a sample.** With the synthesised sequencer in the offset deck and the bisections forcing SAE and the code through its test mode, a sample took 101 to 111 s of CPU at ss_cold instead of 7.4 s (the bench of 00631e0, two samples at ss_cold, 14.8 s). The sequencer's 608 transistors outnumber the rest of the deck four to one, and each decision took 3.7 to 5 s instead of about 0.3 s, of which the operating point took 2.1 to 2.5 s: Newton's first try failed from the last decision's end and with the latch restored before the run ended, so gmin stepping ran each time. A nodeset of the 421 nodes outside the core, taken from a converged operating point, let Newton converge, but the operating point still took 1.5 s. KLU, a looser reltol, a larger gmin factor and fewer gmin steps did not help. With 200 samples, the model bench's 40 seeds at five corners and the fault that reruns it, the sign-off alone came to about 880 core-minutes, which 8 cores cannot run inside CI's 120 minutes. The bisections now run on a circuit with bench drivers for SAE, PREB, EQB and the code, as before, and the wake runs on a second circuit with the sequencer, loaded into the same ngspice session. ngspice draws each circuit's mismatch afresh from the header's seed as it loads it, and both circuits expand the core first, so the sequencer decides on the core that the bisections measure: seed 5 at ss_cold bisected to -3.3 mV on the first circuit and -3.1 mV on the second, one 0.2 mV bracket apart, alone or loaded after the first. A whole uncalibrated bisection then took 3.3 s instead of 39.7 s, and a sample 22 s (four samples at ss_cold, 90.7 s of CPU), most of it the wake.
 
 ## Wire-load estimates
 
