@@ -102,7 +102,7 @@ test: build example
 	mkdir -p build/test-logs
 	(signoff run $(CONFIG); echo $$? > build/test-logs/signoff.status) & \
 	nice -n 19 $(PYTHON) -m pytest -q -n auto tests; echo $$? > build/test-logs/pytest.status; wait
-	cat build/tests/planted_offset/*.txt
+	cat build/tests/planted_offset/*.txt build/tests/planted_wake/*.txt build/tests/slow_reads/*.txt
 	signoff run signoff/hs_core.toml
 	@echo "pytest exit $$(cat build/test-logs/pytest.status), signoff run $(CONFIG) exit $$(cat build/test-logs/signoff.status)"
 	test "$$(cat build/test-logs/pytest.status)" = 0 && test "$$(cat build/test-logs/signoff.status)" = 0

@@ -36,9 +36,10 @@ Rwe wes we 200
 Vdin dins 0 pwl(0 0 49n 0 49.05n 1.2 59n 1.2 59.05n 0)
 Rdin dins din 200
 
-* test mode off
+* test mode from the start until PD has risen, so the sequencer starts in reset; off after that
+Vtm tms 0 pwl(0 1.2 1.3n 1.2 1.35n 0)
+Rtm tms tm 200
 Vtest tests 0 0
-Rtm tests tm 200
 Rtsae tests tsae 200
 Rten tests ten 200
 Rtside tests tside 200
@@ -74,9 +75,25 @@ Cready ready vss 5f
 * the tolerances that the column is signed off with
 .option method=gear trtol=3 rshunt=1e13 vntol=1e-5
 
-* Newton's first try at the operating point leaves a state from which neither gmin nor source
-* stepping converges; stepping gmin from the start does
-.option noopiter
+* idle state of the bistables: every cell holding 0, the output latch holding 0 with DONE low
+.nodeset v(xcol.xanalog.xarray.xc0.q)=0 v(xcol.xanalog.xarray.xc0.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc1.q)=0 v(xcol.xanalog.xarray.xc1.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc2.q)=0 v(xcol.xanalog.xarray.xc2.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc3.q)=0 v(xcol.xanalog.xarray.xc3.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc4.q)=0 v(xcol.xanalog.xarray.xc4.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc5.q)=0 v(xcol.xanalog.xarray.xc5.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc6.q)=0 v(xcol.xanalog.xarray.xc6.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc7.q)=0 v(xcol.xanalog.xarray.xc7.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc8.q)=0 v(xcol.xanalog.xarray.xc8.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc9.q)=0 v(xcol.xanalog.xarray.xc9.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc10.q)=0 v(xcol.xanalog.xarray.xc10.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc11.q)=0 v(xcol.xanalog.xarray.xc11.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc12.q)=0 v(xcol.xanalog.xarray.xc12.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc13.q)=0 v(xcol.xanalog.xarray.xc13.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc14.q)=0 v(xcol.xanalog.xarray.xc14.qb)=1.2
+.nodeset v(xcol.xanalog.xarray.xc15.q)=0 v(xcol.xanalog.xarray.xc15.qb)=1.2
+.nodeset v(dout)=0 v(xcol.xanalog.xlatch.db)=1.2 v(xcol.xanalog.xlatch.setb)=1.2 v(xcol.xanalog.xlatch.resetb)=1.2 v(xcol.done)=0
+.nodeset v(xcol.pgood)=1.2 v(vddp)=1.2
 
 .tran 100p 70n
 .meas tran ready_ns when v(ready)=0.6 rise=1
