@@ -202,19 +202,12 @@ module hs_logic_bench;
         return found;
     endfunction
 
-    function automatic integer count_at(input integer kind, input integer ps);
+    // events of a kind logged from first_ps to last_ps
+    function automatic integer count_between(input integer kind, input integer first_ps, input integer last_ps);
         integer i, found;
         found = 0;
         for (i = 0; i < log_count && i < LOG_SIZE; i++)
-            if (log_kind[i] == kind && log_ps[i] == ps) found++;
-        return found;
-    endfunction
-
-    function automatic integer count_from(input integer kind, input integer ps);
-        integer i, found;
-        found = 0;
-        for (i = 0; i < log_count && i < LOG_SIZE; i++)
-            if (log_kind[i] == kind && log_ps[i] >= ps) found++;
+            if (log_kind[i] == kind && log_ps[i] >= first_ps && log_ps[i] <= last_ps) found++;
         return found;
     endfunction
 
@@ -447,9 +440,9 @@ module hs_logic_bench;
         seen = counted[0] ? large_step_of(code) : CLEAR;
         sensed = $rtoi(first_value(SAE_CODE, capture + 2));
         check(first_value(SAE_CODE, capture + 2) == seen, $sformatf("CAL2 senses with code %b, %b expected", sensed, seen));
-        check((count_at(CODE_CHANGE, edge_ps(capture + 1) + HALF_PS) > 0) == counted[0],
+        check((count_between(CODE_CHANGE, edge_ps(capture + 1) + HALF_PS, edge_ps(capture + 1) + HALF_PS) > 0) == counted[0],
               $sformatf("code %s at the falling edge of CAL1", pick(counted[0], "set", "unchanged")));
-        check((count_at(CODE_CHANGE, edge_ps(capture + 3)) > 0) == (code == F_N || code == S_N),
+        check((count_between(CODE_CHANGE, edge_ps(capture + 3), edge_ps(capture + 3)) > 0) == (code == F_N || code == S_N),
               $sformatf("step %s at the edge that ends CAL2", pick(code == F_N || code == S_N, "taken", "unchanged")));
         stray = 0;
         for (i = 0; i < log_count && i < LOG_SIZE; i++)
@@ -617,7 +610,7 @@ module hs_logic_bench;
         fall_ps = first_ps(DONE_FALL, next);
         check(count(SAE_RISE, cycle, cycle) == 1 && count(DONE_RISE, cycle, cycle) == 1 && count(DONE_FALL, cycle, cycle) == 0,
               "slow read: one SAE and DONE still high at the end of its cycle");
-        check(rise_ps > edge_ps(cycle) + HALF_PS && count_at(DONE_AT_EDGE, edge_ps(next)) == 1,
+        check(rise_ps > edge_ps(cycle) + HALF_PS && count_between(DONE_AT_EDGE, edge_ps(next), edge_ps(next)) == 1,
               "slow read: DONE rose in its low phase and was high at the next edge");
         check(first_value(DONE_RISE, cycle) == data, $sformatf("slow read: DOUT %b", data));
 
@@ -865,7 +858,7 @@ module hs_logic_bench;
             check(READY === 1'b0 && trim === code && PREB === 1'b1 && EQB === 1'b1 && WEN === 1'b0 && DONE === 1'b0,
                   "test mode holds the code and the released bit lines");
         end
-        check(count_from(SAE_RISE, entered) == pulses && count_from(READY_RISE, entered) == 0,
+        check(count_between(SAE_RISE, entered, now_ps()) == pulses && count_between(READY_RISE, entered, now_ps()) == 0,
               "in test mode SAE comes only from TSAE and READY stays low");
 
         // leave in the high phase with a code still forced, which the new wake must not keep
