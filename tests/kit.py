@@ -15,14 +15,23 @@ OFFSET_CELLS = ("hs_core", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
 COLUMN_CELLS = ("hs_bitcell", "hs_core", "hs_wdrv", "hs_trim", "hs_ladder", "hs_olatch", "hs_pswitch")
 # the simulator options that the sign-off configuration gives every deck
 SIGNOFF_OPTIONS = tomllib.loads((ROOT / "signoff/hatch_sense.toml").read_text())["spice"]["options"]
+CORNERS = {entry["name"]: entry for entry in tomllib.loads((ROOT / "signoff/hatch_sense.limits.toml").read_text())["corner"]}
 
 
-def header(folder, seed=None, process="tt", vdd=1.2, temp=27, options="method=gear reltol=1e-4"):
+def corner(name):
+    """header() arguments for one of the sign-off's corners; an unknown name raises KeyError."""
+    entry = CORNERS[name]
+    return {"process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"], "res": entry.get("res", "typ"),
+            "cap": entry.get("cap", "typ"), "vdda": entry.get("params", {}).get("vdda", entry["vdd"])}
+
+
+def header(folder, seed=None, process="tt", vdd=1.2, temp=27, options="method=gear reltol=1e-4", res="typ", cap="typ",
+           vdda=None):
     """Model lines for one corner; a seed loads the mismatch sections and draws that sample."""
     end = "_mismatch" if seed else ""
-    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}", f".lib {MODELS}/cornerRES.lib res_typ{end}",
-             f".lib {MODELS}/cornerCAP.lib cap_typ{end}", f".option seed={seed or 1} {options}",
-             f".temp {temp}", f".param vdd={vdd}", f".param vdda={vdd}"]
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}", f".lib {MODELS}/cornerRES.lib res_{res}{end}",
+             f".lib {MODELS}/cornerCAP.lib cap_{cap}{end}", f".option seed={seed or 1} {options}",
+             f".temp {temp}", f".param vdd={vdd}", f".param vdda={vdd if vdda is None else vdda}"]
     path = pathlib.Path(folder) / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     (pathlib.Path(folder) / ".spiceinit").write_text(

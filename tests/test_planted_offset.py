@@ -8,10 +8,11 @@ import sys
 
 import pytest
 
-from kit import COLUMN_CELLS, ROOT, STDCELLS, header, netlist
+from kit import COLUMN_CELLS, ROOT, STDCELLS, corner, header, netlist
 
 # Widening one offset-setting device of hs_sa plants a known offset: XMN1 and XMN2 give the two signs,
 # and the three widths put it below N, between N and M, and above M on the steps bench at tt.
+CORNER = "tt"
 CASES = {"below_n": 1.02, "between": 1.055, "above_m": 1.13}
 TOLERANCE_MV = 1.0
 MISSES = {}
@@ -33,11 +34,11 @@ def figures(text):
     return {name.lower(): float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
 
 
-def offset_bench(folder, *options):
-    """The offset command bench, run on the planted cells as signoff runs it, with no mismatch."""
+def offset_bench(folder, *options, at=CORNER):
+    """The offset command bench, run on the planted cells as signoff runs it at one corner, with no mismatch."""
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
-                                "SIGNOFF_NETLIST": str(folder / "column_cells.spice"), "SIGNOFF_VDD": "1.2",
-                                "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(folder), "PYTHONPATH": str(ROOT)}
+                                "SIGNOFF_NETLIST": str(folder / "column_cells.spice"), "SIGNOFF_VDD": str(corner(at)["vdd"]),
+                                "SIGNOFF_CORNER": at, "SPICE_USERINIT_DIR": str(folder), "PYTHONPATH": str(ROOT)}
     done = subprocess.run([sys.executable, "-m", "hatch_sense.offset", *options], cwd=folder, env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -47,7 +48,7 @@ def offset_bench(folder, *options):
 @pytest.mark.parametrize("case", list(CASES))
 @pytest.mark.parametrize("device", ["XMN1", "XMN2"])
 def test_planted_offset_in_column(tmp_path, device, case):
-    header(tmp_path)
+    header(tmp_path, **corner(CORNER))
     planted(tmp_path, device, CASES[case])
 
     # offset, steps and calibration on the offset bench
@@ -61,7 +62,8 @@ def test_planted_offset_in_column(tmp_path, device, case):
     assert band[case], f"the planted offset {before:+.2f} mV does not lie {case.replace('_', ' ')}"
 
     # wake the column, then search the residual offset with the code held
-    done = subprocess.run([sys.executable, str(ROOT / "tests/planted_column.py"), str(tmp_path), str(STDCELLS)],
+    done = subprocess.run([sys.executable, str(ROOT / "tests/planted_column.py"), str(tmp_path), str(STDCELLS),
+                           "--corner", CORNER],
                           cwd=tmp_path, env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     print(done.stdout[-3000:], done.stderr[-2000:])
