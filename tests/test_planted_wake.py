@@ -24,8 +24,6 @@ CASES = [("XMN1", 1.003), ("XMN1", 1.008), ("XMN1", 1.015), ("XMN1", 1.025), ("X
 MISSES = {}
 # A CAL1 decision that DONE shows before CLK falls must enable the code for CAL2.
 COUNTED = ("XMN1", 1.05)
-COUNTED_MISS = ("at ss_cold CAL1's DONE rose 2.00 ns after the edge, 0.50 ns before CLK fell, and the code "
-                "stayed clear through CAL2 (+2.70 mV planted)")
 NAMES = {0: "TRIM0", 1: "TRIM1", 2: "TRIM2", 3: "TRIM3"}
 
 
@@ -84,7 +82,7 @@ def test_planted_wake(tmp_path, device, scale):
     assert code in ([], [1], [3]), f"the wake left {code_name(code)}"
 
 
-@pytest.mark.parametrize("device,scale", listed([COUNTED], {COUNTED: COUNTED_MISS}))
+@pytest.mark.parametrize("device,scale", [COUNTED])
 def test_decided_cal1_enables_the_code(tmp_path, device, scale):
     _, found = wake(tmp_path, device, scale)
     first = found["cal1"]
