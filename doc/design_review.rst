@@ -177,5 +177,5 @@ The brief met every row at every corner with the core simulated from its extract
      - At ss_cold the sequencer skipped CAL2 for small offsets and kept M. CAL1 sensed in the low phase, and for offsets of 0.3 to 1.4 mV its DONE rose 1.0 to 1.14 ns after SAE and fell about 0.9 ns later. DONE held cal_fire in reset until 70 to 190 ps before the edge that starts CAL2, so cal_fire missed that edge, CAL2 never sensed, and the wake left TRIM0 or TRIM2 (M = 6.1 mV), a residual of -4.7 to -5.8 mV. The offset rows could not see it, since the offset bench took both decisions on its own clock with CAL2 always run, and neither could the model's zero-delay sequencer. A slow read held the access flip-flops in reset across the next edge in the same way, and the next access got no SAE.
      - high
      - Calibration decisions are taken in the high phase: a latch armed in the low phase raises SAE one gate after CLK rises, and SAE ends by the falling edge, so DONE falls at most the restore time (0.90 ns at ss_cold) after that edge. A decision flag set at the rising edge and cleared by DONE is read at CAL1's falling edge (code enable) and at the edge that ends CAL2 (step N), and a decision that has not cleared it by then is not counted: CAL1 leaves the code clear, CAL2 keeps M, and CAL2 always senses. Each access flip-flop is split into its two latches, and DONE clears the second one only in the low phase, while it is closed; CLK masks DONE in the high phase, when it is transparent, so DONE holds no flip-flop in reset across a rising edge and a slow read never drops the next access. The offset bench now takes each seed's code from the synthesised sequencer, woken from PD at 200 MHz in the same ngspice session as the bisections, on a second circuit that expands the same core first and so draws the same devices; the bisections keep bench drivers for SAE and the code, because with the sequencer's transistors in every decision the sign-off no longer fitted CI's time (doc/failures.md). The sequencer also has a test mode that forces SAE and the code. The model receives SAE as late after CLK's edge as the sequencer raises it at its corner, and own rows compare its calibrated sigma with the transistors' at every corner. The attempts are in doc/failures.md.
-     - Offset rows calibrated by the sequencer (``signoff run signoff/hatch_sense.toml`` in ``.ci/run``); ``tests/test_planted_wake_slow.py`` (planted offsets of both signs near 0.3, 0.8, 1.5 and 3 mV at ss_cold, each taking both decisions and leaving N or no code); ``tests/test_slow_reads.py`` (back-to-back reads at ss_cold within about 1 mV of the offset, each with its SAE); the logic bench's late CAL1, late CAL2 and slow-read cases at the model's ss_cold timing (row logic_bench); the flow's recovery check of DONE's latest fall against the decision flag's reset (row flow_setup_slack); rows model_agreement_CORNER_mv.
+     - Offset rows calibrated by the sequencer (``signoff run signoff/hatch_sense.toml`` in ``.ci/run``); ``tests/test_planted_wake.py`` (planted offsets of both signs from 0.1 to 2.7 mV at ss_cold, the four cases above among them, each taking both decisions and leaving N or no code); ``tests/test_slow_reads.py`` (back-to-back reads at ss_cold within about 1 mV of the offset, each with its SAE); the logic bench's late CAL1, late CAL2 and slow-read cases at the model's ss_cold timing (row logic_bench); the flow's recovery check of DONE's latest fall against the decision flag's reset (row flow_setup_slack); rows model_agreement_CORNER_mv.
 

@@ -91,6 +91,8 @@ For accesses, each access flip-flop is split into its two latches, and DONE clea
 
 **OpenSTA inferred no gating check on the SAE gate**, even with gated-clock checks on, so fire and cal_fire are bounded to SAE by a max delay instead.
 
+**SAE's new logic missed its bounds at the slow corner.** With the calibration sense in the high phase and the access sense in the low phase, the first SAE gate took three levels after CLK (0.566 ns against 0.5 ns), and DONE reached PREB through a test-mode gate and the driver (0.52 ns against 0.5 ns). One mux on CLK now selects between the two sense terms, and DONE enters the PREB and EQB drivers directly again, with test mode on their other inputs. DONE's rise then reached SAE through its sense term and the mux in 0.51 ns, and that bound is now 0.55 ns: a later SAE fall only lengthens DONE's high time after a decision that came before the window's end, and DONE's latest fall, which the recovery check uses, is set by the window's end. The routed block then met every bound at both corners (setup 0.000 ns, a latch borrowing, hold 0.078 ns, DONE to the decision flag's recovery 0.71 ns at the slow corner).
+
 **A max delay to an output counted the port's output delay.** DONE to PREB first had a required time of -3 ns, so its bound is written as the 4.0 ns output delay plus 0.5 ns. The side latch's Q is not a valid start point for a max delay (STA-1554), so that bound starts at its GATE.
 
 ## Benches
