@@ -65,14 +65,16 @@ Rwe wes we 200
 Vdin dins 0 pwl(0.000000e+00 0 4.400000e-08 0 4.405000e-08 {vdd} 4.900000e-08 {vdd} 4.905000e-08 0 5.400000e-08 0 5.405000e-08 {vdd} 5.900000e-08 {vdd} 5.905000e-08 0 6.400000e-08 0 6.405000e-08 {vdd} 6.900000e-08 {vdd} 6.905000e-08 0 7.400000e-08 0 7.405000e-08 {vdd} 7.900000e-08 {vdd} 7.905000e-08 0 8.400000e-08 0 8.405000e-08 {vdd} 8.900000e-08 {vdd} 8.905000e-08 0 9.400000e-08 0 9.405000e-08 {vdd} 9.900000e-08 {vdd} 9.905000e-08 0 1.040000e-07 0 1.040500e-07 {vdd} 1.090000e-07 {vdd} 1.090500e-07 0 1.140000e-07 0 1.140500e-07 {vdd} 2.040000e-07 {vdd} 2.040500e-07 0 2.090000e-07 0 2.090500e-07 {vdd} 2.140000e-07 {vdd} 2.140500e-07 0 2.190000e-07 0 2.190500e-07 {vdd} 2.240000e-07 {vdd} 2.240500e-07 0 2.290000e-07 0 2.290500e-07 {vdd} 2.340000e-07 {vdd} 2.340500e-07 0 2.390000e-07 0 2.390500e-07 {vdd} 2.440000e-07 {vdd} 2.440500e-07 0 2.490000e-07 0 2.490500e-07 {vdd} 2.540000e-07 {vdd} 2.540500e-07 0 2.590000e-07 0 2.590500e-07 {vdd} 2.640000e-07 {vdd} 2.640500e-07 0 2.690000e-07 0 2.690500e-07 {vdd} 2.740000e-07 {vdd} 2.740500e-07 0)
 Rdin dins din 200
 
-* test mode from the bank's test controller, held until PD has risen
-Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
-Rtm tms tm 200
+* the other test inputs off
 Vtest tests 0 0
 Rtsae tests tsae 200
 Rten tests ten 200
 Rtside tests tside 200
 Rtstep tests tstep 200
+
+* test mode from the bank's test controller, held until PD has risen
+Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
+Rtm tms tm 200
 
 * word lines
 Vwl0 wls0 0 pwl(0.000000e+00 0 4.130000e-08 0 4.135000e-08 {vdda} {4.135000e-08+1.6e-9} {vdda} {4.140000e-08+1.6e-9} 0 1.213000e-07 0 1.213500e-07 {vdda} {1.213500e-07+wr0} {vdda} {1.214000e-07+wr0} 0 2.013000e-07 0 2.013500e-07 {vdda} {2.013500e-07+1.6e-9} {vdda} {2.014000e-07+1.6e-9} 0 2.813000e-07 0 2.813500e-07 {vdda} {2.813500e-07+wr16} {vdda} {2.814000e-07+wr16} 0)

@@ -27,14 +27,16 @@ Rwe wes we 200
 Vdin dins 0 pwl(0.000000e+00 0 5.400000e-08 0 5.405000e-08 {vdd})
 Rdin dins din 200
 
-* test mode from the bank's test controller, held until PD has risen
-Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
-Rtm tms tm 200
+* the other test inputs off
 Vtest tests 0 0
 Rtsae tests tsae 200
 Rten tests ten 200
 Rtside tests tside 200
 Rtstep tests tstep 200
+
+* test mode from the bank's test controller, held until PD has risen
+Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
+Rtm tms tm 200
 
 * word lines
 Vwl0 wls0 0 pwl(0.000000e+00 0 5.130000e-08 0 5.135000e-08 {vdda} {5.135000e-08+1.6e-9} {vdda} {5.140000e-08+1.6e-9} 0 6.130000e-08 0 6.135000e-08 {vdda} {6.135000e-08+100e-12} {vdda} {6.140000e-08+100e-12} 0 7.130000e-08 0 7.135000e-08 {vdda} {7.135000e-08+100e-12} {vdda} {7.140000e-08+100e-12} 0 8.130000e-08 0 8.135000e-08 {vdda} {8.135000e-08+100e-12} {vdda} {8.140000e-08+100e-12} 0 9.130000e-08 0 9.135000e-08 {vdda} {9.135000e-08+100e-12} {vdda} {9.140000e-08+100e-12} 0 1.013000e-07 0 1.013500e-07 {vdda} {1.013500e-07+100e-12} {vdda} {1.014000e-07+100e-12} 0 1.113000e-07 0 1.113500e-07 {vdda} {1.113500e-07+100e-12} {vdda} {1.114000e-07+100e-12} 0 1.213000e-07 0 1.213500e-07 {vdda} {1.213500e-07+100e-12} {vdda} {1.214000e-07+100e-12} 0 1.313000e-07 0 1.313500e-07 {vdda} {1.313500e-07+100e-12} {vdda} {1.314000e-07+100e-12} 0 1.413000e-07 0 1.413500e-07 {vdda} {1.413500e-07+100e-12} {vdda} {1.414000e-07+100e-12} 0 1.513000e-07 0 1.513500e-07 {vdda} {1.513500e-07+100e-12} {vdda} {1.514000e-07+100e-12} 0 1.613000e-07 0 1.613500e-07 {vdda} {1.613500e-07+100e-12} {vdda} {1.614000e-07+100e-12} 0 1.713000e-07 0 1.713500e-07 {vdda} {1.713500e-07+100e-12} {vdda} {1.714000e-07+100e-12} 0 1.813000e-07 0 1.813500e-07 {vdda} {1.813500e-07+100e-12} {vdda} {1.814000e-07+100e-12} 0 1.913000e-07 0 1.913500e-07 {vdda} {1.913500e-07+100e-12} {vdda} {1.914000e-07+100e-12} 0 2.013000e-07 0 2.013500e-07 {vdda} {2.013500e-07+100e-12} {vdda} {2.014000e-07+100e-12} 0)

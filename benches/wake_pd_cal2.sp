@@ -41,14 +41,16 @@ Rwe wes we 200
 Vdin dins 0 pwl(0.000000e+00 0 7.900000e-08 0 7.905000e-08 {vdd} 1.590000e-07 {vdd} 1.590500e-07 0)
 Rdin dins din 200
 
-* test mode from the bank's test controller, held until PD has risen
-Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
-Rtm tms tm 200
+* the other test inputs off
 Vtest tests 0 0
 Rtsae tests tsae 200
 Rten tests ten 200
 Rtside tests tside 200
 Rtstep tests tstep 200
+
+* test mode from the bank's test controller, held until PD has risen
+Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
+Rtm tms tm 200
 
 * word lines
 Vwl0 wlp0 0 pwl(0.000000e+00 0 8.130000e-08 0 8.135000e-08 {vdda} {8.135000e-08+1.6e-9} {vdda} {8.140000e-08+1.6e-9} 0 8.630000e-08 0 8.635000e-08 {vdda} {8.635000e-08+wpilot0} {vdda} {8.640000e-08+wpilot0} 0 9.630000e-08 0 9.635000e-08 {vdda} {9.635000e-08+wpilot1} {vdda} {9.640000e-08+wpilot1} 0 1.063000e-07 0 1.063500e-07 {vdda} {1.063500e-07+wpilot2} {vdda} {1.064000e-07+wpilot2} 0 1.163000e-07 0 1.163500e-07 {vdda} {1.163500e-07+wpilot3} {vdda} {1.164000e-07+wpilot3} 0 1.263000e-07 0 1.263500e-07 {vdda} {1.263500e-07+wpilot4} {vdda} {1.264000e-07+wpilot4} 0 1.363000e-07 0 1.363500e-07 {vdda} {1.363500e-07+wpilot5} {vdda} {1.364000e-07+wpilot5} 0 1.463000e-07 0 1.463500e-07 {vdda} {1.463500e-07+wpilot6} {vdda} {1.464000e-07+wpilot6} 0 1.563000e-07 0 1.563500e-07 {vdda} {1.563500e-07+1.6e-9} {vdda} {1.564000e-07+1.6e-9} 0 2.163000e-07 0 2.163500e-07 {vdda} {2.163500e-07+wread} {vdda} {2.164000e-07+wread} 0 2.213000e-07 0 2.213500e-07 {vdda} {2.213500e-07+wread} {vdda} {2.214000e-07+wread} 0 2.263000e-07 0 2.263500e-07 {vdda} {2.263500e-07+wread} {vdda} {2.264000e-07+wread} 0 2.313000e-07 0 2.313500e-07 {vdda} {2.313500e-07+wread} {vdda} {2.314000e-07+wread} 0 2.363000e-07 0 2.363500e-07 {vdda} {2.363500e-07+wread} {vdda} {2.364000e-07+wread} 0 2.413000e-07 0 2.413500e-07 {vdda} {2.413500e-07+wread} {vdda} {2.414000e-07+wread} 0 2.463000e-07 0 2.463500e-07 {vdda} {2.463500e-07+wread} {vdda} {2.464000e-07+wread} 0 2.513000e-07 0 2.513500e-07 {vdda} {2.513500e-07+wread} {vdda} {2.514000e-07+wread} 0 2.563000e-07 0 2.563500e-07 {vdda} {2.563500e-07+wread} {vdda} {2.564000e-07+wread} 0 2.613000e-07 0 2.613500e-07 {vdda} {2.613500e-07+wread} {vdda} {2.614000e-07+wread} 0 2.663000e-07 0 2.663500e-07 {vdda} {2.663500e-07+wread} {vdda} {2.664000e-07+wread} 0 2.713000e-07 0 2.713500e-07 {vdda} {2.713500e-07+wread} {vdda} {2.714000e-07+wread} 0 2.763000e-07 0 2.763500e-07 {vdda} {2.763500e-07+wread} {vdda} {2.764000e-07+wread} 0 2.813000e-07 0 2.813500e-07 {vdda} {2.813500e-07+wread} {vdda} {2.814000e-07+wread} 0 2.863000e-07 0 2.863500e-07 {vdda} {2.863500e-07+wread} {vdda} {2.864000e-07+wread} 0 2.913000e-07 0 2.913500e-07 {vdda} {2.913500e-07+wread} {vdda} {2.914000e-07+wread} 0 2.963000e-07 0 2.963500e-07 {vdda} {2.963500e-07+wread} {vdda} {2.964000e-07+wread} 0 3.013000e-07 0 3.013500e-07 {vdda} {3.013500e-07+wread} {vdda} {3.014000e-07+wread} 0 3.063000e-07 0 3.063500e-07 {vdda} {3.063500e-07+wread} {vdda} {3.064000e-07+wread} 0 3.113000e-07 0 3.113500e-07 {vdda} {3.113500e-07+wread} {vdda} {3.114000e-07+wread} 0 3.163000e-07 0 3.163500e-07 {vdda} {3.163500e-07+wread} {vdda} {3.164000e-07+wread} 0 3.213000e-07 0 3.213500e-07 {vdda} {3.213500e-07+wread} {vdda} {3.214000e-07+wread} 0)

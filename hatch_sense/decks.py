@@ -59,16 +59,23 @@ def supplies():
 
 def controls(power_down, select, write_enable, data_in):
     """Clock and control inputs, each through a driver resistance, and the clock's wire."""
-    return ["* clock and controls through driver resistance",
+    lines = ["* clock and controls through driver resistance",
             f"Vclk clks 0 pulse(0 {{vdd}} {rising_edge(0)}n 50p 50p {{0.5e-6/fclk_mhz-50p}} {{1e-6/fclk_mhz}})", "Rclk clks clk 200",
             "Cclk clk vss 5f",
             power_down.source("Vpd", "pds"), "Rpd pds pd 200",
             select.source("Vcs", "css"), "Rcs css cs 200",
             write_enable.source("Vwe", "wes"), "Rwe wes we 200",
             data_in.source("Vdin", "dins"), "Rdin dins din 200", "",
-            "* test mode from the bank's test controller, held until PD has risen",
-            f"Vtm tms 0 pwl(0 {{vdd}} {TEST_MODE_END_NS}n {{vdd}} {TEST_MODE_END_NS + EDGE * 1e9:g}n 0)", "Rtm tms tm 200",
-            "Vtest tests 0 0", "Rtsae tests tsae 200", "Rten tests ten 200", "Rtside tests tside 200", "Rtstep tests tstep 200", ""]
+            "* the other test inputs off", "Vtest tests 0 0", "Rtsae tests tsae 200", "Rten tests ten 200", "Rtside tests tside 200", "Rtstep tests tstep 200", ""]
+    return lines + test_mode(power_down)
+
+
+def test_mode(power_down):
+    """TM from the bank's test controller: held from a powered start until PD has risen, and low in a deck that starts powered down."""
+    if power_down.points[0][1] == power_down.high:
+        return ["* test mode off; PD holds the sequencer's reset from the start", "Rtm tests tm 200", ""]
+    return ["* test mode from the bank's test controller, held until PD has risen",
+            f"Vtm tms 0 pwl(0 {{vdd}} {TEST_MODE_END_NS}n {{vdd}} {TEST_MODE_END_NS + EDGE * 1e9:g}n 0)", "Rtm tms tm 200", ""]
 
 
 def word_lines(waves, gated=False):
