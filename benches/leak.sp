@@ -26,15 +26,39 @@ Vdin dins 0 0
 Rdin dins din 200
 Vtest tests 0 0
 Rtest tests test 200
+* test mode until PD has risen, so the sequencer starts in reset
+Vtm tms 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0)
+Rtm tms tm 200
 Vwl wls 0 0
 Rwl wls wl 100
 
 * column
-Xcol vdd vdda vss clk pd cs we din test test test test test wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dout ready vr1 vr2 vf vs vddp hs_col
+Xcol vdd vdda vss clk pd cs we din tm test test test test wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dout ready vr1 vr2 vf vs vddp hs_col
 
 * next stages
 Cdout dout vss 10f ; the bank's data-out register input and its wire
 Cready ready vss 5f ; the bank controller's READY input and its wire
+
+* idle state at the operating point
+.nodeset v(xcol.xanalog.xarray.xc0.q)=0 v(xcol.xanalog.xarray.xc0.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc1.q)=0 v(xcol.xanalog.xarray.xc1.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc2.q)=0 v(xcol.xanalog.xarray.xc2.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc3.q)=0 v(xcol.xanalog.xarray.xc3.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc4.q)=0 v(xcol.xanalog.xarray.xc4.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc5.q)=0 v(xcol.xanalog.xarray.xc5.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc6.q)=0 v(xcol.xanalog.xarray.xc6.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc7.q)=0 v(xcol.xanalog.xarray.xc7.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc8.q)=0 v(xcol.xanalog.xarray.xc8.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc9.q)=0 v(xcol.xanalog.xarray.xc9.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc10.q)=0 v(xcol.xanalog.xarray.xc10.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc11.q)=0 v(xcol.xanalog.xarray.xc11.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc12.q)=0 v(xcol.xanalog.xarray.xc12.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc13.q)=0 v(xcol.xanalog.xarray.xc13.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc14.q)=0 v(xcol.xanalog.xarray.xc14.qb)={vdda}
+.nodeset v(xcol.xanalog.xarray.xc15.q)=0 v(xcol.xanalog.xarray.xc15.qb)={vdda}
+.nodeset v(dout)=0 v(xcol.xanalog.xlatch.db)={vdd} v(xcol.xanalog.xlatch.setb)={vdd} v(xcol.xanalog.xlatch.resetb)={vdd} v(xcol.done)=0
+.nodeset v(xcol.pgood)={vdd} v(vddp)={vdd} v(xcol.preb)={vdd} v(xcol.eqb)={vdd} v(xcol.sae)=0 v(ready)=0
+.nodeset v(xcol.xseq.phase_0)=0 v(xcol.xseq.phase_1)=0 v(xcol.xseq.wake_done)=0 v(xcol.xseq.undecided)=0 v(xcol.xseq.cal_arm)=0 v(xcol.xseq.trim_enable)=0 v(xcol.xseq.trim_step)=0 v(xcol.xseq.trim_side)=0 v(xcol.xseq.fire_next)=0 v(xcol.xseq.fire)=0 v(xcol.xseq.write_next)=0 v(xcol.xseq.write)=0 v(xcol.xseq.reset_n)=0 v(xcol.xseq.cal_reset_n)=0 v(xcol.xseq.slave_reset_n)=0 v(xcol.xseq.wake_clock)=0
 
 * settle for 300 ns, then average the VDD current over the last 50 ns
 .tran 100p 300n

@@ -21,7 +21,7 @@ T {ladder} 620 120 0 0 0.3 0.3 {}
 T {VDD to VR2 drop about 17 mV at tt,
 which the steps bench bisects to
 step N on the extracted core} 960 100 0 0 0.2 0.2 {}
-T {VDD to VR1 drop about 39.6 mV at tt,
+T {VDD to VR1 drop about 39.0 mV at tt,
 which the steps bench bisects to
 step M on the extracted core} 960 260 0 0 0.2 0.2 {}
 T {four equal segments make 96.5 kOhm
@@ -103,7 +103,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 1 {name=MP3 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 820 160 0 0 {name=R1 w=1u l=4.73u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 820 320 0 0 {name=R2 w=1u l=6.95u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 320 0 0 {name=R2 w=1u l=6.81u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 820 480 0 0 {name=R3 w=0.5u l=45.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 820 640 0 0 {name=R4 w=0.5u l=45.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R5 w=0.5u l=45.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}

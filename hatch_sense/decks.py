@@ -90,18 +90,27 @@ def word_lines(waves, gated=False):
     return lines + [""]
 
 
-def column():
+def column(powered=True):
     ports = " ".join(f"wl{row}" for row in range(ROWS))
-    return ["* column", f"Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""] + loads() + start_state()
+    return (["* column", f"Xcol vdd vdda vss clk pd cs we din tm tsae ten tside tstep {ports} dout ready vr1 vr2 vf vs vddp hs_col", ""]
+            + loads() + start_state(powered))
 
 
-def start_state():
-    """Idle state of the column's bistables: every cell holding 0, the output latch holding 0 with DONE low."""
+# Sequencer nets that the reset holds low: every flop's and latch's output and the resets themselves.
+SEQUENCER_RESET = ("phase_0", "phase_1", "wake_done", "undecided", "cal_arm", "trim_enable", "trim_step", "trim_side",
+                   "fire_next", "fire", "write_next", "write", "reset_n", "cal_reset_n", "slave_reset_n", "wake_clock")
+
+
+def start_state(powered=True):
+    """Idle state at the operating point: every cell holding 0, the output latch holding 0 with DONE low, and the
+    sequencer in reset, powered and in test mode or unpowered in power-down."""
     lines = ["* idle state at the operating point"]
     lines += [f".nodeset v(xcol.xanalog.xarray.xc{row}.q)=0 v(xcol.xanalog.xarray.xc{row}.qb)={{vdda}}" for row in range(ROWS)]
     latch = "xcol.xanalog.xlatch"
-    lines += [f".nodeset v(dout)=0 v({latch}.db)={{vdd}} v({latch}.setb)={{vdd}} v({latch}.resetb)={{vdd}} v(xcol.done)=0",
-              ".nodeset v(xcol.pgood)={vdd} v(vddp)={vdd}", ""]
+    lines += [f".nodeset v(dout)=0 v({latch}.db)={{vdd}} v({latch}.setb)={{vdd}} v({latch}.resetb)={{vdd}} v(xcol.done)=0"]
+    supply = "{vdd}" if powered else "0"
+    lines += [f".nodeset v(xcol.pgood)={supply} v(vddp)={supply} v(xcol.preb)={supply} v(xcol.eqb)={supply} v(xcol.sae)=0 v(ready)=0",
+              ".nodeset " + " ".join(f"v(xcol.xseq.{net})=0" for net in SEQUENCER_RESET), ""]
     return lines
 
 

@@ -97,7 +97,7 @@ def deck(header, cells, stdcells, schedule):
         lines += word_line(schedule, 1, False)
     first_idle = 2 if schedule.reads else 0
     lines += [f"Vwl{row} wl{row} 0 0" for row in range(first_idle, decks.ROWS)] + [""]
-    lines += decks.column()
+    lines += decks.column(powered=False)
     lines += ["* stored data", ".ic v(xcol.xanalog.xarray.xc0.q)={vdda} v(xcol.xanalog.xarray.xc0.qb)=0",
               ".ic v(xcol.xanalog.xarray.xc1.q)=0 v(xcol.xanalog.xarray.xc1.qb)={vdda}", ".end", ""]
     return "\n".join(lines)

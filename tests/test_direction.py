@@ -42,7 +42,7 @@ def wake_deck(folder):
     lines = [line.replace("../", f"{ROOT}/") for line in lines]
     lines += [f".include {folder}/header.spice", f".include {folder}/column_cells.spice", f".include {STDCELLS}"]
     lines += decks.supplies() + decks.controls(Wave(start=True).set(5.2, False), idle, idle, idle)
-    lines += decks.word_lines([Wave(high="{vdda}") for _ in range(decks.ROWS)]) + decks.column()
+    lines += decks.word_lines([Wave(high="{vdda}") for _ in range(decks.ROWS)]) + decks.column(powered=False)
     lines += [".tran 100p 60n"] + [f".meas tran trim{bit} find v(xcol.trim{bit}) at=59n" for bit in range(4)]
     lines += [".meas tran ready_end find v(ready) at=59n", ".end", ""]
     path = folder / "wake.sp"

@@ -142,6 +142,10 @@ pytest ran beside the sign-off at the same priority, and took cores from the off
 
 **The offset bench cost 14 times as much CPU a sample.** With the synthesised sequencer in the offset deck and the bisections forcing SAE and the code through its test mode, a sample took 101 to 111 s of CPU at ss_cold instead of 7.4 s (the bench of 00631e0, two samples at ss_cold, 14.8 s). The sequencer's 608 transistors outnumber the rest of the deck four to one, and each decision took 3.7 to 5 s instead of about 0.3 s, of which the operating point took 2.1 to 2.5 s: Newton's first try failed from the last decision's end and with the latch restored before the run ended, so gmin stepping ran each time. A nodeset of the 421 nodes outside the core, taken from a converged operating point, let Newton converge, but the operating point still took 1.5 s. KLU, a looser reltol, a larger gmin factor and fewer gmin steps did not help. With 200 samples, the model bench's 40 seeds at five corners and the fault that reruns it, the sign-off alone came to about 880 core-minutes, which 8 cores cannot run inside CI's 120 minutes. The bisections now run on a circuit with bench drivers for SAE, PREB, EQB and the code, as before, and the wake runs on a second circuit with the sequencer, loaded into the same ngspice session. ngspice draws each circuit's mismatch afresh from the header's seed as it loads it, and both circuits expand the core first, so the sequencer decides on the core that the bisections measure: seed 5 at ss_cold bisected to -3.3 mV on the first circuit and -3.1 mV on the second, one 0.2 mV bracket apart, alone or loaded after the first. A whole uncalibrated bisection then took 3.3 s instead of 39.7 s, and a sample 22 s (four samples at ss_cold, 90.7 s of CPU), most of it the wake.
 
+**Step M came to 1.503 sigma at ff_hot.** With the core expanded first in the offset deck, seeds 1 to 40 draw other devices, and the uncalibrated sigma at ff_hot came to 5.03 mV instead of 5.35 mV, so M (7.563 mV) stood at 1.503 of it against at most 1.5 (goal step_m_sigma_ff_hot and row model_m_sigma, CI's run of 73e9303). R2 in the ladder is now 6.81 um instead of 6.95 um, which lowers the VR1 drop and leaves VR2 alone: M is 6.94, 6.0 and 7.49 mV at tt, ss_cold and ff_hot, and N 2.9, 2.6 and 3.2 mV as before (`signoff sim` steps at those corners).
+
+**Whole-column decks stopped at their start with the new sequencer.** In CI's run of 73e9303 the leak deck found no operating point at ss_cold (it had no start state and left test mode low), one tt seed of the column ran for 15 minutes without finishing after its operating point came from source stepping, and two planted-column decks stopped early ('timestep too small' at CLK). Every generated deck now gives the sequencer's flop and latch outputs and resets their reset value by `.nodeset`, as well as the cells and the output latch, with the supplies and PGOOD up in a deck that starts powered and down in one that starts in power-down; the leak deck takes the same start.
+
 ## Wire-load estimates
 
 **Word lines overlapped the precharge at ss_cold.** With the route estimates in place, the column at ss_cold read with 7 bit errors in CI's run of 6be993a. PREB rose 0.55 ns after the rising edge instead of 0.52 ns, and the word line, raised 0.3 ns after the edge, overlapped the precharge. A 200 ps pilot left 21.6 mV at the word line's fall where it had left 40.7 mV, a 140 ps pilot lost its differential entirely, and the width search then set reads that left 0.1 to 36 mV at SAE. A read that resolves that late costs the next access its cycle. Taking the 5.4 fF estimates off PREB and EQB still left 8 errors, and a word line at 0.5 ns left 2. The row decoder now raises the word line 0.8 ns after the edge, and the column reads with 0 errors at every corner (58.7 to 60.8 mV at SAE, `signoff sim signoff/hatch_sense.toml column --samples 0`).
