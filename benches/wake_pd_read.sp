@@ -127,7 +127,7 @@ Cready ready vss 5f ; the bank controller's READY input and its wire
 .nodeset v(xcol.xanalog.xarray.xc14.q)=0 v(xcol.xanalog.xarray.xc14.qb)={vdda}
 .nodeset v(xcol.xanalog.xarray.xc15.q)=0 v(xcol.xanalog.xarray.xc15.qb)={vdda}
 .nodeset v(dout)=0 v(xcol.xanalog.xlatch.db)={vdd} v(xcol.xanalog.xlatch.setb)={vdd} v(xcol.xanalog.xlatch.resetb)={vdd} v(xcol.done)=0
-.nodeset v(xcol.pgood)={vdd} v(vddp)={vdd} v(xcol.preb)={vdd} v(xcol.eqb)={vdd} v(xcol.sae)=0 v(ready)=0
+.nodeset v(xcol.pgood)={vdd} v(vddp)={vdd}
 .nodeset v(xcol.xseq.phase_0)=0 v(xcol.xseq.phase_1)=0 v(xcol.xseq.wake_done)=0 v(xcol.xseq.undecided)=0 v(xcol.xseq.cal_arm)=0 v(xcol.xseq.trim_enable)=0 v(xcol.xseq.trim_step)=0 v(xcol.xseq.trim_side)=0 v(xcol.xseq.fire_next)=0 v(xcol.xseq.fire)=0 v(xcol.xseq.write_next)=0 v(xcol.xseq.write)=0 v(xcol.xseq.reset_n)=0 v(xcol.xseq.cal_reset_n)=0 v(xcol.xseq.slave_reset_n)=0 v(xcol.xseq.wake_clock)=0
 
 .control

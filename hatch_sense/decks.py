@@ -108,9 +108,13 @@ def start_state(powered=True):
     lines += [f".nodeset v(xcol.xanalog.xarray.xc{row}.q)=0 v(xcol.xanalog.xarray.xc{row}.qb)={{vdda}}" for row in range(ROWS)]
     latch = "xcol.xanalog.xlatch"
     lines += [f".nodeset v(dout)=0 v({latch}.db)={{vdd}} v({latch}.setb)={{vdd}} v({latch}.resetb)={{vdd}} v(xcol.done)=0"]
-    supply = "{vdd}" if powered else "0"
-    lines += [f".nodeset v(xcol.pgood)={supply} v(vddp)={supply} v(xcol.preb)={supply} v(xcol.eqb)={supply} v(xcol.sae)=0 v(ready)=0",
-              ".nodeset " + " ".join(f"v(xcol.xseq.{net})=0" for net in SEQUENCER_RESET), ""]
+    # A powered start leaves the sequencer's outputs to Newton: with PREB, EQB, SAE and READY given as
+    # well, the column at tt stopped 0.96 ns in ('timestep too small' at CLK), and without them it ran.
+    if powered:
+        lines += [".nodeset v(xcol.pgood)={vdd} v(vddp)={vdd}"]
+    else:
+        lines += [".nodeset v(xcol.pgood)=0 v(vddp)=0 v(xcol.preb)=0 v(xcol.eqb)=0 v(xcol.sae)=0 v(ready)=0"]
+    lines += [".nodeset " + " ".join(f"v(xcol.xseq.{net})=0" for net in SEQUENCER_RESET), ""]
     return lines
 
 

@@ -144,7 +144,7 @@ pytest ran beside the sign-off at the same priority, and took cores from the off
 
 **Step M came to 1.503 sigma at ff_hot.** With the core expanded first in the offset deck, seeds 1 to 40 draw other devices, and the uncalibrated sigma at ff_hot came to 5.03 mV instead of 5.35 mV, so M (7.563 mV) stood at 1.503 of it against at most 1.5 (goal step_m_sigma_ff_hot and row model_m_sigma, CI's run of 73e9303). R2 in the ladder is now 6.81 um instead of 6.95 um, which lowers the VR1 drop and leaves VR2 alone: M is 6.94, 6.0 and 7.49 mV at tt, ss_cold and ff_hot, and N 2.9, 2.6 and 3.2 mV as before (`signoff sim` steps at those corners).
 
-**Whole-column decks stopped at their start with the new sequencer.** In CI's run of 73e9303 the leak deck found no operating point at ss_cold (it had no start state and left test mode low), one tt seed of the column ran for 15 minutes without finishing after its operating point came from source stepping, and two planted-column decks stopped early ('timestep too small' at CLK). Every generated deck now gives the sequencer's flop and latch outputs and resets their reset value by `.nodeset`, as well as the cells and the output latch, with the supplies and PGOOD up in a deck that starts powered and down in one that starts in power-down; the leak deck takes the same start.
+**Whole-column decks stopped at their start with the new sequencer.** In CI's run of 73e9303 the leak deck found no operating point at ss_cold (it had no start state and left test mode low), one tt seed of the column ran for 15 minutes without finishing after its operating point came from source stepping, and two planted-column decks stopped early ('timestep too small' at CLK). Every generated deck now gives the sequencer's flop and latch outputs and resets their reset value by `.nodeset`, as well as the cells and the output latch, with the supplies and PGOOD up in a deck that starts powered and down in one that starts in power-down; the leak deck takes the same start. Giving PREB, EQB, SAE and READY as well in a powered start stopped the mismatch-free column at tt 0.96 ns in ('timestep too small' at CLK), so the generated decks leave those to Newton, and the column at tt then ran through with seeds 1 to 3 as well (`signoff sim` column at tt). These stops follow small changes of the netlist and its start, as before, and no root cause was found.
 
 ## Wire-load estimates
 
