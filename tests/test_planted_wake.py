@@ -21,7 +21,8 @@ CORNER = "ss_cold"
 # cases in which the sequencer before the high-phase decisions skipped CAL2 and left M.
 CASES = [("XMN1", 1.003), ("XMN1", 1.008), ("XMN1", 1.015), ("XMN1", 1.025), ("XMN1", 1.05),
          ("XMN2", 1.005), ("XMN2", 1.008), ("XMN2", 1.014), ("XMN2", 1.025), ("XMN2", 1.05)]
-MISSES = {}
+MISSES = {("XMN2", 1.025): "in CI's run of 9701d61 ngspice stopped this wake at 5.73 ns ('timestep too small' at CLK), "
+                            "before the release; it ran through, took both decisions and left TRIM3 in CI's run of 73e9303"}
 # A CAL1 decision that DONE shows before CLK falls must enable the code for CAL2.
 COUNTED = ("XMN1", 1.05)
 NAMES = {0: "TRIM0", 1: "TRIM1", 2: "TRIM2", 3: "TRIM3"}

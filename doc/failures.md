@@ -146,6 +146,8 @@ pytest ran beside the sign-off at the same priority, and took cores from the off
 
 **Whole-column decks stopped at their start with the new sequencer.** In CI's run of 73e9303 the leak deck found no operating point at ss_cold (it had no start state and left test mode low), one tt seed of the column ran for 15 minutes without finishing after its operating point came from source stepping, and two planted-column decks stopped early ('timestep too small' at CLK). Every generated deck now gives the sequencer's flop and latch outputs and resets their reset value by `.nodeset`, as well as the cells and the output latch, with the supplies and PGOOD up in a deck that starts powered and down in one that starts in power-down; the leak deck takes the same start. Giving PREB, EQB, SAE and READY as well in a powered start stopped the mismatch-free column at tt 0.96 ns in ('timestep too small' at CLK), so the generated decks leave those to Newton, and the column at tt then ran through with seeds 1 to 3 as well (`signoff sim` column at tt). These stops follow small changes of the netlist and its start, as before, and no root cause was found.
 
+**A column run outlasted its time-out in CI.** In CI's runs of 73e9303 and 9701d61 one tt seed of the column (seed 3, then seed 8) gave no value: its first pass took about 10 minutes under CI's load, which the heavier tests of this issue raised, and the bench's 15-minute time-out ended the second pass. The column bench now has 30 minutes. That CI run also stopped one planted-wake case at 5.73 ns ('timestep too small' at CLK), which ran through in the run before; it stands as a listed miss.
+
 ## Wire-load estimates
 
 **Word lines overlapped the precharge at ss_cold.** With the route estimates in place, the column at ss_cold read with 7 bit errors in CI's run of 6be993a. PREB rose 0.55 ns after the rising edge instead of 0.52 ns, and the word line, raised 0.3 ns after the edge, overlapped the precharge. A 200 ps pilot left 21.6 mV at the word line's fall where it had left 40.7 mV, a 140 ps pilot lost its differential entirely, and the width search then set reads that left 0.1 to 36 mV at SAE. A read that resolves that late costs the next access its cycle. Taking the 5.4 fF estimates off PREB and EQB still left 8 errors, and a word line at 0.5 ns left 2. The row decoder now raises the word line 0.8 ns after the edge, and the column reads with 0 errors at every corner (58.7 to 60.8 mV at SAE, `signoff sim signoff/hatch_sense.toml column --samples 0`).
