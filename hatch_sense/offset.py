@@ -7,6 +7,7 @@ import sys
 
 from .bisect import Undecided, decision, search
 from .session import Session, SimulationError
+from .stimulus import FIRST_EDGE_NS, PERIOD_NS
 from .waves import WaveError, crossing, crossings, level_at, read_table
 
 # Every source is DC until SAE, so the operating point is already the state at SAE, and SAE can
@@ -34,11 +35,10 @@ LEAVES = ("hs_sa", "hs_pre")
 
 # The calibrating run wakes the column from PD with the clock running, as the column does. PD falls
 # between clock edges, and the run ends well after READY at the slowest corner's wake.
-PERIOD_NS = 5.0
-FIRST_EDGE_NS = 0.5
 RELEASE_NS = 1.2
 WAKE_END_NS = RELEASE_NS + 40.0
 WAKE_STEP_PS = 50
+BISECTION_SAVED = "save v(out) v(outb) v(vr1) v(vr2) v(sae) v(done)"
 WAKE_SAVED = ("v(clk)", "v(sae)", "v(done)", "v(out)", "v(outb)", "v(ready)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)")
 
 COMMON = """\
@@ -215,7 +215,7 @@ class Bench:
         self.session, self.vdd = session, vdd
 
         # Decisions of 0.1 mV need a tighter tolerance than the sign-off's default.
-        session.command("save v(out) v(outb) v(vr1) v(vr2) v(sae) v(done)")
+        session.command(BISECTION_SAVED)
         session.command("option reltol=1e-4")
 
     def set_code(self, code):
@@ -268,7 +268,7 @@ def wake(session, folder, header, netlist, vdd):
     current = [line for line in session.command("setcirc") if line.startswith("Current")]
     if not current or DECK.splitlines()[0] not in current[0]:
         raise SimulationError(f"the bisection circuit is not current after the wake ({current})")
-    session.command("save v(out) v(outb) v(vr1) v(vr2) v(sae) v(done)")
+    session.command(BISECTION_SAVED)
     try:
         return wake_decisions(read_table(table_path, ("time",) + WAKE_SAVED), vdd)
     except WaveError as error:
