@@ -108,8 +108,9 @@ module hs_seq (
     );
 
     // decision flag
-    // Set at the edges that start CAL1 and CAL2 and cleared by the decision,
-    // so a flag still set at the falling edge marks an undecided step.
+    // Set at the edges that start CAL1 and CAL2 and cleared by the decision.
+    // A flag still set where the trim flops read it (CAL1's falling edge, the
+    // edge that ends CAL2) marks an undecided step.
     always_ff @(posedge wake_clock or negedge cal_reset_n) begin
         if (!cal_reset_n) undecided <= 1'b0;
         else              undecided <= cal_step;
