@@ -162,7 +162,7 @@ The drawn core met every built row at every corner with the core simulated from 
 Review of the whole brief
 -------------------------
 
-The brief met every row at every corner with the core simulated from its extracted layout. A review of its sequencer, model, benches, datasheet and wake decks, with runs of the project's own decks that saved more nodes, found the fault below at the slow corner.
+The brief met every row at every corner with the core simulated from its extracted layout. A review of its sequencer, model, benches, datasheet and wake decks, with runs of the project's own decks that saved more nodes, found R5-1 below at the slow corner. A reset case on the sequencer's RTL found R5-2.
 
 .. list-table::
    :header-rows: 1
@@ -178,4 +178,8 @@ The brief met every row at every corner with the core simulated from its extract
      - high
      - Calibration decisions are taken in the high phase: a latch armed in the low phase raises SAE one gate after CLK rises, and SAE ends by the falling edge, so DONE falls at most the restore time (0.90 ns at ss_cold) after that edge. A decision flag set at the rising edge and cleared by DONE is read at CAL1's falling edge (code enable) and at the edge that ends CAL2 (step N), and a decision that has not cleared it by then is not counted: CAL1 leaves the code clear, CAL2 keeps M, and CAL2 always senses. Each access flip-flop is split into its two latches, and DONE clears the second one only in the low phase, while it is closed; CLK masks DONE in the high phase, when it is transparent, so DONE holds no flip-flop in reset across a rising edge and a slow read never drops the next access. The offset bench now takes each seed's code from the synthesised sequencer, woken from PD at 200 MHz in the same ngspice session as the bisections, on a second circuit that expands the same core first and so draws the same devices; the bisections keep bench drivers for SAE and the code, because with the sequencer's transistors in every decision the sign-off no longer fitted CI's time (doc/failures.md). The sequencer also has a test mode that forces SAE and the code. The model receives SAE as late after CLK's edge as the sequencer raises it at its corner, and own rows compare its calibrated sigma with the transistors' at every corner. The attempts are in doc/failures.md.
      - Offset rows calibrated by the sequencer (``signoff run signoff/hatch_sense.toml`` in ``.ci/run``); ``tests/test_planted_wake.py`` (planted offsets of both signs from 0.1 to 2.7 mV at ss_cold, the four cases above among them, each taking both decisions and leaving N or no code); ``tests/test_slow_reads.py`` (back-to-back reads at ss_cold within about 1 mV of the offset, each with its SAE); the logic bench's late CAL1, late CAL2 and slow-read cases at the model's ss_cold timing (row logic_bench); the flow's recovery check of DONE's latest fall against the decision flag's reset (row flow_setup_slack); rows model_agreement_CORNER_mv.
-
+   * - R5-2
+     - With PD high from time zero, READY, TRIM0 and TRIM1 stayed unknown in RTL until the first clock edges, or throughout with CLK stopped.
+     - low
+     - Flip-flops are kit cells, resetting on the level.
+     - Row logic_reset; fault ``reset_event_list``.

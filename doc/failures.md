@@ -77,6 +77,8 @@ Starting the sequencer in WAIT instead of its RESET phase would save a whole cyc
 
 For accesses, each access flip-flop is split into its two latches, and DONE clears the second latch of each pair only in the low phase, while it is closed. CLK masks DONE in the high phase, when that latch is transparent, so DONE no longer holds any flip-flop in reset across a rising edge. A first version recorded the decision in a latch set by DONE and cleared by the high phase, which the masked reset makes unnecessary.
 
+**READY, TRIM0 and TRIM1 were unknown in the RTL under a reset held from time zero.** The flip-flops were always_ff blocks with the reset in their event list. With PD high and PGOOD low from time zero there was no edge on reset_n, so in Icarus each took its reset only at its next clock event: READY and TRIM1 at the first rising edge, TRIM0 at the first falling edge, and with the clock held low in power-down never. The synthesised flip-flops reset on the level, so the netlist was not affected. The reset test had driven PD from an unknown value, an edge that every flip-flop saw, with the clock running. It now also holds PD high from time zero with the clock running and with the clock held low (2,480 unknown outputs on the old RTL, none in the first case), and every flip-flop is a kit cell placed in the RTL, as the latches were, which gives 0. The fault reset_event_list puts the wake-step flip-flops back as they were.
+
 ## Sequencer layout
 
 **The clock tree delayed SAE by 0.6 ns.** TritonCTS took the SAE gate, where CLK enters a NOR gate, for a macro sink, and its latency balancing put three delay buffers in front of it and two in front of fire and write to match the flip-flops behind the wake clock gate. CLK to SAE grew to about 1.0 ns at the slow corner. The flow now builds no tree on CLK or wake_clock (flow/pre_cts.tcl), since each stays within Liberty's fanout of 8 (4 and 7 sinks).
