@@ -94,7 +94,7 @@ The build checks that the committed whole-column decks (benches/column.sp, power
 | TSIDE | input | VDD | trim side in test mode (0 lowers VF, 1 lowers VS) |
 | TSTEP | input | VDD | trim step in test mode (0 selects VR1 for M, 1 selects VR2 for N) |
 | WL0 to WL15 | input | VDDA | word lines from the row decoder |
-| DOUT | output | VDD | read data, held through precharge and power-down |
+| DOUT | output | VDD | latest sense decision, held through precharge and power-down: the data of a read, the written bit after a write, and the last calibration decision after a wake, so read data is valid only until the next access or wake |
 | READY | output | VDDP | high once both calibration cycles are done after a wake-up, low in power-down |
 | VR1, VR2, VF, VS, VDDP | probe | | step references, trim gate voltages and the switched periphery supply; leave them unconnected |
 
@@ -127,7 +127,7 @@ DONE    __________________/‾‾\______________
 | RESET, WAIT, CAL1 and CAL2, one wake-clock cycle each | 4 cycles, plus up to one cycle of phase |
 | READY rises; the first access may start at the next rising edge | 26.5 ns (ff_hot) to 32.5 ns (ss_cold) after PD falls, at the worst phase |
 
-PD may rise at any time, also in the middle of a calibration or an access, and the next wake calibrates again. DOUT holds its value through power-down. The wake row also waits for VR1 and VR2 to settle and for the first read to resolve; its figures are in doc/datasheet.md.
+Hold PD high while VDD and VDDA ramp, and release it only once VDD is within 1.08 to 1.32 V. The column calibrates only when PD falls, so a wake during a supply ramp calibrates at the ramp's supply and keeps that code until the next power-down. PD may rise at any time, also in the middle of a calibration or an access, and the next wake calibrates again. DOUT holds the latest sense decision through precharge and power-down: the data of a read, the written bit after a write, and the last calibration decision after a wake, so read data is valid only until the next access or wake. The wake row also waits for VR1 and VR2 to settle and for the first read to resolve; its figures are in doc/datasheet.md.
 
 ## Using the column in a SPICE deck
 

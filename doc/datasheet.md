@@ -24,7 +24,7 @@ Unless a section names another run, every figure here comes from CI's run of 970
 | TSIDE | input | VDD | trim side in test mode (0 lowers VF, 1 lowers VS) |
 | TSTEP | input | VDD | trim step in test mode (0 selects VR1 for M, 1 selects VR2 for N) |
 | WL0 to WL15 | input | VDDA | word lines from the row decoder |
-| DOUT | output | VDD | read data, held through precharge and power-down |
+| DOUT | output | VDD | latest sense decision, held through precharge and power-down: the data of a read, the written bit after a write, and the last calibration decision after a wake, so read data is valid only until the next access or wake |
 | READY | output | VDDP | high once both calibration cycles are done after a wake-up, low in power-down |
 | VR1, VR2 | probe | VDD | step references of the ladder; leave unconnected |
 | VF, VS | probe | VDD | trim gate voltages; leave unconnected |
@@ -92,7 +92,7 @@ Each wake bench powers the column down three times and takes the worst of three 
 
 ![Wake at the worst release phase, ss_cold](wake_ss_cold.png)
 
-PD may rise at any time, also during a calibration or an access, and the next wake calibrates again. The benches wake_pd_cal2 and wake_pd_read do that in CAL2 and in a read at tt.
+Hold PD high while VDD and VDDA ramp, and release it only once VDD is within 1.08 to 1.32 V. The column calibrates only when PD falls, so a wake during a supply ramp calibrates at the ramp's supply and keeps that code until the next power-down. PD may rise at any time, also during a calibration or an access, and the next wake calibrates again. The benches wake_pd_cal2 and wake_pd_read do that in CAL2 and in a read at tt.
 
 ## Trim code
 
