@@ -181,5 +181,5 @@ The brief met every row at every corner with the core simulated from its extract
    * - R5-2
      - With PD high from time zero, READY, TRIM0 and TRIM1 stayed unknown in RTL until the first clock edges, or throughout with CLK stopped.
      - low
-     - Flip-flops are kit cells, resetting on the level.
-     - Row logic_reset; fault ``reset_event_list``.
+     - Both resets are always_comb, giving an edge at time zero.
+     - Row logic_reset; fault ``reset_assign``.

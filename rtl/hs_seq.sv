@@ -35,19 +35,15 @@ module hs_seq (
     logic wake_clock;
 
     logic [1:0] phase;
-    logic [1:0] phase_next;
     logic wake_done;
-    logic wake_done_next;
     logic cal_step;
     logic cal_arm;
     logic undecided;
     logic cal_dout;
     logic side_load;
     logic trim_enable;
-    logic trim_enable_next;
     logic trim_side;
     logic trim_step;
-    logic trim_step_next;
 
     logic fire_next;
     logic write_next;
@@ -68,13 +64,19 @@ module hs_seq (
     // bench's worst-phase release includes. A synchroniser would add its
     // cycles to every wake. Test mode holds the same reset, so leaving it
     // runs a new wake.
-    assign reset_n = ~PD & PGOOD & ~TM;
+    // Both resets are always_comb, which runs once at time zero after every
+    // flop's process has started, so a reset held low from time zero still
+    // gives the flops the falling edge in their event lists. A continuous
+    // assign gives no such edge, and the flops would stay unknown in
+    // simulation until their clock's first edge, or for good with the clock
+    // stopped.
+    always_comb reset_n = ~PD & PGOOD & ~TM;
 
     // Calibration flops see DONE only before READY. Each calibration decision
     // is taken in the high clock phase and SAE ends at the falling edge, so
     // DONE is low again a restore time after that edge, well before the
     // decision flag loads at the next rising edge.
-    assign cal_reset_n = reset_n & ~(DONE & ~wake_done);
+    always_comb cal_reset_n = reset_n & ~(DONE & ~wake_done);
 
     // gate wake clock
     // The access latches run on CLK itself. An access clock gate was tried
@@ -86,16 +88,16 @@ module hs_seq (
     );
 
     // wake steps
-    // Every flop is a kit cell, as every latch is, so that it resets on the
-    // level of RESET_B. An always_ff with the reset in its event list stays
-    // unknown in simulation while the reset is low from time zero and the
-    // clock gives no edge. PHASE_RESET is 0, the flops' reset value.
-    assign phase_next     = phase == PHASE_CAL2 ? phase : phase + 2'd1;
-    assign wake_done_next = wake_done | phase == PHASE_CAL2;
-
-    sg13g2_dfrbpq_1 phase0_flop (.Q(phase[0]), .D(phase_next[0]), .CLK(wake_clock), .RESET_B(reset_n));
-    sg13g2_dfrbpq_1 phase1_flop (.Q(phase[1]), .D(phase_next[1]), .CLK(wake_clock), .RESET_B(reset_n));
-    sg13g2_dfrbpq_1 wake_done_flop (.Q(wake_done), .D(wake_done_next), .CLK(wake_clock), .RESET_B(reset_n));
+    always_ff @(posedge wake_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            phase <= PHASE_RESET;
+            wake_done <= 1'b0;
+        end else if (phase == PHASE_CAL2) begin
+            wake_done <= 1'b1;
+        end else begin
+            phase <= phase + 2'd1;
+        end
+    end
 
     // calibration sense request
     // The arm latch is transparent in the low phase before CAL1 and CAL2 and
@@ -115,7 +117,10 @@ module hs_seq (
     // Set at the edges that start CAL1 and CAL2 and cleared by the decision.
     // A flag still set where the trim flops read it (CAL1's falling edge, the
     // edge that ends CAL2) marks an undecided step.
-    sg13g2_dfrbpq_1 undecided_flop (.Q(undecided), .D(cal_step), .CLK(wake_clock), .RESET_B(cal_reset_n));
+    always_ff @(posedge wake_clock or negedge cal_reset_n) begin
+        if (!cal_reset_n) undecided <= 1'b0;
+        else              undecided <= cal_step;
+    end
 
     // block DOUT after READY
     // Read data would otherwise toggle the calibration logic every cycle.
@@ -142,16 +147,22 @@ module hs_seq (
     // Taken at the falling edge that ends CAL1's window, so VF and VS have
     // the low phase to settle before CAL2 senses. The gated clock falls once
     // more after READY, in CAL2, where the enable holds.
-    assign trim_enable_next = phase == PHASE_CAL1 ? ~undecided : trim_enable;
-
-    sg13g2_dfrbpq_1 trim_enable_flop (.Q(trim_enable), .D(trim_enable_next), .CLK(~wake_clock), .RESET_B(reset_n));
+    always_ff @(negedge wake_clock or negedge reset_n) begin
+        if (!reset_n)
+            trim_enable <= 1'b0;
+        else if (phase == PHASE_CAL1)
+            trim_enable <= ~undecided;
+    end
 
     // trim step
     // Taken at the rising edge that ends CAL2, half a cycle after its window,
     // so DOUT has settled behind any DONE that the window let rise.
-    assign trim_step_next = trim_step | (phase == PHASE_CAL2 && trim_enable && !undecided && cal_dout != trim_side);
-
-    sg13g2_dfrbpq_1 trim_step_flop (.Q(trim_step), .D(trim_step_next), .CLK(wake_clock), .RESET_B(reset_n));
+    always_ff @(posedge wake_clock or negedge reset_n) begin
+        if (!reset_n)
+            trim_step <= 1'b0;
+        else if (phase == PHASE_CAL2 && trim_enable && !undecided && cal_dout != trim_side)
+            trim_step <= 1'b1;
+    end
 
     // access cycle latches
     // Each access flop is split into its two latches so that a decision can

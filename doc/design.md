@@ -42,7 +42,7 @@ PD high clamps VDDP to VSS, forces PGOOD low, clears the trim code and turns off
 
 A calibration decision is taken in the high phase of its cycle. A latch armed in the low phase before CAL1 and CAL2 raises SAE through one gate after CLK rises, and SAE ends at the falling edge at the latest, so DONE falls at most the restore time after that edge (0.90 ns at ss_cold on the extracted core). The decision flag `undecided`, set at the rising edge and cleared by DONE, has recovered long before it loads again. The code is enabled at CAL1's falling edge when CAL1 decided, which gives VF and VS the low phase to settle before CAL2 senses, and step N replaces M at the edge that ends CAL2 when CAL2's decision flipped, half a cycle after its window, so DOUT has settled. A CAL1 that has not decided by its falling edge leaves the code clear, and a CAL2 that has not decided keeps M. CAL2 always senses.
 
-Every flip-flop and latch of the sequencer is a kit cell placed in the RTL, so the RTL resets on the level of RESET_B as the netlist does, also with the reset held from power-up and the clock stopped. PGOOD releases the reset with no synchroniser. A release inside the recovery window of the first wake-clock edge is safe, because only phase changes on that edge. A phase that moves one edge late costs one cycle, which the wake bench's worst-phase release includes.
+The two resets (reset_n and cal_reset_n) are written as always_comb, which runs once at time zero, so the RTL's flip-flops see a falling reset edge and reset in simulation also when the reset is held from power-up and the clock is stopped, as the kit's flip-flops and latches in the netlist do on the level. PGOOD releases the reset with no synchroniser. A release inside the recovery window of the first wake-clock edge is safe, because only phase changes on that edge. A phase that moves one edge late costs one cycle, which the wake bench's worst-phase release includes.
 
 ## Test mode
 
@@ -91,4 +91,4 @@ The model bench (`python3 -m hatch_sense.model`) takes every parameter from the 
 
 The logic bench (`python3 -m hatch_sense.logic`) runs the sequencer RTL with the kit's cell Verilog against the model in Icarus. Its 42 cases cover the trim code against offsets of both signs below N, between N and M and above M, undecided CAL1 and CAL2, a DONE that falls before the next edge, calibration decisions 200 ps either side of their falling edge and a read whose DONE stays high across the next rising edge at the model's ss_cold timing (t40 0.646 ns, tau 0.12 ns, restore 0.90 ns, SAE 380 ps late), test mode with each forced code and its exit, PD raised in WAIT, CAL1, CAL2 and a read for one cycle and for many, PGOOD and PD released on a clock edge and a few ps either side of it (either outcome accepted, each followed to READY and its code), and reads and writes after READY. It prints every check that did not pass as failures, beside the number of checks made. The reset test runs three sequencers side by side, samples every output 20 times a cycle and counts each unknown: one whose inputs start unknown until PD is driven high 10.7 ns in, then held in reset by test mode; one with PD high and PGOOD low from time zero and the clock running; and one with the same power-down and the clock held low for 40 cycles before it starts.
 
-The flow (`make flow`, or `python3 -m flow.flow`) takes rtl/hs_seq.sv through the stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc, through routing, fill and GDS in build/flow. It then times the routed block with the same SDC at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and prints the detailed-route and antenna violations and the worst setup and hold slack. The column's ports are timed from the CLK port, since the column has no clock tree of its own, and the controller's ports (CS, WE, READY) from the registers' mean clock arrival. PD, PGOOD and TM reset every flip-flop and latch asynchronously. Each path from them keeps a 1 ns maximum delay and no hold check, and the SDC and the RTL give the reason why a release inside the flip-flops' recovery window is safe. DONE's latest fall is an input delay from CLK's falling edge: the calibration window's end (SAE within 0.5 ns of that edge) plus the restore time measured on the extracted core at ss_cold (0.90 ns), and OpenSTA checks it against the recovery of the decision flag that DONE resets, which loads again at the next rising edge. The flow keeps the latches, gates and drivers that the RTL places by hand (flow/pre_floorplan.tcl lists them) and may resize its flip-flops, and keeps CLK's inverters whole when it builds the clock tree, since a copied inverter raised CLK's fanout over the Liberty limit.
+The flow (`make flow`, or `python3 -m flow.flow`) takes rtl/hs_seq.sv through the stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc, through routing, fill and GDS in build/flow. It then times the routed block with the same SDC at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and prints the detailed-route and antenna violations and the worst setup and hold slack. The column's ports are timed from the CLK port, since the column has no clock tree of its own, and the controller's ports (CS, WE, READY) from the registers' mean clock arrival. PD, PGOOD and TM reset every flip-flop and latch asynchronously. Each path from them keeps a 1 ns maximum delay and no hold check, and the SDC and the RTL give the reason why a release inside the flip-flops' recovery window is safe. DONE's latest fall is an input delay from CLK's falling edge: the calibration window's end (SAE within 0.5 ns of that edge) plus the restore time measured on the extracted core at ss_cold (0.90 ns), and OpenSTA checks it against the recovery of the decision flag that DONE resets, which loads again at the next rising edge. The flow keeps the cells that the RTL places by hand, and keeps CLK's inverters whole when it builds the clock tree, since a copied inverter raised CLK's fanout over the Liberty limit.

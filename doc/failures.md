@@ -77,7 +77,9 @@ Starting the sequencer in WAIT instead of its RESET phase would save a whole cyc
 
 For accesses, each access flip-flop is split into its two latches, and DONE clears the second latch of each pair only in the low phase, while it is closed. CLK masks DONE in the high phase, when that latch is transparent, so DONE no longer holds any flip-flop in reset across a rising edge. A first version recorded the decision in a latch set by DONE and cleared by the high phase, which the masked reset makes unnecessary.
 
-**READY, TRIM0 and TRIM1 were unknown in the RTL under a reset held from time zero.** The flip-flops were always_ff blocks with the reset in their event list. With PD high and PGOOD low from time zero there was no edge on reset_n, so in Icarus each took its reset only at its next clock event: READY and TRIM1 at the first rising edge, TRIM0 at the first falling edge, and with the clock held low in power-down never. The synthesised flip-flops reset on the level, so the netlist was not affected. The reset test had driven PD from an unknown value, an edge that every flip-flop saw, with the clock running. It now also holds PD high from time zero with the clock running and with the clock held low (2,480 unknown outputs on the old RTL, none in the first case), and every flip-flop is a kit cell placed in the RTL, as the latches were, which gives 0. The fault reset_event_list puts the wake-step flip-flops back as they were.
+**READY, TRIM0 and TRIM1 were unknown in the RTL under a reset held from time zero.** The flip-flops are always_ff blocks with the reset in their event list, and reset_n was a continuous assign. With PD high and PGOOD low from time zero there was no edge on reset_n, so in Icarus each flip-flop took its reset only at its next clock event: READY and TRIM1 at the first rising edge, TRIM0 at the first falling edge, and with the clock held low in power-down never. The synthesised flip-flops reset on the level, so the netlist was not affected. The reset test had driven PD from an unknown value, an edge that every flip-flop saw, with the clock running. It now also holds PD high from time zero with the clock running and with the clock held low, which counted 2,480 unknown outputs on that RTL. Two mends followed:
+- Every flip-flop became a kit cell placed in the RTL, as the latches are, with its next state written as an assign (commit 915738c). The reset test counted 0, but abc mapped the next state of wake_done and trim_step to other gates (57 cells instead of 58, the same function by a SAT miter). In CI's run of 0871fc8 two of the eight column runs at tt then stopped ('timestep too small' at CLK, 1.01 ns) and function_tt had no value, one planted-offset column deck stopped at 73.5 ns, and another's residual differed from the offset bench's by 1.19 mV (limit 1 mV), where the landed netlist had passed all of them. These decks are known to stop after small changes of the netlist (see Benches below), so the attempt was taken out.
+- reset_n and cal_reset_n are now always_comb, which runs once at time zero after every flip-flop's process has started and so gives them the falling edge that they wait for. The reset test counts 0, the logic bench's 4,501 checks pass as before, and the synthesised netlist is the same, byte for byte, as before the change. The fault reset_assign puts the continuous assigns back.
 
 ## Sequencer layout
 
