@@ -23,7 +23,7 @@ hs_pre and hs_sa form the sense-amplifier core (hs_core), which is drawn in Magi
 
 ## Results
 
-The table holds every row of the specification, from `signoff run signoff/hatch_sense.toml` in `.ci/run` on a clean clone of commit 9701d61 with an empty HOME on 8 cores (45.4 minutes wall, 345 minutes of CPU). That run did not pass: seed 8 of function_tt gave no value, because ngspice had not finished that column run when the bench's time-out ended it, and one planted-wake test stopped ('timestep too small' at CLK), so the function_tt row below holds the other seven seeds. In every transistor row the sense-amplifier core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads, which signoff labels "schematic". Rows marked model come from the model's 10,000 calibrations, RTL from the sequencer's RTL in Icarus, and routed layout from the sequencer routed by the stock flow. The RTL and routed-layout rows come instead from `signoff sim signoff/hatch_sense.toml logic` and `signoff sim signoff/hatch_sense.toml flow` on commit 915738c, whose RTL resets every flip-flop on the level of its reset (the reset test's three cases, 25,200 samples). Its synthesised sequencer has the same function as 9701d61's, with two next-state nets mapped to other gates. Of the transistor rows, only wake at ss_cold (39.67 ns) and active_power at tt (112.8 uW) were run again on it. A margin is the distance to the nearer bound.
+The table holds every row of the specification, from `signoff run signoff/hatch_sense.toml` in `.ci/run` on a clean clone of commit 9701d61 with an empty HOME on 8 cores (45.4 minutes wall, 345 minutes of CPU). That run did not pass: seed 8 of function_tt gave no value, because ngspice had not finished that column run when the bench's time-out ended it, and one planted-wake test stopped ('timestep too small' at CLK), so the function_tt row below holds the other seven seeds. In every transistor row the sense-amplifier core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads, which signoff labels "schematic". Rows marked model come from the model's 10,000 calibrations, RTL from the sequencer's RTL in Icarus, and routed layout from the sequencer routed by the stock flow. The RTL and routed-layout rows come instead from `signoff sim signoff/hatch_sense.toml logic` and `signoff sim signoff/hatch_sense.toml flow` on commit 9b514a4, whose RTL also resets the sequencer under a reset held from time zero (the reset test's three cases, 25,200 samples). Yosys synthesises the same sequencer netlist from it as from 9701d61, so the transistor rows simulate the same circuit. A margin is the distance to the nearer bound.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The table holds every row of the specification, from `signoff run signoff/hatch_
 | logic_reset |  | at most 0 | 0 |  |  |  |  | 0 | RTL |
 | flow_routed |  | at most 0 | 0 |  |  |  |  | 0 | routed layout |
 | flow_setup_slack | ns | at least 0 | 0 |  |  |  |  | 0 | routed layout |
-| flow_hold_slack | ns | at least 0 | 0.0787 |  |  |  |  | 0.0787 | routed layout |
+| flow_hold_slack | ns | at least 0 | 0.0791 |  |  |  |  | 0.0791 | routed layout |
 
 Calibrated over uncalibrated sigma is 0.367 at tt (at most 0.65) and 0.383 at the worst corner (stretch 0.5). The model's calibrated sigma is 2.10 mV at tt against the transistors' 1.80 mV, 0.304 mV apart (at most 1.5 mV), and 0.20 to 0.47 mV apart over the corners. `signoff run` of signoff/hs_core.toml, the drawn core alone, ends in SIGNOFF PASS: DRC clean, LVS match, 306.74 um2.
 

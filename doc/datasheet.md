@@ -153,7 +153,7 @@ The planted-wake test (tests/test_planted_wake.py, same CI run) plants offsets o
 
 ## Every figure
 
-The column's configuration (signoff/hatch_sense.toml), typed out by `python3 tools/results.py signoff/hatch_sense.toml build/signoff/hatch_sense/spec/values.csv` from the run's values, with each model row under the transistor row that it is compared with. The wake row is typed in: its sf_cold figure comes from the single run named above. The logic and flow rows are typed in from `signoff sim signoff/hatch_sense.toml logic` and `signoff sim signoff/hatch_sense.toml flow` on commit 915738c, whose RTL resets every flip-flop on the level of its reset: the reset test counts no unknown output in 25,200 samples of its three cases, and the logic bench no failure in 4,480 checks. Rows with no limit of the specification (vddp_droop, read and wake-read differentials, cal1_agrees_tt, pd_vddp_clamped, the steps, the model's rows and sae_delay_curve) are the project's own.
+The column's configuration (signoff/hatch_sense.toml), typed out by `python3 tools/results.py signoff/hatch_sense.toml build/signoff/hatch_sense/spec/values.csv` from the run's values, with each model row under the transistor row that it is compared with. The wake row is typed in: its sf_cold figure comes from the single run named above. The logic and flow rows are typed in from `signoff sim signoff/hatch_sense.toml logic` and `signoff sim signoff/hatch_sense.toml flow` on commit 9b514a4, whose RTL also resets the sequencer under a reset held from time zero: the reset test counts no unknown output in 25,200 samples of its three cases, and the logic bench no failure in 4,501 checks. Rows with no limit of the specification (vddp_droop, read and wake-read differentials, cal1_agrees_tt, pd_vddp_clamped, the steps, the model's rows and sae_delay_curve) are the project's own.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -182,7 +182,7 @@ The column's configuration (signoff/hatch_sense.toml), typed out by `python3 too
 | logic_reset |  | at most 0 | 0 |  |  |  |  | 0 | RTL |
 | flow_routed |  | at most 0 | 0 |  |  |  |  | 0 | routed layout |
 | flow_setup_slack | ns | at least 0 | 0 |  |  |  |  | 0 | routed layout |
-| flow_hold_slack | ns | at least 0 | 0.0787 |  |  |  |  | 0.0787 | routed layout |
+| flow_hold_slack | ns | at least 0 | 0.0791 |  |  |  |  | 0.0791 | routed layout |
 | cal1_agrees_tt |  | at least 0.9 | 0.975 |  |  |  |  | 0.075 | schematic |
 | sae_delay_curve | ns | stretch | 0.467 to 0.636 | 0.669 to 1.01 | 0.374 to 0.501 | 0.571 to 0.797 | 0.419 to 0.569 |  | schematic |
 | pd_vddp_clamped | mV | at most 20 | -0.189 | -0.222 | -0.192 | -0.206 | -0.205 | 20.2 | schematic |
@@ -294,7 +294,7 @@ The core is 15.2 by 20.15 um (306.74 um2): the offset-setting pair and the latch
 | Run | What it gave |
 |---|---|
 | `.ci/run` on a clean clone of 9701d61, empty HOME, 8 cores | every figure above except the crossings and the layout; 45.4 min wall and 345 min of CPU (user and system). `signoff run signoff/hatch_sense.toml` ended in SIGNOFF FAIL, because seed 8 of function_tt gave no value (ngspice had not finished that column run when the bench's time-out ended it); every other row and goal was met and the three planted faults were caught. pytest ran 160 tests: 158 passed, 1 listed miss (how close the slow reads land), and test_planted_wake[XMN2-1.025] failed when ngspice stopped at 5.73 ns ('timestep too small' at CLK). CI failed. |
-| `signoff sim signoff/hatch_sense.toml logic` and `... flow` on 915738c | the rows logic_bench, logic_reset, flow_routed, flow_setup_slack and flow_hold_slack, on the RTL that resets every flip-flop on the level; the transistor rows were not run on that commit, except wake at ss_cold (39.67 ns) and active_power at tt (112.8 uW) in single runs |
+| `signoff sim signoff/hatch_sense.toml logic` and `... flow` on 9b514a4 | the rows logic_bench, logic_reset, flow_routed, flow_setup_slack and flow_hold_slack, on the RTL whose resets are always_comb; yosys synthesises the same sequencer netlist from it as from 9701d61, which the transistor rows simulate |
 | `python3 doc/plots.py --run` on the CI run's folder | the offset, sigma, delay, wake and read plots, and the wake charge |
 | `make picture` | the layout picture, from the built GDS |
 | `make crossings`, earlier revisions | the crossings section |
