@@ -28,7 +28,6 @@ module hs_reset_bench;
     logic stopped_clock = 1'b0;
     logic PD_ZERO = 1'b1;
     logic PGOOD_ZERO = 1'b0;
-    logic TM_ZERO = 1'b0;
     logic LOW = 1'b0;
 
     wire [OUTPUTS-1:0] outputs [CASES];
@@ -44,7 +43,7 @@ module hs_reset_bench;
 
     hs_seq held_sequencer (
         .CLK(CLK), .PD(PD_ZERO), .PGOOD(PGOOD_ZERO), .CS(LOW), .WE(LOW), .DOUT(LOW), .DONE(LOW),
-        .TM(TM_ZERO), .TSAE(LOW), .TEN(LOW), .TSIDE(LOW), .TSTEP(LOW),
+        .TM(LOW), .TSAE(LOW), .TEN(LOW), .TSIDE(LOW), .TSTEP(LOW),
         .PREB(outputs[HELD][8]), .EQB(outputs[HELD][7]), .SAE(outputs[HELD][6]), .WEN(outputs[HELD][5]),
         .TRIM3(outputs[HELD][4]), .TRIM2(outputs[HELD][3]), .TRIM1(outputs[HELD][2]), .TRIM0(outputs[HELD][1]),
         .READY(outputs[HELD][0])
@@ -52,7 +51,7 @@ module hs_reset_bench;
 
     hs_seq stopped_sequencer (
         .CLK(stopped_clock), .PD(PD_ZERO), .PGOOD(PGOOD_ZERO), .CS(LOW), .WE(LOW), .DOUT(LOW), .DONE(LOW),
-        .TM(TM_ZERO), .TSAE(LOW), .TEN(LOW), .TSIDE(LOW), .TSTEP(LOW),
+        .TM(LOW), .TSAE(LOW), .TEN(LOW), .TSIDE(LOW), .TSTEP(LOW),
         .PREB(outputs[STOPPED][8]), .EQB(outputs[STOPPED][7]), .SAE(outputs[STOPPED][6]), .WEN(outputs[STOPPED][5]),
         .TRIM3(outputs[STOPPED][4]), .TRIM2(outputs[STOPPED][3]), .TRIM1(outputs[STOPPED][2]), .TRIM0(outputs[STOPPED][1]),
         .READY(outputs[STOPPED][0])
